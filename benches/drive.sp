@@ -1,0 +1,59 @@
+* drive chain: duty trim sweep, gate duty and skew
+.include ../circuits/pa_core.spice
+
+.param vdd=3.3 vdrain=1.5
+.param period=2.30457n
+.param hold={4*period}
+.param search=150n
+
+* drive supply through the bond wire
+vsupply supply 0 {vdd}
+lbond supply bond 1n
+rbond bond vdrv 0.2
+
+* 0 dBm available from 50 ohm
+vrf source 0 sin(0 0.632 433.92meg)
+rsource source rf_in 50
+
+* static pins from 1 kohm
+ven en_source 0 {vdd}
+ren en_source en 1k
+vctrim0 ctrim0_source 0 0
+rctrim0 ctrim0_source ctrim0 1k
+vctrim1 ctrim1_source 0 0
+rctrim1 ctrim1_source ctrim1 1k
+vctrim2 ctrim2_source 0 {vdd}
+rctrim2 ctrim2_source ctrim2 1k
+
+* duty codes 0 to 7, each held for four carrier periods, as a binary count
+vtrim0 trim0_source 0 pulse(0 {vdd} {search+hold} 100p 100p {hold-100p} {2*hold} 4)
+rtrim0 trim0_source trim0 1k
+vtrim1 trim1_source 0 pulse(0 {vdd} {search+2*hold} 100p 100p {2*hold-100p} {4*hold} 2)
+rtrim1 trim1_source trim1 1k
+vtrim2 trim2_source 0 pulse(0 {vdd} {search+4*hold} 100p 100p {4*hold-100p} {8*hold} 1)
+rtrim2 trim2_source trim2 1k
+
+xcore rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 en drain vdrv 0 pa_core
+
+* drain held by the feed coil and the class-E load
+vdrain vdrain 0 {vdrain}
+lfeed vdrain feed 82.5n
+rfeed feed drain 7.5
+rload drain load 307.1
+cload load 0 20p
+
+* search ends at search + 8 hold = 223.75 ns
+.tran 2p 223.75n 0 5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save trim0 trim1 trim2 xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3
+run
+let gate0 = v(xcore.gate0)
+let gate1 = v(xcore.gate1)
+let gate2 = v(xcore.gate2)
+let gate3 = v(xcore.gate3)
+wrdata drive.txt trim0 trim1 trim2 gate0 gate1 gate2 gate3
+.endc

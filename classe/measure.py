@@ -1,0 +1,147 @@
+"""Figures of the class-E core taken from sampled waveforms."""
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def crossings(time, values, level, edge):
+    """Times at which values cross level on a rising or falling edge, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge is rise or fall, not {edge!r}")
+    above = values > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    before, after = values[index], values[index + 1]
+    share = (level - before) / (after - before)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def periods(time, values, level, count):
+    """The rising crossings that open each of the last count whole periods."""
+    rises = crossings(time, values, level, "rise")
+    if len(rises) < count + 1:
+        raise MeasureError(f"only {max(len(rises) - 1, 0)} whole periods crossing {level:g} V, {count} needed")
+    return rises[-count - 1:]
+
+
+def duty_cycles(time, values, level):
+    """(start time, duty) of every whole period, a period running from one rising crossing to the next."""
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    found = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling crossings between rises at {start:.4g} and {stop:.4g} s")
+        found.append((start, (inside[0] - start) / (stop - start)))
+    return found
+
+
+def duty(time, values, level):
+    """Mean duty (0 to 1) over the whole periods of the waveform given."""
+    found = duty_cycles(time, values, level)
+    if not found:
+        raise MeasureError(f"no whole period crossing {level:g} V")
+    return float(np.mean([share for _, share in found]))
+
+
+def worst_duty_error(gates, level):
+    """Largest distance of any gate's duty from 50%, in points, with the gates' duties."""
+    duties = [duty(time, values, level) for time, values in gates]
+    return max(abs(share - 0.5) for share in duties) * 100, duties
+
+
+def skew(gates, level):
+    """Largest spread of the gates' crossings of level on either edge, edge by edge, in seconds.
+
+    Each crossing of the first gate is matched with the nearest crossing of every other gate. Crossings
+    within a quarter period of the record's ends are left out, since a window can cut one gate's edge.
+    """
+    if len(gates) < 2:
+        raise MeasureError("skew needs two gates or more")
+    start, stop = gates[0][0][0], gates[0][0][-1]
+    worst = None
+    for edge in ("rise", "fall"):
+        times = [crossings(time, values, level, edge) for time, values in gates]
+        period = np.median(np.diff(times[0])) if len(times[0]) > 1 else None
+        if period is None or any(len(found) == 0 for found in times):
+            raise MeasureError(f"a gate has fewer than two {edge} crossings of {level:g} V")
+        guard = period / 4
+        reference = times[0][(times[0] > start + guard) & (times[0] < stop - guard)]
+        if len(reference) == 0:
+            raise MeasureError(f"no {edge} crossing inside the record")
+        matched = [reference]
+        for found in times[1:]:
+            nearest = found[np.argmin(np.abs(found[None, :] - reference[:, None]), axis=1)]
+            if np.any(np.abs(nearest - reference) > guard):
+                raise MeasureError(f"a gate has no {edge} crossing within a quarter period of another's")
+            matched.append(nearest)
+        spread = float(np.max(np.max(matched, axis=0) - np.min(matched, axis=0)))
+        worst = spread if worst is None else max(worst, spread)
+    return worst
+
+
+def turn_on_voltage(time, drain, gates, threshold):
+    """Largest |drain| at any gate's rising crossing of the switch threshold."""
+    worst = None
+    for gate in gates:
+        rises = crossings(time, gate, threshold, "rise")
+        if len(rises) == 0:
+            raise MeasureError(f"a gate never rises through {threshold:g} V")
+        level = float(np.max(np.abs(np.interp(rises, time, drain))))
+        worst = level if worst is None else max(worst, level)
+    return worst
+
+
+def carrier_amplitude(time, values, frequency):
+    """Peak amplitude of the component at frequency, over the whole periods that the record spans."""
+    span = time[-1] - time[0]
+    count = int(round(span * frequency))
+    if count < 1 or abs(span * frequency - count) > 1e-3:
+        raise MeasureError(f"the record spans {span * frequency:.4f} periods, not a whole number")
+    samples = 256 * count
+    grid = time[0] + np.arange(samples) * span / samples
+    sampled = np.interp(grid, time, values)
+    phase = 2 * np.pi * frequency * (grid - time[0])
+    cosine = 2 * np.mean(sampled * np.cos(phase))
+    sine = 2 * np.mean(sampled * np.sin(phase))
+    return float(np.hypot(cosine, sine))
+
+
+def mean(time, values):
+    """Time average over the record, by the trapezoid rule."""
+    if time[-1] <= time[0]:
+        raise MeasureError("an average needs a record of some length")
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
+
+
+def dbm(watts):
+    if watts <= 0:
+        raise MeasureError(f"power {watts:g} W has no level in dBm")
+    return 10 * np.log10(watts / 1e-3)
+
+
+def settle_time(time, values, level, low=0.45, high=0.55, least_after=10):
+    """First time after which every whole period's duty stays within [low, high] to the end."""
+    found = duty_cycles(time, values, level)
+    if len(found) < least_after:
+        raise MeasureError(f"only {len(found)} whole periods, {least_after} needed")
+    outside = [index for index, (_, share) in enumerate(found) if not low <= share <= high]
+    first = outside[-1] + 1 if outside else 0
+    if len(found) - first < least_after:
+        raise MeasureError(f"the duty is outside {low:g} to {high:g} within the last {least_after} periods")
+    return found[first][0]
+
+
+def trim_span(duties):
+    """Span from the lowest to the highest code, and the largest step between neighbouring codes, in points."""
+    if len(duties) < 2:
+        raise MeasureError("a trim span needs two codes or more")
+    points = np.asarray(duties) * 100
+    steps = np.diff(points)
+    return float(points[-1] - points[0]), float(np.max(np.abs(steps)))

@@ -1,0 +1,148 @@
+"""Post scripts of the benches: read what a deck wrote into its run folder and print figures as 'name = value'.
+
+    python3 -m classe.post BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. The exit status is non-zero whenever a figure can't be taken.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+from .waveform import WaveformError, load
+
+CARRIER = 433.92e6
+PERIOD = 1 / CARRIER
+LOAD_OHMS = 50.0
+SOURCE_OHMS = 50.0
+SWITCH_THRESHOLD = 0.8
+GATES = ("gate0", "gate1", "gate2", "gate3")
+
+
+def code_segments(wave, bits, supply):
+    """(code, start, stop) for each stretch of time over which the bit levels spell one code."""
+    code = sum((wave[bit] > supply / 2).astype(int) << index for index, bit in enumerate(bits))
+    edges = np.nonzero(np.diff(code))[0]
+    starts = np.concatenate(([0], edges + 1))
+    stops = np.concatenate((edges, [len(code) - 1]))
+    return [(int(code[start]), wave.time[start], wave.time[stop]) for start, stop in zip(starts, stops)]
+
+
+def last_periods(wave, stop, count):
+    """The record's last count carrier periods before stop."""
+    return wave.window(stop - count * PERIOD, stop)
+
+
+def gate_duties(wave, supply):
+    return [measure.duty(wave.time, wave[gate], supply / 2) for gate in GATES]
+
+
+def searched(segments, least_periods):
+    """The code stretches long enough to be readings of a search, in time order."""
+    return [(code, start, stop) for code, start, stop in segments if stop - start >= least_periods * PERIOD]
+
+
+def drive(folder, supply):
+    wave = load(folder / "drive.txt", ("trim0", "trim1", "trim2", *GATES))
+    readings = {}
+    for code, start, stop in searched(code_segments(wave, ("trim0", "trim1", "trim2"), supply), 3):
+        window = last_periods(wave, stop, 2)
+        readings[code] = window, gate_duties(window, supply)
+    if sorted(readings) != list(range(8)):
+        raise MeasureError(f"the duty search read codes {sorted(readings)}, not 0 to 7")
+
+    mean_duty = {code: float(np.mean(duties)) for code, (_, duties) in readings.items()}
+    chosen = min(mean_duty, key=lambda code: abs(mean_duty[code] - 0.5))
+    window, duties = readings[chosen]
+    span, step = measure.trim_span([mean_duty[code] for code in range(8)])
+    gates = [(window.time, window[gate]) for gate in GATES]
+    return {
+        "trim_code": chosen,
+        "duty_pct": mean_duty[chosen] * 100,
+        "duty_error_pts": max(abs(share - 0.5) for share in duties) * 100,
+        "duty_untrimmed_pts": max(abs(share - 0.5) for share in readings[4][1]) * 100,
+        "skew_ps": measure.skew(gates, supply / 2) * 1e12,
+        "trim_span_pts": span,
+        "trim_step_max_pts": step,
+    }
+
+
+def pa(folder, supply, drain_supply):
+    wave = load(folder / "pa.txt", ("drain", "out", "source", "rf_in", "idrain", "idrive",
+                                    "trim0", "trim1", "trim2", "ctrim0", "ctrim1", "ctrim2", *GATES))
+    duty_code = code_segments(wave, ("trim0", "trim1", "trim2"), supply)[-1][0]
+    cap_code = code_segments(wave, ("ctrim0", "ctrim1", "ctrim2"), supply)[-1][0]
+    final = last_periods(wave, wave.time[-1], 20)
+
+    # ngspice gives a source's current flowing into its positive node
+    carrier = measure.carrier_amplitude(final.time, final["out"], CARRIER)
+    output = carrier ** 2 / (2 * LOAD_OHMS)
+    drain_power = measure.mean(final.time, -drain_supply * final["idrain"])
+    drive_power = measure.mean(final.time, -supply * final["idrive"])
+    input_current = (final["source"] - final["rf_in"]) / SOURCE_OHMS
+    input_power = measure.mean(final.time, final["rf_in"] * input_current)
+    if drain_power <= 0 or drive_power <= 0:
+        raise MeasureError(f"supply powers {drain_power:g} W and {drive_power:g} W must both be positive")
+
+    gates = [final[gate] for gate in GATES]
+    turn_on = measure.turn_on_voltage(final.time, final["drain"], gates, SWITCH_THRESHOLD)
+    return {
+        "pout_dbm": measure.dbm(output),
+        "drain_efficiency_pct": 100 * output / drain_power,
+        "turn_on_pct": 100 * turn_on / drain_supply,
+        "vdrain_peak_v": float(np.max(final["drain"])),
+        "supply_power_mw": 1e3 * (drain_power + drive_power),
+        "pae_pct": 100 * (output - input_power) / (drain_power + drive_power),
+        "trim_code": duty_code,
+        "ctrim_code": cap_code,
+        "duty_pct": 100 * float(np.mean(gate_duties(final, supply))),
+    }
+
+
+def startup(folder, supply):
+    wave = load(folder / "startup.txt", ("out",))
+    return {"settle_us": measure.settle_time(wave.time, wave["out"], supply / 2) * 1e6}
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if not value:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return value
+
+
+def parameter(name):
+    try:
+        return float(environment(name))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not a number") from None
+
+
+BENCHES = {
+    "drive": lambda folder: drive(folder, parameter("vdd")),
+    "pa": lambda folder: pa(folder, parameter("vdd"), parameter("vdrain")),
+    "startup": lambda folder: startup(folder, parameter("vdd")),
+}
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES or len(arguments) > 2:
+        print(f"usage: python3 -m classe.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(arguments[1]) if len(arguments) > 1 else Path(environment("dir"))
+        figures = BENCHES[arguments[0]](folder)
+    except (MeasureError, WaveformError) as error:
+        print(f"{arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+from classe import post
+
+PERIOD = post.PERIOD
+SUPPLY = 3.3
+
+
+def clock(time, duty, delay=0.0, edge=40e-12):
+    width = edge / PERIOD
+    phase = ((time - delay) / PERIOD + width / 2) % 1.0 - width / 2
+    level = np.minimum((phase + width / 2) / width, (duty + width / 2 - phase) / width)
+    return SUPPLY * np.clip(level, 0, 1)
+
+
+def write(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.10e")
+
+
+def bits(time, code_at, names):
+    codes = np.array([code_at(moment) for moment in time])
+    return {name: SUPPLY * ((codes >> index) & 1) for index, name in enumerate(names)}
+
+
+# drive: codes 0..7 held for four periods each; gate duty rises 1.45 points a code from 45.4%
+HOLD = 4 * PERIOD
+DRIVE_START = 2 * PERIOD
+
+
+def drive_code(moment):
+    return int(np.clip((moment - DRIVE_START) // HOLD, 0, 7))
+
+
+def drive_columns(offsets=(0.0, 0.002, -0.003, 0.001), delays=(0.0, 2e-12, -1e-12, 4e-12)):
+    time = np.arange(0, DRIVE_START + 8 * HOLD, 1e-12)
+    columns = {"time": time, **bits(time, drive_code, ("trim0", "trim1", "trim2"))}
+    duty = np.array([0.454 + 0.0145 * drive_code(moment) for moment in time])
+    for index, (offset, delay) in enumerate(zip(offsets, delays)):
+        columns[f"gate{index}"] = clock(time, duty + offset, delay)
+    return columns
+
+
+def test_drive_figures(tmp_path):
+    write(tmp_path / "drive.txt", drive_columns())
+    figures = post.drive(tmp_path, SUPPLY)
+    # code 3 gives 49.75% on average, code 4 51.2%
+    assert figures["trim_code"] == 3
+    assert figures["duty_pct"] == pytest.approx(49.75, abs=0.05)
+    assert figures["duty_error_pts"] == pytest.approx(0.55, abs=0.05)
+    assert figures["duty_untrimmed_pts"] == pytest.approx(1.4, abs=0.05)
+    # falling edges carry each gate's duty offset as well as its delay
+    assert figures["skew_ps"] == pytest.approx(6.6 + 7.9, abs=0.3)
+    assert figures["trim_span_pts"] == pytest.approx(10.15, abs=0.05)
+    assert figures["trim_step_max_pts"] == pytest.approx(1.45, abs=0.05)
+
+
+def test_drive_worst_gate_in_either_order(tmp_path):
+    offsets = (0.0, 0.009, -0.002, 0.001)
+    write(tmp_path / "drive.txt", drive_columns(offsets=offsets))
+    forward = post.drive(tmp_path, SUPPLY)
+    write(tmp_path / "drive.txt", drive_columns(offsets=offsets[::-1]))
+    backward = post.drive(tmp_path, SUPPLY)
+    assert forward["trim_code"] == backward["trim_code"] == 3
+    assert forward["duty_error_pts"] == pytest.approx(backward["duty_error_pts"], abs=0.01)
+    assert forward["duty_error_pts"] == pytest.approx(0.65, abs=0.05)
+
+
+def test_drive_needs_every_code(tmp_path):
+    columns = drive_columns()
+    keep = columns["time"] < DRIVE_START + 7 * HOLD
+    write(tmp_path / "drive.txt", {name: values[keep] for name, values in columns.items()})
+    with pytest.raises(post.MeasureError, match="not 0 to 7"):
+        post.drive(tmp_path, SUPPLY)
+
+
+def pa_columns(drain_supply=1.5, amplitude=0.8, duty_code=5, cap_code=2):
+    time = np.arange(0, 30 * PERIOD, 2e-12)
+    angle = 2 * np.pi * time / PERIOD
+    columns = {
+        "time": time,
+        "out": amplitude * np.sin(angle) + 0.1 * np.sin(3 * angle),
+        # the drain falls through 0.3 V as the gates rise
+        "drain": drain_supply * (1 - np.cos(angle)) + 0.3,
+        "source": 0.632 * np.sin(angle),
+        "rf_in": 0.5 * np.sin(angle),
+        "idrain": np.full_like(time, -8e-3),
+        "idrive": np.full_like(time, -2e-3),
+    }
+    columns.update(bits(time, lambda moment: duty_code, ("trim0", "trim1", "trim2")))
+    columns.update(bits(time, lambda moment: cap_code, ("ctrim0", "ctrim1", "ctrim2")))
+    for index in range(4):
+        columns[f"gate{index}"] = clock(time, 0.5, delay=-0.02 * PERIOD * index)
+    return columns
+
+
+def test_pa_figures(tmp_path):
+    write(tmp_path / "pa.txt", pa_columns())
+    figures = post.pa(tmp_path, SUPPLY, 1.5)
+    output = 0.8 ** 2 / 100
+    input_power = np.mean(0.5 * np.sin(np.linspace(0, 2 * np.pi, 100001)) ** 2 * (0.632 - 0.5) / 50)
+    assert figures["pout_dbm"] == pytest.approx(10 * np.log10(output / 1e-3), abs=0.01)
+    assert figures["drain_efficiency_pct"] == pytest.approx(100 * output / 12e-3, rel=1e-3)
+    assert figures["supply_power_mw"] == pytest.approx(12e-3 * 1e3 + 2e-3 * 3.3e3, rel=1e-3)
+    assert figures["pae_pct"] == pytest.approx(100 * (output - input_power) / (12e-3 + 6.6e-3), rel=2e-3)
+    assert figures["vdrain_peak_v"] == pytest.approx(3.3, abs=1e-3)
+    assert figures["trim_code"] == 5
+    assert figures["ctrim_code"] == 2
+    assert figures["duty_pct"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_pa_turn_on_is_the_worst_gate_in_percent(tmp_path):
+    write(tmp_path / "pa.txt", pa_columns())
+    figures = post.pa(tmp_path, SUPPLY, 1.5)
+    # gate k rises 0.02 k periods before the drain minimum; the last gate sees the most voltage
+    rise = -0.06 + 40e-12 / PERIOD * (0.8 / SUPPLY - 0.5)
+    expected = 1.5 * (1 - np.cos(2 * np.pi * rise)) + 0.3
+    assert figures["turn_on_pct"] == pytest.approx(100 * expected / 1.5, rel=0.01)
+
+
+def test_pa_refuses_a_supply_that_delivers_nothing(tmp_path):
+    columns = pa_columns()
+    columns["idrain"] = -columns["idrain"]
+    write(tmp_path / "pa.txt", columns)
+    with pytest.raises(post.MeasureError, match="positive"):
+        post.pa(tmp_path, SUPPLY, 1.5)
+
+
+def test_startup_settle(tmp_path):
+    time = np.arange(0, 40 * PERIOD, 2e-12)
+    duty = np.where(time < 12 * PERIOD, 0.2, 0.5)
+    write(tmp_path / "startup.txt", {"time": time, "out": clock(time, duty)})
+    figures = post.startup(tmp_path, SUPPLY)
+    assert figures["settle_us"] == pytest.approx(12 * PERIOD * 1e6, abs=1e-5)
+
+
+def test_main_fails_on_a_missing_file(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert post.main(["drive", str(tmp_path)]) == 1
+    assert "no such waveform file" in capsys.readouterr().err
+
+
+def test_main_fails_without_the_corner(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    write(tmp_path / "drive.txt", drive_columns())
+    assert post.main(["drive", str(tmp_path)]) == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def test_main_prints_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    write(tmp_path / "drive.txt", drive_columns())
+    assert post.main(["drive", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "trim_code = 3" in lines
+    assert all(" = " in line for line in lines)
+
+
+def test_main_refuses_an_unknown_bench():
+    assert post.main(["nobench"]) == 2
