@@ -1,10 +1,12 @@
-* drive chain: duty trim sweep, gate duty and skew
+* drive chain: duty trim sweeps at the test condition and at the corner, gate duty and skew
 .include ../circuits/pa_core.spice
 
 .param vdd=3.3 vdrain=1.5
 .param period=2.30457n
 .param hold={4*period}
 .param search=150n
+.csparam corner_supply={vdd}
+.csparam corner_drain={vdrain}
 
 * drive supply through the bond wire
 vsupply supply 0 {vdd}
@@ -50,7 +52,38 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save trim0 trim1 trim2 xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3
-run
+* reset evaluates .csparam again, so the corner's supplies are copied first
+set corner_temp = $temp
+let corner_vdd = corner_supply
+let corner_vdrain = corner_drain
+let at_test = (corner_vdd eq 3.3) and (corner_vdrain eq 1.5) and ($temp eq 27)
+
+* The code is found once at the test condition (3.3 V, 1.5 V, 27 C) and then held, so the corner's own
+* sweep is read at the test condition's code. Mismatch stays the same across reset.
+if at_test
+  run
+  let gate0 = v(xcore.gate0)
+  let gate1 = v(xcore.gate1)
+  let gate2 = v(xcore.gate2)
+  let gate3 = v(xcore.gate3)
+  wrdata drive_test.txt trim0 trim1 trim2 gate0 gate1 gate2 gate3
+else
+  alterparam vdd=3.3
+  alterparam vdrain=1.5
+  reset
+  option temp=27
+  run
+  let gate0 = v(xcore.gate0)
+  let gate1 = v(xcore.gate1)
+  let gate2 = v(xcore.gate2)
+  let gate3 = v(xcore.gate3)
+  wrdata drive_test.txt trim0 trim1 trim2 gate0 gate1 gate2 gate3
+  alterparam vdd=$&corner_vdd
+  alterparam vdrain=$&corner_vdrain
+  reset
+  option temp=$corner_temp
+  run
+end
 let gate0 = v(xcore.gate0)
 let gate1 = v(xcore.gate1)
 let gate2 = v(xcore.gate2)

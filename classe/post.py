@@ -20,6 +20,7 @@ PERIOD = 1 / CARRIER
 LOAD_OHMS = 50.0
 SOURCE_OHMS = 50.0
 SWITCH_THRESHOLD = 0.8
+TEST_SUPPLY = 3.3
 GATES = ("gate0", "gate1", "gate2", "gate3")
 
 
@@ -46,19 +47,29 @@ def searched(segments, least_periods):
     return [(code, start, stop) for code, start, stop in segments if stop - start >= least_periods * PERIOD]
 
 
-def drive(folder, supply):
-    wave = load(folder / "drive.txt", ("trim0", "trim1", "trim2", *GATES))
+def duty_sweep(path, supply):
+    """Gate duties of each duty code in a sweep, read over the last two periods of its hold."""
+    wave = load(path, ("trim0", "trim1", "trim2", *GATES))
     readings = {}
     for code, start, stop in searched(code_segments(wave, ("trim0", "trim1", "trim2"), supply), 3):
         window = last_periods(wave, stop, 2)
         readings[code] = window, gate_duties(window, supply)
     if sorted(readings) != list(range(8)):
-        raise MeasureError(f"the duty search read codes {sorted(readings)}, not 0 to 7")
+        raise MeasureError(f"{path}: the sweep read codes {sorted(readings)}, not 0 to 7")
+    return readings
 
-    mean_duty = {code: float(np.mean(duties)) for code, (_, duties) in readings.items()}
-    chosen = min(mean_duty, key=lambda code: abs(mean_duty[code] - 0.5))
+
+def nearest_half(readings):
+    """The code whose mean gate duty is nearest 50%."""
+    return min(readings, key=lambda code: abs(np.mean(readings[code][1]) - 0.5))
+
+
+def drive(folder, supply):
+    chosen = nearest_half(duty_sweep(folder / "drive_test.txt", TEST_SUPPLY))
+    readings = duty_sweep(folder / "drive.txt", supply)
+    mean_duty = [float(np.mean(readings[code][1])) for code in range(8)]
     window, duties = readings[chosen]
-    span, step = measure.trim_span([mean_duty[code] for code in range(8)])
+    span, step = measure.trim_span(mean_duty)
     gates = [(window.time, window[gate]) for gate in GATES]
     return {
         "trim_code": chosen,

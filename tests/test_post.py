@@ -45,8 +45,13 @@ def drive_columns(offsets=(0.0, 0.002, -0.003, 0.001), delays=(0.0, 2e-12, -1e-1
     return columns
 
 
+def write_drive(folder, columns, test_columns=None):
+    write(folder / "drive.txt", columns)
+    write(folder / "drive_test.txt", columns if test_columns is None else test_columns)
+
+
 def test_drive_figures(tmp_path):
-    write(tmp_path / "drive.txt", drive_columns())
+    write_drive(tmp_path, drive_columns())
     figures = post.drive(tmp_path, SUPPLY)
     # code 3 gives 49.75% on average, code 4 51.2%
     assert figures["trim_code"] == 3
@@ -61,9 +66,9 @@ def test_drive_figures(tmp_path):
 
 def test_drive_worst_gate_in_either_order(tmp_path):
     offsets = (0.0, 0.009, -0.002, 0.001)
-    write(tmp_path / "drive.txt", drive_columns(offsets=offsets))
+    write_drive(tmp_path, drive_columns(offsets=offsets))
     forward = post.drive(tmp_path, SUPPLY)
-    write(tmp_path / "drive.txt", drive_columns(offsets=offsets[::-1]))
+    write_drive(tmp_path, drive_columns(offsets=offsets[::-1]))
     backward = post.drive(tmp_path, SUPPLY)
     assert forward["trim_code"] == backward["trim_code"] == 3
     assert forward["duty_error_pts"] == pytest.approx(backward["duty_error_pts"], abs=0.01)
@@ -73,7 +78,7 @@ def test_drive_worst_gate_in_either_order(tmp_path):
 def test_drive_needs_every_code(tmp_path):
     columns = drive_columns()
     keep = columns["time"] < DRIVE_START + 7 * HOLD
-    write(tmp_path / "drive.txt", {name: values[keep] for name, values in columns.items()})
+    write_drive(tmp_path, {name: values[keep] for name, values in columns.items()})
     with pytest.raises(post.MeasureError, match="not 0 to 7"):
         post.drive(tmp_path, SUPPLY)
 
@@ -138,6 +143,22 @@ def test_startup_settle(tmp_path):
     assert figures["settle_us"] == pytest.approx(12 * PERIOD * 1e6, abs=1e-5)
 
 
+def test_drive_reads_the_corner_at_the_test_code(tmp_path):
+    # at the corner every code runs 1.45 points longer, so code 3 of the test sweep reads 51.2%
+    corner = drive_columns(offsets=(0.0145,) * 4)
+    write_drive(tmp_path, corner, test_columns=drive_columns(offsets=(0.0,) * 4))
+    figures = post.drive(tmp_path, SUPPLY)
+    assert figures["trim_code"] == 3
+    assert figures["duty_pct"] == pytest.approx(51.2, abs=0.05)
+    assert figures["duty_error_pts"] == pytest.approx(1.2, abs=0.05)
+
+
+def test_drive_needs_the_test_sweep(tmp_path):
+    write(tmp_path / "drive.txt", drive_columns())
+    with pytest.raises(post.WaveformError, match="drive_test.txt"):
+        post.drive(tmp_path, SUPPLY)
+
+
 def test_main_fails_on_a_missing_file(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     assert post.main(["drive", str(tmp_path)]) == 1
@@ -146,14 +167,14 @@ def test_main_fails_on_a_missing_file(tmp_path, capsys, monkeypatch):
 
 def test_main_fails_without_the_corner(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    write(tmp_path / "drive.txt", drive_columns())
+    write_drive(tmp_path, drive_columns())
     assert post.main(["drive", str(tmp_path)]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
 
 
 def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    write(tmp_path / "drive.txt", drive_columns())
+    write_drive(tmp_path, drive_columns())
     assert post.main(["drive", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "trim_code = 3" in lines

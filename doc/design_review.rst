@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation only. Each finding
+below gives the case that broke the plan, how bad it was, what was changed, and the bench or run that
+now covers it. Rows R1 to R7 come from the first review of the architecture. Rows S1 to S5 come from a
+second reading of the plan and the specification, and each was checked with the shortest simulation
+that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A fixed shunt capacitance can't hold zero-voltage switching over the corners. The MIM moves
+       about 12% and the drain junctions about 15%, while the usable window of total capacitance is
+       only about 11% wide.
+     - high
+     - A 3-bit switched MIM bank on ctrim[2:0], found after the duty code by least turn-on voltage.
+     - pa bench: turn_on_voltage and peak_drain_voltage at every corner
+   * - R2
+     - The power budget left out the feed coil's ripple current (10.5 mA rms against 6.7 mA DC), so an
+       8 ohm switch gave 6.7 to 7.1 dBm at ss_hot and 1.35 V.
+     - high
+     - Switch widened to 600 um for at most 5 ohm at ss_hot.
+     - pa bench: pout_low_drain and function_corners at ss_hot
+   * - R3
+     - Binary starving legs beside a fixed leg give a 1/(a+k) delay law, with steps from 3.1 to 0.6
+       points and reset code 4 at 47%.
+     - medium
+     - Complementary legs: each bit moves its weight from the pull-down to the pull-up.
+     - drive bench: duty_error under mismatch, trim_span_pts and trim_step_max_pts at every corner
+   * - R4
+     - With no RF the undriven chain can rest with the gates high, and the next turn-off drives the
+       drain towards 35 V.
+     - high
+     - Polarity fixed so that an input below bias gives low gates, a trip offset in the squarer's
+       second inverter, and en holding the gates low.
+     - modes bench: mode_peak_drain and idle_drain_current at every corner
+   * - R5
+     - The duty code nearest 50% is not always the one that switches at zero voltage.
+     - medium
+     - The capacitance code is chosen after the duty code, by least turn-on voltage.
+     - pa bench: turn_on_voltage at ff_hot
+   * - R6
+     - Separate runs for each trim code did not fit the CI time budget.
+     - medium
+     - One transient steps the codes with PWL sources inside each search.
+     - CI wall time in the README
+   * - R7
+     - The PAE stretch goal of 40% is out of reach within the drive budget (about 35%).
+     - low
+     - Recorded as an expected miss. The switch is never shrunk to gain PAE.
+     - pa bench: pae, printed
+   * - S1
+     - Each bench searched the trim codes at its own corner, while the product is trimmed once at
+       test. A die that needs an extreme duty code at 3.3 V and 27 C can drift past 1.5 points at
+       3.0 V and 85 C, and the benches would hide it by picking a new code.
+     - high
+     - The pa and modes benches search both codes at 3.3 V, 1.5 V and 27 C on the corner's own
+       process and mismatch sample and hold them at the corner. The drive bench reads the corner's
+       sweep at the test condition's code. The case held: the held code gives up to 4.75 points of
+       duty error at ss_hot, which is listed in signoff/pending.
+     - drive bench: duty_error; pa bench: turn_on_voltage
+   * - S2
+     - When RF stops with en high, the input bias sits above the rest bias on a die whose trip lies
+       below vdrv/2, so the gates go high for about 10 ns and the next turn-off drives the drain
+       towards 30 V.
+     - high
+     - The squarer's first inverter trips 0.10 to 0.26 V above vdrv/2, so the driven bias always lies
+       below the rest bias and the gates go low at once. Scratch runs hold the gates low after RF
+       stops at the four corners, at sf and fs and at ten tt mismatch samples. The margin at ss_cold
+       is only 14 mV, and the whole core still drives the drain to 15.3 V there, because the pulse in
+       progress runs long. Listed in signoff/pending.
+     - modes bench: mode_peak_drain and idle_drain_current at every corner
+   * - S3
+     - The gates are held low until the squarer has settled, so the first pulse after enable is a
+       full half period and the first drain peak is about 8 V.
+     - high
+     - en low holds the squarer's bias at vss. When en rises the bias climbs through the feedback
+       resistor, so the pulses widen over 18 to 34 periods (scratch runs). RF is applied only with en
+       low, and the modes row is held to 6.6 V at vdrain 1.65 V. RF that returns with en high still
+       starts at full width (8.6 V at tt in an earlier modes run), which is listed.
+     - modes bench: mode_peak_drain with the drain at 1.65 V
+   * - S4
+     - Neither trim code can be found at test from the core's pins: the gates are inner nets and a
+       drain probe moves the shunt capacitance by more than the trim range.
+     - medium
+     - Not fixed yet. Both searches need a quantity that can be measured at a pin (a filtered gate
+       average on a test pin for duty, drain efficiency for capacitance). Listed.
+     - none yet
+   * - S5
+     - Seven starved steps of 1.45 points span only about 7.6 points at ff_hot, and widening them makes
+       the step at ss_hot too coarse.
+     - medium
+     - The starving current is set by a Vgs/R reference, so the span moves by only 1.12 times over
+       the corners (13.0 points at ff_hot, 14.5 at ss_hot, largest step 2.16 points, scratch sweeps).
+     - drive bench: trim_span_pts and trim_step_max_pts at every corner, duty_trim_span at tt
