@@ -1,9 +1,4 @@
-"""Post scripts of the benches: read what a deck wrote into its run folder and print figures as 'name = value'.
-
-    python3 -m classe.post BENCH [FOLDER]
-
-FOLDER defaults to $SIGNOFF_DIR. The exit status is non-zero whenever a figure can't be taken.
-"""
+"""Post scripts of the benches, printing 'name = value' from the waveforms in a run folder."""
 
 import os
 import sys

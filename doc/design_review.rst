@@ -85,7 +85,8 @@ that could show it.
      - en low holds the squarer's bias at vss. When en rises the bias climbs through the feedback
        resistor, so the pulses widen over 18 to 34 periods (scratch runs). RF is applied only with en
        low, and the modes row is held to 6.6 V at vdrain 1.65 V. RF that returns with en high still
-       starts at full width (8.6 V at tt in an earlier modes run), which is listed.
+       starts at full width (8.6 V at tt in a modes run with reset codes, an earlier duty trim and RF
+       applied after en), which is listed.
      - modes bench: mode_peak_drain with the drain at 1.65 V
    * - S4
      - Neither trim code can be found at test from the core's pins: the gates are inner nets and a

@@ -38,7 +38,7 @@ Every figure below comes from the signoff run of 2026-12-22 (`make test`, report
 
 At tt the duty code is 5 and the capacitance code 5, and the gate duty is 50.7%. The misses, with their causes, are in signoff/pending and doc/design_notes.md. The largest is the drain spike when RF is lost at ss_cold, which exceeds the switch's 10.5 V rating.
 
-In that run a pa run took 1.9 to 2.9 minutes, a drive sample 0.5 to 1.6 minutes and a modes run 2 minutes, each on one core. The last full CI run took WALLTIME on 8 cores.
+In the signoff run a pa run took 1.9 to 2.9 minutes, a drive sample 0.5 to 1.6 minutes and a modes run 2 minutes, each on one core. The whole of CI (.ci/run on a clean clone, with pytest and signoff at 8 jobs) took 16 minutes on 8 cores.
 
 ## Getting started
 
@@ -68,6 +68,21 @@ RF must be present before en rises. The squarer's bias then climbs from vss thro
 ## Trim procedure
 
 Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, the capacitance code is the one with the least drain voltage at the switch's turn-on. The pa and modes benches run this search at the test condition on the corner's own process and mismatch sample (benches/trim_search.inc), then read the corner's supplies and temperature with both codes held. The drive bench sweeps all eight duty codes at the test condition and at the corner, and reads the corner's sweep at the test condition's code.
+
+## Benches
+
+Each bench is a plain ngspice deck in benches/, run by signoff at every corner. The measurements are the Python package `classe`, run as each deck's post script on the waveforms that the deck writes into its run folder.
+
+| Bench | Prints |
+|---|---|
+| pa | pout_dbm, drain_efficiency_pct, turn_on_pct, vdrain_peak_v, supply_power_mw, pae_pct, trim_code, ctrim_code, duty_pct |
+| drive | trim_code, duty_pct, duty_error_pts, duty_untrimmed_pts, skew_ps, trim_span_pts, trim_step_max_pts |
+| modes | mode_peak_v, idle_drain_ma |
+| startup | settle_us |
+| loop | phase_margin_deg, unity_gain_hz |
+| noise | floor_dbc_hz |
+
+Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge.
 
 ## Layout
 

@@ -32,11 +32,11 @@ Failures met while building the core, each with its cause and the fix. Figures n
 
 ## Whole core
 
-**The trims found at the test condition drift away at the corners.** With both codes found at 3.3 V, 1.5 V and 27 C and then held, the gate duty at ss_hot (3.0 V, 85 C) was up to 4.75 points from 50% (drive bench, 20 mismatch samples, signoff run of 2026-12-22), and the turn-on voltage at ff_hot was 26% (pa bench, same run). The duty trim itself moves by at most 1.34 points from 3.3 V and 27 C to 3.0 V and 85 C (scratch runs at code 4), so most of the drift comes from the squarer. Its first inverter's trip lies above vdrv/2 to make RF loss safe, and that offset turns into an output duty that follows the ratio of the trip to vdrv, which moves with supply and temperature. This is not fixed yet. The way forward is a squarer that slices symmetrically about its own trip, with RF loss made safe by a limit on the switch's on-time instead of by the trip offset.
+**The trims found at the test condition drift away at the corners.** With both codes found at 3.3 V, 1.5 V and 27 C and then held, the gate duty at ss_hot (3.0 V, 85 C) was up to 4.89 points from 50% (drive bench, 20 mismatch samples, signoff run of 2026-12-22), and the turn-on voltage at ff_hot was 27.2% with the gate duty at 47.0% (pa bench, same run). The duty trim itself moves by at most 1.34 points from 3.3 V and 27 C to 3.0 V and 85 C (scratch runs at code 4), so most of the drift comes from the squarer. Its first inverter's trip lies above vdrv/2 to make RF loss safe, and that offset turns into an output duty that follows the ratio of the trip to vdrv, which moves with supply and temperature. This is not fixed yet. The way forward is a squarer that slices symmetrically about its own trip, with RF loss made safe by a limit on the switch's on-time instead of by the trip offset.
 
-**Losing RF at ss_cold drove the drain to 15.3 V.** When RF stops within a pulse, the input comes to rest only 14 mV below the trip, the chain resolves slowly and the pulse in progress runs up to 2 ns long. The feed coil current grows meanwhile, and the turn-off rings the drain far above the 10.5 V device rating (modes bench at ss_cold, signoff run of 2026-12-22; a scratch run with reset codes gave 15.6 V 4 ns after the loss). This is not fixed yet. The on-time limit named above would cut such a pulse.
+**Losing RF at ss_cold drove the drain to 15.3 V.** When RF stops within a pulse, the input comes to rest only 14 mV below the trip, the chain resolves slowly and the pulse in progress runs up to 2 ns long. The feed coil current grows meanwhile, and the turn-off rings the drain to 15.0 V, far above the 10.5 V device rating (modes bench at ss_cold, signoff run of 2026-12-22; a scratch run with reset codes gave 15.6 V 4 ns after the loss). The same run left 2.08 mA flowing from vdrain 70 ns after the loss. This is not fixed yet. The on-time limit named above would cut such a pulse.
 
-**The lossy zero-voltage optimum puts the peak over 6.6 V at 1.65 V.** At the capacitance code with the least turn-on voltage the drain peaks at 4.1 to 4.5 times vdrain, so with the drain at 1.65 V the peak is 6.8 to 7.4 V at every corner (pa bench, signoff run of 2026-12-22). More capacitance lowers the peak but raises the turn-on voltage, and no code meets both at ff_hot. This is not fixed yet.
+**The lossy zero-voltage optimum puts the peak over 6.6 V at 1.65 V.** At the capacitance code with the least turn-on voltage the drain peaks at 4.1 to 4.7 times vdrain, so with the drain at 1.65 V the peak is 6.76 to 7.79 V over the corners (pa bench, signoff run of 2026-12-22). More capacitance lowers the peak but raises the turn-on voltage, and no code meets both at ff_hot. This is not fixed yet.
 
 ## Benches
 
