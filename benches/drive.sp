@@ -62,11 +62,6 @@ let at_test = (corner_vdd eq 3.3) and (corner_vdrain eq 1.5) and ($temp eq 27)
 * sweep is read at the test condition's code. Mismatch stays the same across reset.
 if at_test
   run
-  let gate0 = v(xcore.gate0)
-  let gate1 = v(xcore.gate1)
-  let gate2 = v(xcore.gate2)
-  let gate3 = v(xcore.gate3)
-  wrdata drive_test.txt trim0 trim1 trim2 gate0 gate1 gate2 gate3
 else
   alterparam vdd=3.3
   alterparam vdrain=1.5
@@ -89,4 +84,7 @@ let gate1 = v(xcore.gate1)
 let gate2 = v(xcore.gate2)
 let gate3 = v(xcore.gate3)
 wrdata drive.txt trim0 trim1 trim2 gate0 gate1 gate2 gate3
+if at_test
+  wrdata drive_test.txt trim0 trim1 trim2 gate0 gate1 gate2 gate3
+end
 .endc
