@@ -4,17 +4,12 @@ import pytest
 from classe import measure
 from classe.measure import MeasureError
 
-PERIOD = 1 / 433.92e6
+from signals import PERIOD, clock
 
 
-def square(duty, count=6, delay=0.0, rise=50e-12, step=1e-12, high=3.3):
-    """A trapezoid clock with linear edges; duty is measured at half height."""
-    time = np.arange(0, count * PERIOD, step)
-    edge = rise / PERIOD
-    phase = ((time - delay) / PERIOD + edge / 2) % 1.0 - edge / 2
-    on = duty * PERIOD
-    level = np.clip(np.minimum((phase + edge / 2) / edge, (on / PERIOD + edge / 2 - phase) / edge), 0, 1)
-    return time, high * level
+def square(duty, count=6, delay=0.0):
+    time = np.arange(0, count * PERIOD, 1e-12)
+    return time, clock(time, duty, delay, edge=50e-12)
 
 
 def test_crossings_of_a_sine():

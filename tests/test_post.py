@@ -2,16 +2,9 @@ import numpy as np
 import pytest
 
 from classe import post
+from signals import PERIOD, clock
 
-PERIOD = post.PERIOD
 SUPPLY = 3.3
-
-
-def clock(time, duty, delay=0.0, edge=40e-12):
-    width = edge / PERIOD
-    phase = ((time - delay) / PERIOD + width / 2) % 1.0 - width / 2
-    level = np.minimum((phase + width / 2) / width, (duty + width / 2 - phase) / width)
-    return SUPPLY * np.clip(level, 0, 1)
 
 
 def write(path, columns):
