@@ -3,6 +3,7 @@
 .include ../circuits/squarer.spice
 .include ../circuits/duty_trim.spice
 .include ../circuits/supply_decap.spice
+.include ../circuits/quiet_rail.spice
 
 * vdrv ramp through the bond wire
 vsupply supply 0 pwl(0 0 100n {vdd})
@@ -15,8 +16,9 @@ vrf source 0 sin(0 0.632 433.92meg)
 rsource source rf_in 50
 
 * en and the high trim bit follow the supply, reset code 4
-xsquarer rf_in square vdrv vdrv 0 squarer
-xtrim square trimmed 0 0 vdrv vdrv vdrv 0 duty_trim
+xrail vdrv quiet 0 quiet_rail
+xsquarer rf_in square vdrv quiet 0 squarer
+xtrim square trimmed 0 0 vdrv vdrv quiet vdrv 0 duty_trim
 cw_square square 0 4f
 cw_trimmed trimmed 0 4f
 

@@ -5,11 +5,13 @@
 .include finger_driver.spice
 .include output_stage.spice
 .include supply_decap.spice
+.include quiet_rail.spice
 
 .subckt pa_core rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 en drain vdrv vss
 
-xsquarer rf_in square en vdrv vss squarer
-xtrim square trimmed trim0 trim1 trim2 en vdrv vss duty_trim
+xrail vdrv quiet vss quiet_rail
+xsquarer rf_in square en quiet vss squarer
+xtrim square trimmed trim0 trim1 trim2 en quiet vdrv vss duty_trim
 xtaper trimmed split vdrv vss driver_taper
 
 * finger drivers, one per switch group
