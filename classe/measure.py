@@ -145,3 +145,56 @@ def trim_span(duties):
     points = np.asarray(duties) * 100
     steps = np.diff(points)
     return float(points[-1] - points[0]), float(np.max(np.abs(steps)))
+
+
+def settle_to_final(time, values, share=0.01, least_final=0.1):
+    """First time after which values stay within share of their last value, to the end of the record.
+
+    The last tenth of the record must already lie inside the band, so a record that ends still moving
+    does not pass, and a final value under least_final (in the values' unit) is taken as no start-up.
+    """
+    final = float(values[-1])
+    if abs(final) < least_final:
+        raise MeasureError(f"the record ends at {final:g}, under {least_final:g}: nothing started")
+    outside = np.nonzero(np.abs(values - final) > share * abs(final))[0]
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if time[last] > time[0] + 0.9 * (time[-1] - time[0]):
+        raise MeasureError(f"still outside {100 * share:g}% of the final value in the last tenth of the record")
+    return float(time[last + 1])
+
+
+def overshoot(time, values, step_time):
+    """Peak overshoot of a step response after step_time, as a share of the step, with the step's size.
+
+    The step runs from the mean of the record before step_time to its last value, and its sign is taken
+    from those two, so a falling response is read as well as a rising one.
+    """
+    before = values[time < step_time]
+    after = values[time >= step_time]
+    if len(before) < 2 or len(after) < 2:
+        raise MeasureError("a step response needs samples before and after the step")
+    start, final = float(np.mean(before)), float(after[-1])
+    step = final - start
+    if abs(step) <= 1e-9 * max(abs(start), abs(final), 1.0):
+        raise MeasureError("the response shows no step")
+    beyond = (after - final) / step
+    return max(float(np.max(beyond)), 0.0), step
+
+
+def phase_margin_from_overshoot(share):
+    """Phase margin, in degrees, of the two-pole loop whose closed-loop step overshoots by share.
+
+    A response with no overshoot has a damping ratio of 1 or more, and its margin is given as the
+    76.3 degrees of that ratio, a lower bound.
+    """
+    if share < 0 or share >= 1:
+        raise MeasureError(f"an overshoot of {share:g} is outside 0 to 1")
+    if share == 0:
+        damping = 1.0
+    else:
+        damping = -np.log(share) / np.sqrt(np.pi ** 2 + np.log(share) ** 2)
+        damping = min(damping, 1.0)
+    margin = np.arctan(2 * damping / np.sqrt(np.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2))
+    return float(np.degrees(margin))

@@ -146,3 +146,60 @@ def test_trim_span_and_step():
     span, step = measure.trim_span(duties[::-1])
     assert span == pytest.approx(-10.6)
     assert step == pytest.approx(1.6)
+
+
+def second_order_step(damping, natural=2 * np.pi * 1e6, size=0.2, start=1.0, delay=1e-6):
+    time = np.linspace(0, 20e-6, 40001)
+    after = np.clip(time - delay, 0, None)
+    if damping < 1:
+        damped = natural * np.sqrt(1 - damping ** 2)
+        phase = np.arccos(damping)
+        shape = 1 - np.exp(-damping * natural * after) * np.sin(damped * after + phase) / np.sqrt(1 - damping ** 2)
+    else:
+        shape = 1 - (1 + natural * after) * np.exp(-natural * after)
+    return time, start + size * np.where(time >= delay, shape, 0.0)
+
+
+def test_overshoot_of_a_known_second_order_step():
+    time, values = second_order_step(0.5)
+    share, step = measure.overshoot(time, values, 1e-6)
+    assert share == pytest.approx(np.exp(-np.pi * 0.5 / np.sqrt(0.75)), rel=0.01)
+    assert step == pytest.approx(0.2, rel=1e-3)
+
+
+def test_overshoot_of_a_falling_step():
+    time, values = second_order_step(0.3, size=-0.5)
+    share, step = measure.overshoot(time, values, 1e-6)
+    assert share == pytest.approx(np.exp(-np.pi * 0.3 / np.sqrt(0.91)), rel=0.01)
+    assert step == pytest.approx(-0.5, rel=1e-3)
+
+
+def test_overshoot_needs_a_step():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.overshoot(time, np.full(1001, 1.2), 0.5e-6)
+
+
+def test_phase_margin_from_overshoot():
+    # damping 0.5 gives 51.8 degrees and 16.3% overshoot; damping 0.7 gives 65.2 degrees
+    assert measure.phase_margin_from_overshoot(0.163) == pytest.approx(51.8, abs=0.3)
+    assert measure.phase_margin_from_overshoot(np.exp(-np.pi * 0.7 / np.sqrt(0.51))) == pytest.approx(65.2, abs=0.3)
+    assert measure.phase_margin_from_overshoot(0.0) == pytest.approx(76.3, abs=0.1)
+    with pytest.raises(MeasureError):
+        measure.phase_margin_from_overshoot(1.2)
+
+
+def test_settle_to_final_of_an_exponential():
+    time = np.linspace(0, 10e-6, 10001)
+    values = 1.5 * (1 - np.exp(-time / 1e-6))
+    # within 1% of the last value once exp(-t) < 0.01 (the last value is itself 4.5e-5 short)
+    expected = -1e-6 * np.log(0.01 * (1 - np.exp(-10)) + np.exp(-10))
+    assert measure.settle_to_final(time, values) == pytest.approx(expected, abs=2e-9)
+
+
+def test_settle_to_final_refuses_what_never_starts_or_settles():
+    time = np.linspace(0, 10e-6, 10001)
+    with pytest.raises(MeasureError, match="nothing started"):
+        measure.settle_to_final(time, np.zeros_like(time))
+    with pytest.raises(MeasureError, match="last tenth"):
+        measure.settle_to_final(time, 1 + 0.1 * np.sin(2 * np.pi * time / 1e-6))

@@ -1,0 +1,37 @@
+* duty trim starving reference: loop phase margin from a small current step
+* ngspice can't open the loop inside the cell without an ideal probe in it, so we step a small
+* current into the loop's high-impedance node and read the closed-loop response of the reference
+* voltage. Its overshoot gives the damping, and so the phase margin of an equivalent two-pole loop.
+.param vdd=3.3 vdrain=1.5
+.include ../circuits/duty_trim.spice
+.include ../circuits/quiet_rail.spice
+.include ../circuits/supply_decap.spice
+.include ../circuits/driver_taper.spice
+
+vsupply supply 0 {vdd}
+lbond supply bond 1n
+rbond bond vdrv 0.2
+xdecouple vdrv 0 supply_decap
+xrail vdrv quiet 0 quiet_rail
+
+rin in 0 1k
+ren vdrv en 1k
+rtrim2 vdrv trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+xtrim in trimmed trim0 trim1 trim2 en quiet vdrv 0 duty_trim
+xtaper trimmed split vdrv 0 driver_taper
+
+* 50 nA into the loop node at 300 ns, with a 1 ns edge
+istep 0 xtrim.vloop pwl(0 0 300n 0 301n 50n)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xtrim.vref
+tran 0.5n 1500n
+let vref = v(xtrim.vref)
+wrdata reference_loop.txt vref
+.endc
+.end
