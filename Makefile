@@ -21,14 +21,32 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits non-zero on FAIL and ERROR; OPEN means every failure is on signoff/pending
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/output_stage.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/output_stage.tcl </dev/null
+	test -s build/layout/output_stage.gds
+
+# each block's shortest bench once at the crossings of the ranges, outside CI (doc/corner_crossings.md)
+CROSSINGS := ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low,sf,fs,ff_passives_high,ss_passives_low
+.PHONY: crossings
+crossings: venv layout
+	signoff sim benches/crossings.toml startup loop reference_startup reference_loop rest drive pa \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# signoff sim exits non-zero when a row misses at tt; the figures it printed are still complete
 sim: venv
-	signoff sim signoff/dufclassedrive.toml pa --corner tt --out build/sim/pa
+	@status=0; signoff sim signoff/dufclassedrive.toml pa --corner tt --out build/sim/pa || status=$$?; \
+	echo "waveforms (pa.txt), deck and log: build/sim/pa/spec/pa/tt"; \
+	if [ $$status -ne 0 ]; then echo "make sim: exit $$status, a row of the pa bench misses at tt (listed in signoff/pending)"; fi; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -19,14 +19,19 @@ ren en_source en 1k
 xcore rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 en drain vdrv 0 pa_core
 
 vdrain vdrain 0 {vdrain}
-xload drain vdrain out 0 load_network
+xload load_in vdrain out 0 load_network
 rload out 0 50
+
+* shunt-capacitance reading: a 1 A small-signal current into the drain, of which vsense carries the
+* load network's share; both are zero in the transients
+iprobe 0 drain dc 0 ac 1
+vsense drain load_in 0
 
 .include trim_search.inc
 
 * 200 ns: the chain settles from rest, then the last 20 periods are read
 .control
-save drain out source rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3 i(vdrain) i(vsupply)
+save drain out source rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3 i(vdrain) i(vsupply) i(vsense)
 tran 2p 200n 0 5p
 let gate0 = v(xcore.gate0)
 let gate1 = v(xcore.gate1)
@@ -35,4 +40,15 @@ let gate3 = v(xcore.gate3)
 let idrain = i(vdrain)
 let idrive = i(vsupply)
 wrdata pa.txt drain out source rf_in idrain idrive trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 gate0 gate1 gate2 gate3
+
+* Shunt capacitance at the codes held: en low holds the gates low, RF is off at the operating point and
+* the drain sits at vdrain through the feed coil. The core's share of the probe's current, over the
+* drain voltage, is the admittance of the output stage's drain node (with the core's wires) at the carrier.
+alter ven dc = 0
+ac lin 1 433.92meg 433.92meg
+let drain_re = real(v(drain))
+let drain_im = imag(v(drain))
+let load_re = real(i(vsense))
+let load_im = imag(i(vsense))
+wrdata shunt.txt drain_re drain_im load_re load_im
 .endc

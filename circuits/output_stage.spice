@@ -19,21 +19,42 @@ xsw1 drain gate1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 nf=30 ad=21.75
 xsw2 drain gate2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
 xsw3 drain gate3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
 
+* neutralization
+* One cap_mim_m3_1 from each last stage's input, which moves opposite to its gate, to the drain: it
+* takes back the charge that the switch's gate-drain capacitance lifts the drain by while the gate
+* rises to threshold. 30 fF each (3.72 x 3.72 um), top plate on the input, bottom plate on the drain.
+xcn0 in0 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xcn1 in1 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xcn2 in2 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xcn3 in3 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+
 * fixed shunt capacitance
-* 202 fF: ctrim code 4 gives the least turn-on voltage at 50% duty, tt
-xcfix drain vss sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+* 256 fF (11.25 x 11.25 um): with the switch, the neutralization and the off slices the drain
+* carries 0.70 pF at code 0 and 0.93 pF at code 7 at tt (0.77 to 1.03 pF at ss, 0.65 to 0.83 pF
+* at ff, small-signal at 1.5 V with the gates low). The capacitance rule picks code 3 at tt, 0.80 pF.
+xcfix drain vss sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
 
 * ctrim bank
-* An off slice floats and follows the drain (about -0.45 V to 5.2 V at tt),
-* so the trim switch's drain and the MIM top plate face the slice node. The
-* bottom plate sits on the drain, where its substrate capacitance is harmless.
-* 43, 86 and 173 fF slices on 24, 48 and 96 um switches (94, 47 and 23 ohm at tt)
-xcs0 slice0 drain sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* An off slice floats and follows the drain, so the trim switch's drain and the MIM top plate face
+* the slice node. The bottom plate sits on the drain, where its substrate capacitance is harmless.
+* Seven identical units, each a 41 fF MIM (4.38 x 4.38 um) and a 24 um switch in 4 fingers: bit 0
+* switches one unit, bit 1 two and bit 2 four, so both the capacitance and the switch resistance are
+* exactly 1:2:4. An off unit still adds its MIM in series with the switch's drain junction, so a
+* step is 32 fF at tt, about 3.5% of the peak.
+xcs0 slice0 drain sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
 xms0 slice0 ctrim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xcs1 slice1 drain sky130_fd_pr__cap_mim_m3_1 w=4.5 l=9.15
-xms1 slice1 ctrim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xcs2 slice2 drain sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15
-xms2 slice2 ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xcs1a slice1a drain sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+xms1a slice1a ctrim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xcs1b slice1b drain sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+xms1b slice1b ctrim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xcs2a slice2a drain sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+xms2a slice2a ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xcs2b slice2b drain sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+xms2b slice2b ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xcs2c slice2c drain sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+xms2c slice2c ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xcs2d slice2d drain sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+xms2d slice2d ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * wire estimates
 cw_gate0 gate0 vss 5f

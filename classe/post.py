@@ -59,8 +59,17 @@ def nearest_half(readings):
     return min(readings, key=lambda code: abs(np.mean(readings[code][1]) - 0.5))
 
 
+def half_step(mean_duty, code):
+    """Half the larger step, in points, between a code and its neighbours in a sweep of mean duties."""
+    steps = [abs(mean_duty[other] - mean_duty[code]) for other in (code - 1, code + 1) if 0 <= other < len(mean_duty)]
+    if not steps:
+        raise MeasureError("a half step needs a code with a neighbour")
+    return 50 * max(steps)
+
+
 def drive(folder, supply):
-    chosen = nearest_half(duty_sweep(folder / "drive_test.txt", TEST_SUPPLY))
+    test = duty_sweep(folder / "drive_test.txt", TEST_SUPPLY)
+    chosen = nearest_half(test)
     readings = duty_sweep(folder / "drive.txt", supply)
     mean_duty = [float(np.mean(readings[code][1])) for code in range(8)]
     window, duties = readings[chosen]
@@ -74,7 +83,39 @@ def drive(folder, supply):
         "skew_ps": measure.skew(gates, supply / 2) * 1e12,
         "trim_span_pts": span,
         "trim_step_max_pts": step,
+        "half_step_pts": half_step([float(np.mean(test[code][1])) for code in range(8)], chosen),
     }
+
+
+def shunt_capacitance(path):
+    """Shunt capacitance of the core's drain node, in farads, from the bench's small-signal reading.
+
+    The bench injects a 1 A small-signal current into the drain at the carrier. The load network's
+    share flows through a sense source, so the core takes the rest; its admittance is that current
+    over the drain voltage, and the capacitance is the admittance's imaginary part over omega.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such reading file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise WaveformError(f"{path}: holds {len(lines)} lines, too few for a reading")
+    header = [name.lower() for name in lines[0]]
+    try:
+        row = [float(word) for word in lines[-1]]
+    except ValueError as error:
+        raise WaveformError(f"{path}: the reading is not all numbers ({error})") from None
+    if len(row) != len(header):
+        raise WaveformError(f"{path}: the reading has {len(row)} values for {len(header)} names")
+    values = dict(zip(header, row))
+    missing = [name for name in ("frequency", "drain_re", "drain_im", "load_re", "load_im") if name not in values]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
+    drain = complex(values["drain_re"], values["drain_im"])
+    if values["frequency"] <= 0 or abs(drain) == 0:
+        raise MeasureError(f"{path}: a reading at {values['frequency']:g} Hz with {abs(drain):g} V on the drain")
+    core = (1 - complex(values["load_re"], values["load_im"])) / drain
+    return core.imag / (2 * np.pi * values["frequency"])
 
 
 def pa(folder, supply, drain_supply):
@@ -96,6 +137,7 @@ def pa(folder, supply, drain_supply):
 
     gates = [final[gate] for gate in GATES]
     turn_on = measure.turn_on_voltage(final.time, final["drain"], gates, SWITCH_THRESHOLD)
+    shunt = shunt_capacitance(folder / "shunt.txt")
     return {
         "pout_dbm": measure.dbm(output),
         "drain_efficiency_pct": 100 * output / drain_power,
@@ -106,12 +148,33 @@ def pa(folder, supply, drain_supply):
         "trim_code": duty_code,
         "ctrim_code": cap_code,
         "duty_pct": 100 * float(np.mean(gate_duties(final, supply))),
+        "shunt_pf": shunt * 1e12,
     }
 
 
 def startup(folder, supply):
     wave = load(folder / "startup.txt", ("out",))
     return {"settle_us": measure.settle_time(wave.time, wave["out"], supply / 2) * 1e6}
+
+
+STEP_TIME = 300e-9
+
+
+def reference_startup(folder):
+    wave = load(folder / "reference_startup.txt", ("vbn", "vbp"))
+    settle = max(measure.settle_to_final(wave.time, wave[name]) for name in ("vbn", "vbp"))
+    return {"settle_us": settle * 1e6}
+
+
+def reference_loop(folder):
+    wave = load(folder / "reference_loop.txt", ("vref",))
+    start = wave.window(STEP_TIME - 100e-9, wave.time[-1])
+    share, step = measure.overshoot(start.time, start["vref"], STEP_TIME)
+    return {
+        "overshoot_pct": 100 * share,
+        "step_mv": 1e3 * step,
+        "phase_margin_deg": measure.phase_margin_from_overshoot(share),
+    }
 
 
 def environment(name):
@@ -132,6 +195,8 @@ BENCHES = {
     "drive": lambda folder: drive(folder, parameter("vdd")),
     "pa": lambda folder: pa(folder, parameter("vdd"), parameter("vdrain")),
     "startup": lambda folder: startup(folder, parameter("vdd")),
+    "reference_startup": reference_startup,
+    "reference_loop": reference_loop,
 }
 
 

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -55,6 +58,7 @@ def test_drive_figures(tmp_path):
     assert figures["skew_ps"] == pytest.approx(6.6 + 7.9, abs=0.3)
     assert figures["trim_span_pts"] == pytest.approx(10.15, abs=0.05)
     assert figures["trim_step_max_pts"] == pytest.approx(1.45, abs=0.05)
+    assert figures["half_step_pts"] == pytest.approx(0.725, abs=0.03)
 
 
 def test_drive_worst_gate_in_either_order(tmp_path):
@@ -96,8 +100,24 @@ def pa_columns(drain_supply=1.5, amplitude=0.8, duty_code=5, cap_code=2):
     return columns
 
 
+def write_shunt(folder, capacitance=0.75e-12, conductance=2e-4, load=complex(1 / 307.1, -2e-3),
+                frequency=433.92e6):
+    """The probe's reading on a core of known admittance beside a load network of known admittance."""
+    core = complex(conductance, 2 * np.pi * frequency * capacitance)
+    drain = 1 / (core + load)
+    current = drain * load
+    with open(folder / "shunt.txt", "w") as handle:
+        handle.write("frequency drain_re drain_im load_re load_im\n")
+        handle.write(f"{frequency:.10e} {drain.real:.10e} {drain.imag:.10e} {current.real:.10e} {current.imag:.10e}\n")
+
+
+def write_pa(folder, columns, **shunt):
+    write(folder / "pa.txt", columns)
+    write_shunt(folder, **shunt)
+
+
 def test_pa_figures(tmp_path):
-    write(tmp_path / "pa.txt", pa_columns())
+    write_pa(tmp_path, pa_columns())
     figures = post.pa(tmp_path, SUPPLY, 1.5)
     output = 0.8 ** 2 / 100
     input_power = np.mean(0.5 * np.sin(np.linspace(0, 2 * np.pi, 100001)) ** 2 * (0.632 - 0.5) / 50)
@@ -109,10 +129,34 @@ def test_pa_figures(tmp_path):
     assert figures["trim_code"] == 5
     assert figures["ctrim_code"] == 2
     assert figures["duty_pct"] == pytest.approx(50.0, abs=0.05)
+    assert figures["shunt_pf"] == pytest.approx(0.75, rel=1e-6)
+
+
+def test_shunt_capacitance_leaves_out_the_load(tmp_path):
+    # a resonant load and a lossy core: only the core's susceptance counts
+    write_shunt(tmp_path, capacitance=0.655e-12, conductance=1e-3, load=complex(2e-3, 5e-3))
+    assert post.shunt_capacitance(tmp_path / "shunt.txt") == pytest.approx(0.655e-12, rel=1e-6)
+
+
+def test_shunt_capacitance_at_another_frequency(tmp_path):
+    write_shunt(tmp_path, capacitance=0.8e-12, frequency=1e6)
+    assert post.shunt_capacitance(tmp_path / "shunt.txt") == pytest.approx(0.8e-12, rel=1e-6)
+
+
+def test_shunt_capacitance_refuses_a_short_reading(tmp_path):
+    (tmp_path / "shunt.txt").write_text("frequency drain_re drain_im load_re\n4.3392e8 1 0 0\n")
+    with pytest.raises(post.WaveformError, match="load_im"):
+        post.shunt_capacitance(tmp_path / "shunt.txt")
+
+
+def test_pa_needs_the_shunt_reading(tmp_path):
+    write(tmp_path / "pa.txt", pa_columns())
+    with pytest.raises(post.WaveformError, match="shunt.txt"):
+        post.pa(tmp_path, SUPPLY, 1.5)
 
 
 def test_pa_turn_on_is_the_worst_gate_in_percent(tmp_path):
-    write(tmp_path / "pa.txt", pa_columns())
+    write_pa(tmp_path, pa_columns())
     figures = post.pa(tmp_path, SUPPLY, 1.5)
     # gate k rises 0.02 k periods before the drain minimum; the last gate sees the most voltage
     rise = -0.06 + 40e-12 / PERIOD * (0.8 / SUPPLY - 0.5)
@@ -123,7 +167,7 @@ def test_pa_turn_on_is_the_worst_gate_in_percent(tmp_path):
 def test_pa_refuses_a_supply_that_delivers_nothing(tmp_path):
     columns = pa_columns()
     columns["idrain"] = -columns["idrain"]
-    write(tmp_path / "pa.txt", columns)
+    write_pa(tmp_path, columns)
     with pytest.raises(post.MeasureError, match="positive"):
         post.pa(tmp_path, SUPPLY, 1.5)
 
@@ -176,3 +220,21 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
 
 def test_main_refuses_an_unknown_bench():
     assert post.main(["nobench"]) == 2
+
+
+def test_search_and_post_share_the_switch_threshold():
+    # the capacitance search in the deck and the pa figures read turn-on at the same gate level
+    deck = (Path(__file__).parent.parent / "benches" / "trim_search.inc").read_text()
+    found = re.search(r"^\.param switch_threshold=(\S+)", deck, re.M)
+    assert found, "trim_search.inc sets no switch_threshold"
+    assert float(found.group(1)) == post.SWITCH_THRESHOLD
+
+
+def test_half_step_takes_the_larger_neighbour_in_either_order():
+    duties = [0.45, 0.47, 0.48, 0.495, 0.50, 0.52, 0.53, 0.56]
+    assert post.half_step(duties, 3) == pytest.approx(0.75)
+    assert post.half_step(duties[::-1], 4) == pytest.approx(0.75)
+    assert post.half_step(duties, 0) == pytest.approx(1.0)
+    assert post.half_step(duties, 7) == pytest.approx(1.5)
+    with pytest.raises(post.MeasureError):
+        post.half_step([0.5], 0)
