@@ -32,7 +32,7 @@ xcn3 in3 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 * 256 fF (11.25 x 11.25 um): with the switch, the neutralization and the off slices the drain
 * carries 0.70 pF at code 0 and 0.93 pF at code 7 at tt (0.77 to 1.03 pF at ss, 0.65 to 0.83 pF
 * at ff, small-signal at 1.5 V with the gates low). The capacitance rule picks code 3 at tt, 0.80 pF.
-xcfix drain vss sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+xcfix drain vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 * ctrim bank
 * An off slice floats and follows the drain, so the trim switch's drain and the MIM top plate face
@@ -55,12 +55,5 @@ xcs2c slice2c drain sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
 xms2c slice2c ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcs2d slice2d drain sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
 xms2d slice2d ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-
-* wire estimates
-cw_gate0 gate0 vss 5f
-cw_gate1 gate1 vss 5f
-cw_gate2 gate2 vss 5f
-cw_gate3 gate3 vss 5f
-cw_drain drain vss 20f
 
 .ends output_stage

@@ -8,7 +8,7 @@ set segment {w 6.25 l 0.5 nf 6}
 set order {0 1 2 3 3 2 1 0}
 set pstage {w 5 l 0.5 nf 24}
 set nstage {w 5 l 0.5 nf 8}
-set fixed {w 11.25 l 11.25}
+set fixed {w 7.2 l 7.2}
 set neutral {w 3.72 l 3.72}
 set unit {w 4.38 l 4.38}
 set unit_switch {w 6 l 0.5 nf 4}
