@@ -29,9 +29,10 @@ xcn2 in2 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 xcn3 in3 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
 * fixed shunt capacitance
-* 256 fF (11.25 x 11.25 um): with the switch, the neutralization and the off slices the drain
-* carries 0.70 pF at code 0 and 0.93 pF at code 7 at tt (0.77 to 1.03 pF at ss, 0.65 to 0.83 pF
-* at ff, small-signal at 1.5 V with the gates low). The capacitance rule picks code 3 at tt, 0.80 pF.
+* 7.2 x 7.2 um, about 108 fF. The drawn drain adds about 85 fF of wiring and finger-to-finger
+* capacitance, so the extracted cell carries about 0.79 pF at code 3 at tt (small-signal at the
+* drain supply with the gates low), where the capacitance rule lands at tt with 1.5 codes of margin
+* to either end over the corners.
 xcfix drain vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 * ctrim bank
