@@ -16,6 +16,28 @@ Failures met while building the core, each with its cause and the fix. Figures n
 
 **A 5 V nfet of 18 um in 3 fingers stops ngspice.** The kit's continuous model gives a negative pclm for some widths with several fingers (seen at 16, 18 and 20 um). Each device size in the cells was simulated once to check that none lands there.
 
+**Without neutralization no capacitance code met both the peak and the turn-on rule.** With the first cut's bank only code 7 stayed under 3.85 times vdrain (3.78), and its turn-on voltage was 13.4% at the duty code and 16.2% one code shorter (scratch ctrim sweep at tt). A finer bank of the same total left every code under the peak bound at 12.9% or more. The switch's gate-drain capacitance lifts the drain while the gate rises to threshold, so we added one 30 fF cap_mim_m3_1 from each last stage's input, which moves opposite to its gate, to the drain. At 0.764 pF in all the drain at turn-on moved by +0.20, +0.006 and -0.08 V with 0, 20 and 30 fF a finger, and with 30 fF the same code read 3.68 times vdrain and 1.5% (scratch runs at tt). 30 fF slightly over-neutralizes, which puts the shorter and the longer duty code on either side of zero.
+
+**The bank is now seven identical units.** Each unit is a 41 fF MIM on a 24 um switch, bit 0 switches one unit, bit 1 two and bit 2 four, so both the capacitance and the switch resistance are exactly 1:2:4. An off unit still adds its MIM in series with the switch's drain junction, so a step is about 32 fF at tt, 3.5% of the peak.
+
+**A longer duty raised the turn-on voltage faster than a shorter one.** The trim moves mostly the rising gate edge (5 to 8 degrees of carrier a code against about 1 degree for the falling edge), so a longer duty turns the switch on earlier, before the drain has come down. With the search reading the duty code and one code shorter, ss dies took one capacitance code more and read 21.8% at ss_hot with the gate duty at 53.3% (pa bench at ss_hot). The search now also reads one duty code longer and takes the least worst of the three, and ss_hot read 9.38% with the same drive chain (pa bench, first-cut squarer, schematic output stage).
+
+**The drawn drain carries about 85 fF more than its wire estimate.** The extracted drain has 105 fF to vss against the 20 fF estimate, most of it between the kit's own source and drain stripes, so the search moved from code 3 to code 1 at tt. The fixed MIM was cut from 11.25 to 7.2 um, which brings the chosen code back to 3 at tt with 0.79 pF in all (pa bench at tt on the extracted cell).
+
+**An undamped decoupling rang at 708 MHz.** The 51 pF of MIM behind the 1 nH bond wire had a Q of 21.5 (99 ohm peak). A res_generic_po of about 1.7 ohm in series with the MIM brings the Q to 1.8 to 2.7 over the passive corners (AC runs of the bond wire and the cell). res_high_po would need about 25 wide units in parallel for a few ohms, so the kit's generic poly is used there. The carrier ripple on vdrv stays at about 230 mV peak to peak at tt, with the 868 MHz part down from 98 to 76 mV.
+
+## Output stage layout
+
+**The kit's generators draw in Magic's current units.** With `units microns` set before a later `gencell_makecell`, an 8-finger NMOS came out 3 um wide with no guard ring. The script makes every device before it changes units. A Tcl procedure named `snap` did the same kind of damage, because it replaced a Magic command that the generators call.
+
+**An odd finger count adds drain junction.** Segments of 5 fingers of 5 um end on a drain stripe, which gives each group 26.1 um2 of drain area against the schematic's 21.75. Segments of 6 fingers of 6.25 um end on sources on both sides, and the extracted on-resistance at ss_hot went from 4.93 to 4.89 ohm.
+
+**A metal2 drain plate over the source stripes added about 53 fF.** The first drawing, with that plate and a wide metal3 spine under the trim units, had 158 fF from drain to vss. The drain now rises through one short via stack per stripe to narrow metal3 and metal4 plates, which gives 105 fF.
+
+**Wiring resistance is not extracted.** The configurations extract capacitance only. In a scratch copy with `parasitics = "rc"` the on-resistance read 4.88 ohm at tt and 6.19 ohm at ss_hot against 3.60 and 4.89 ohm with capacitance only, with about 11 mV of the 17 mV at 13 mA on vss inside the rows. This is listed in signoff/pending.
+
+**DRC and LVS faults met while drawing.** Via1 on the kit's 0.23 um stripes failed the one-direction enclosure rule, so the metal1 is widened to 0.26 um at each via stack. A 3.5 um source bus 0.21 um from a guard ring's metal1 broke the wide-metal spacing rule (met1.3b), so the buses now cover those strips. Metal3 within 1.34 um of a MIM in another cell broke capm.11 even where it was connected, and the gaps were widened. LVS once found the drain shorted to vss because the fixed MIM had been placed mirrored, which put its bottom-plate metal4 against the drain link.
+
 ## Drive chain
 
 **A series-switched starved inverter lost its trim.** With the current pools switched in series with the ramp node, each idle pool charged to its rail and dumped that charge onto the ramp at the next edge, which swamped the starved part of the delay (the span moved from 7 to 46 points when the unit current was halved, scratch runs at tt). Each pool is now steered between the ramp and a dump node by a differential pair. The pools then draw current all the time, so the duty trim takes about 220 uA from vdrv at idle (scratch runs at the four corners).
@@ -25,6 +47,32 @@ Failures met while building the core, each with its cause and the fix. Figures n
 **Multi-finger devices do not carry nf times the current of one finger.** The kit picks a transistor's model bin from its total width, so an nfet of w=1 nf=8 carries 1.71 times the current of eight separate 1 um fingers at tt and 2.17 times at ss_cold (scratch DC runs). The duty trim's ratioed legs and mirrors are therefore built from repeated single-finger units. The ctrim switches of the output stage still use 4, 8 and 16 fingers, so their resistances are not exactly in the ratio 1:2:4.
 
 **The split node was slow.** With a last taper stage of 36/108 um the split-node edges were 188/207 ps at tt. It was raised to 60/180 um, which gives 136/141 ps at tt and 174/181 ps at ss_hot.
+
+## Duty drift
+
+**The first cut's drift came from the squarer and from the trim stage's own threshold.** We ran the whole chain at trim code 4 with the drain held through the feed coil and 307 ohm, the bond wire and the quiet rail in place, and read the duty at the squarer output, at the trim output and at the gates (scratch deck run through `signoff sim` at tt, ss_cold and ff_hot with `--at vdd=3.0,3.3,3.6` and `--at temp=-40,85`, and at ss_cold, ss_hot and ff_hot as they stand). From the test condition on the same process to the corner, in points at the gates:
+
+| Share | ss to ss_cold | ss to ss_hot | ff to ff_hot |
+|---|---|---|---|
+| Squarer output | +1.03 | +2.01 | -1.52 |
+| Trim stage, measured in the chain | -0.10 | +0.88 | -0.31 |
+| Taper, finger drivers and last stages | -0.26 | -0.07 | +0.19 |
+| Gates, total | +0.67 | +2.82 | -1.64 |
+
+The squarer moved about 1.8 points for each 0.3 V of vdrv (at tt, 47.8%, 49.6% and 51.4% at 3.0, 3.3 and 3.6 V).
+
+**Within the chain the squarer's slow edge hid part of the trim stage's drift.** The squarer's output rose in 340 to 480 ps and fell in 170 to 240 ps, and the steering pairs switched on their own NMOS and PMOS thresholds. Driven instead from a clean 150 ps clock (scratch deck of the trim stage and the taper), the first cut's trim stage moved 0.55 points from 3.3 V to 3.0 V and 0.5 points from 27 C to 85 C at code 4 on ss, 1.02 points at ss_hot in all. An input buffer of two inverters in front of the steering pairs brought the in-chain figure at ss_hot from 0.88 to 0.38 points, but the clean-clock figure stayed at 1.06 points.
+
+**The trim stage's drift came from its restoring threshold on a slow ramp.** With fifteen always-on units a side, each starved edge took about 380 ps to reach the restoring gate's threshold, so the duty moved about 0.05 points per millivolt of threshold shift against the ramp's midpoint. Going from a 7 um to a 10 um PMOS in the NAND moved the duty by 3.1 points at the test condition. The NAND's pull-down, two NMOS in series with en below the ramp input, slowed by 43 ps from the test condition to ss_hot against 32 ps for its pull-up. Three changes took the drift at code 4 from 1.06 to 0.07 points at ss_hot and 0.04 points at ff_hot (clean-clock runs of each step):
+
+| Attempt | ss to ss_hot at code 4, points | Span at tt, points |
+|---|---|---|
+| First cut (15 always-on units, NAND) with the input buffer | +1.06 | 10.5 |
+| 4 always-on units of four times the current | +0.54 | 7.8 |
+| and a balanced restoring inverter (7/2.5 um), en holding the ramp low | +0.46 | 11.5 |
+| and the inverter at 5/2.5 um, no dump on the bit units | +0.07 | 11.4 |
+
+Fewer always-on units shorten the starved edges for the same span (the trim law is 1/(4+k), so the steps are about 1 point at the middle codes and 2 points at the ends). The balanced inverter has no series stack, and at 5/2.5 um its threshold keeps its place on the ramp over supply and temperature. The remaining drift follows the code, since the starved delay scales with vdrv at a fixed starving current: 0.02 to 0.07 points at codes 3 to 5, 0.2 to 0.4 points at codes 2 and 6 (ss_cold, ss_hot, ff_hot). The dies must therefore land on the middle codes. The trim now takes 0.54 mA from vdrv at rest (the always-on pools) against 0.22 mA before, and 52 uA from the quiet rail.
 
 ## Squarer
 
