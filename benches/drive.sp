@@ -4,7 +4,8 @@
 .param vdd=3.3 vdrain=1.5
 .param period=2.30457n
 .param hold={4*period}
-.param search=150n
+* the squarer's bias settles from rest within about 0.3 points of duty in 300 ns on ss
+.param search=300n
 .csparam corner_supply={vdd}
 .csparam corner_drain={vdrain}
 
@@ -44,8 +45,10 @@ rfeed feed drain 7.5
 rload drain load 307.1
 cload load 0 20p
 
-* search ends at search + 8 hold = 223.75 ns
-.tran 2p 223.75n 0 5p
+* search ends at search + 8 hold = 373.75 ns
+* A 20 ps largest step reads the duty within 0.02 points and the skew within 0.02 ps of a 5 ps
+* step (ss_hot, extracted output stage) in a quarter of the time.
+.tran 10p 373.75n 0 20p
 
 .control
 set num_threads=1

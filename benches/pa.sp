@@ -29,10 +29,11 @@ vsense drain load_in 0
 
 .include trim_search.inc
 
-* 200 ns: the chain settles from rest, then the last 20 periods are read
+* 350 ns: the chain settles from rest, then the last 20 periods are read
 .control
 save drain out source rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3 i(vdrain) i(vsupply) i(vsense)
-tran 2p 200n 0 5p
+* 10 ps largest step here and in the search: 20 ps moved the turn-on reading by 0.3% of vdrain at tt
+tran 5p 350n 0 10p
 let gate0 = v(xcore.gate0)
 let gate1 = v(xcore.gate1)
 let gate2 = v(xcore.gate2)

@@ -13,7 +13,8 @@
 
 .param period=2.30457n
 .param duty_hold={4*period}
-.param duty_search=150n
+* the squarer's bias settles from rest within about 0.3 points of duty in 300 ns on ss
+.param duty_search=300n
 * Each capacitance code: cap_main at the duty code, then cap_short one duty code shorter and cap_long
 * one longer. After a capacitance step the turn-on voltage settles within about 6 periods (resonator
 * time constant 3.7 ns); after a duty step the gate duty itself takes about 4 periods, then the
@@ -22,7 +23,7 @@
 .param cap_short=16n
 .param cap_long=16n
 .param cap_window={cap_main+cap_short+cap_long}
-.param cap_search=226n
+.param cap_search=376n
 .param switch_threshold=0.8
 .param peak_ratio=3.85
 .param searching=1
@@ -97,9 +98,10 @@ alterparam vdrain=$&test_vdrain
 reset
 option temp=27
 save drain xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3
-stop when time = 224n
+* end of the duty search: duty_search + 8 duty_hold
+stop when time = 374n
 let search_stop = cap_search + 8 * cap_window + 0.5n
-tran 2p $&search_stop 0 5p
+tran 5p $&search_stop 0 10p
 
 * duty code: mean gate duty nearest 50%, each code read over its last two periods
 let gate_level = 1.65

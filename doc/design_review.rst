@@ -5,7 +5,11 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 below gives the case that broke the plan, how bad it was, what was changed, and the bench or run that
 now covers it. Rows R1 to R7 come from the first review of the architecture. Rows S1 to S5 come from a
 second reading of the plan and the specification, and each was checked with the shortest simulation
-that could show it.
+that could show it. Rows R8 to R12 come from the review of the architecture's second revision, which
+read the first cut's netlists, results and waveforms. Rows T1 to T4 come from one outside reading of
+the second revision as built (the duty trim with four always-on units, the capacitance search that
+reads a shorter and a longer duty code, the neutralized output stage and its drawn drain), which
+worked through hand calculation and eleven short simulations at fixed corners, with no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +106,76 @@ that could show it.
      - The starving current is set by a Vgs/R reference, so the span moves by only 1.12 times over
        the corners (13.0 points at ff_hot, 14.5 at ss_hot, largest step 2.16 points, scratch sweeps).
      - drive bench: trim_span_pts and trim_step_max_pts at every corner, duty_trim_span at tt
+   * - R8
+     - rf_detect read RF from edges at the squarer's output, while run low held the squarer's bias at
+       vss, so the squarer never toggled and run never rose. RF returning after a loss could not
+       restart the core either.
+     - high
+     - rf_detect senses RF at rf_in through its own coupling capacitor, ahead of the squarer's bias
+       clamp, and never waits for the squarer.
+     - modes bench: mode_peak_drain, switch_rating and the output power after RF returns with en
+       high, at every corner
+   * - R9
+     - The first cut's peak spread at ss came from the capacitance code that the search picked
+       (about 0.57 pF in all), not from the duty drift.
+     - high
+     - Neutralizing MIMs from each last stage's input to the drain, a bank of seven identical units,
+       and a search that rejects codes whose peak passes 3.85 times vdrain. Every pa run prints the
+       chosen total shunt capacitance (shunt_pf).
+     - pa bench: peak_drain_voltage and pout_low_drain at every corner, shunt_pf printed
+   * - R10
+     - A 3-bit trim could not close the duty budget with every step under 1.45 points and the first
+       cut's 1.34-point trim drift.
+     - medium to high
+     - Quantization counted at the codes where dies land, drift shares of 0.25, 0.3 and 0.15 points,
+       0.1 point of margin. The trim stage was rebuilt for drift (four always-on units, balanced
+       restoring inverter), which took its drift at code 4 from 1.06 to 0.07 points at ss_hot.
+     - drive bench: duty_error under mismatch at every corner, half_step_pts and trim_code printed;
+       the drift split in the design notes
+   * - R11
+     - Where the drain is still positive at turn-on a shorter duty raises the turn-on voltage, so the
+       capacitance code chosen at 50% could fail the row after the duty drifts.
+     - medium
+     - The search also reads one duty code shorter. It reads one code longer as well, because in
+       this chain the trim moves mostly the rising gate edge and a longer duty raised the turn-on
+       voltage faster (21.8% at ss_hot with the shorter code alone).
+     - pa bench: turn_on_voltage at ff_hot and ss_hot, codes printed
+   * - R12
+     - Carrier ripple on vdrv (about 0.2 V) moved the squarer's two crossings differently, about 1.3
+       points of duty.
+     - medium
+     - The squarer and the trim's starving reference run from a quiet rail, res_high_po and 40 pF of
+       MIM from vdrv.
+     - drive bench: duty_error at ff_hot and ss_hot; ripple on the quiet rail in the design notes
+   * - T1
+     - With the first-cut squarer the chain carried about +2.5 points at reset code 4, so nominal
+       dies landed at codes 1 to 3, where the 1/(4+k) trim law has its 1.2 to 2.4-point steps, and
+       an ss die 1.4 points high would land at code 0 with no shorter code to read.
+     - high
+     - The second revision's squarer centres the chain, so dies land at codes 3 to 5 (drive bench,
+       trim_code at every corner). A die still landing at an end code is read by the duty error row.
+     - drive bench: trim_code and half_step_pts printed at every corner
+   * - T2
+     - One duty code is now only 1.0 to 1.3 points at the middle codes, so the shorter and longer
+       readings do not cover a drift of 3.5 points. On the extracted core with the first-cut squarer
+       ss_hot read 17.4% of turn-on voltage.
+     - high
+     - The drift itself is brought under one step (squarer and trim stage). The guard codes stay one
+       code either side.
+     - pa bench: turn_on_voltage at ss_hot on the extracted core
+   * - T3
+     - The drawn drain was said to add about 85 fF. An AC reading of the extracted cell put 160 fF on
+       the drain (100 fF to vss, 37 fF to the gates, 18 fF to the trim units, 8 fF to the inputs),
+       and after an 89 fF cut the drain was still about 55 fF heavier than the schematic.
+     - low
+     - The fixed MIM is sized from the pa bench on the extracted cell (7.2 um, code 3 and 0.79 pF at
+       tt), and the note was corrected.
+     - pa bench: ctrim_code and shunt_pf at every corner
+   * - T4
+     - The extracted output stage has 252 transistors against 23 in the schematic, and a pa run at
+       ss_hot took 7 min 55 s against 3 min 14 s, which the CI budget did not hold.
+     - low
+     - The largest time step was raised to 20 ps in the drive bench and 10 ps in the pa bench, each
+       compared with 5 ps first (duty within 0.02 points, turn-on within 0.3% of vdrain).
+     - CI wall time in the README
+
