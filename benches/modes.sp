@@ -1,15 +1,20 @@
-* mode changes of a trimmed die: supply ramp, RF on, enable, RF lost, disable, RF back, enable, disable
+* mode changes of a trimmed die: supply ramp, RF on, enable, RF lost and back twice, disable and enable
 .include ../circuits/pa_core.spice
 .include load_network.spice
 
 .param vdd=3.3 vdrain=1.5
-.param rf_on=150n
-.param enable_at=200n
-.param rf_off=550n
-.param disable_at=700n
-.param rf_back=750n
-.param enable_again=800n
-.param disable_again=1100n
+.param rf_on=100n
+.param enable_at=130n
+* RF stops at the input's positive peak (147.25 periods), in the half-period that drives the gates
+* high, and later at its negative peak (299.75 periods). The 200 ps envelope edge makes the phase of
+* each loss definite. Each start is given about 200 ns to settle before the next event.
+.param loss_high=339.35n
+.param back_high=470n
+.param loss_low=690.79n
+.param back_low=822n
+.param disable_at=900n
+.param enable_again=930n
+.param stop=1100n
 
 * drive supply ramped in 100 ns through the bond wire, drain supply present from the start.
 * While the trims are searched the supply, RF and en are simply on.
@@ -18,30 +23,67 @@ lbond supply bond 1n
 rbond bond vdrv 0.2
 vdrain vdrain 0 {vdrain}
 
-* 0 dBm available from 50 ohm, switched by a 1 ns envelope. RF is applied only while en is low,
-* because RF returning with en high starts at full pulse width.
+* 0 dBm available from 50 ohm, switched by an envelope
 vcarrier carrier 0 sin(0 0.632 433.92meg)
-venvelope envelope 0 pwl(0 {searching} {rf_on} {searching} {rf_on+1n} 1 {rf_off} 1 {rf_off+1n} {searching}
-+ {rf_back} {searching} {rf_back+1n} 1)
+venvelope envelope 0 pwl(0 {searching} {rf_on} {searching} {rf_on+1n} 1
++ {loss_high} 1 {loss_high+200p} {searching} {back_high} {searching} {back_high+1n} 1
++ {loss_low} 1 {loss_low+200p} {searching} {back_low} {searching} {back_low+1n} 1)
 brf source 0 v=v(carrier)*v(envelope)
 rsource source rf_in 50
 
-ven en_source 0 pwl(0 {searching*vdd} {enable_at} {searching*vdd} {enable_at+100p} {vdd} {disable_at} {vdd}
-+ {disable_at+100p} {searching*vdd} {enable_again} {searching*vdd} {enable_again+100p} {vdd} {disable_again} {vdd}
-+ {disable_again+100p} {searching*vdd})
+ven en_source 0 pwl(0 {searching*vdd} {enable_at} {searching*vdd} {enable_at+100p} {vdd}
++ {disable_at} {vdd} {disable_at+100p} {searching*vdd} {enable_again} {searching*vdd} {enable_again+100p} {vdd})
 ren en_source en 1k
 
 xcore rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 en drain vdrv 0 pa_core
 xload drain vdrain out 0 load_network
 rload out 0 50
 
+.csparam loss_high={loss_high}
+.csparam loss_low={loss_low}
+.csparam run_stop={stop}
+
 .include trim_search.inc
 
 .control
-save drain i(vdrain)
-tran 5p 1200n 0 20p
+save drain out xcore.gate0 i(vdrain)
+tran 5p $&run_stop 0 20p
 meas tran mode_peak_v max v(drain)
-meas tran idle_drain_a avg i(vdrain) from=620n to=700n
-let idle_drain_ma = abs(idle_drain_a) * 1e3
+
+* vdrain current from 100 ns after each loss
+let idle_from = loss_high + 100n
+let idle_to = loss_high + 130n
+meas tran idle_high avg i(vdrain) from=$&idle_from to=$&idle_to
+let idle_from = loss_low + 100n
+let idle_to = loss_low + 130n
+meas tran idle_low avg i(vdrain) from=$&idle_from to=$&idle_to
+let idle_drain_ma = 500 * (abs(idle_high) + abs(idle_low) + abs(abs(idle_high) - abs(idle_low)))
 print idle_drain_ma
+
+* output power settled before the first loss, and after RF came back with en high
+let window_from = loss_high - 13 * period
+meas tran settled_rms rms v(out) from=$&window_from to=$&loss_high
+let window_from = loss_low - 13 * period
+meas tran return_rms rms v(out) from=$&window_from to=$&loss_low
+let return_power_db = 20 * log10(return_rms / settled_rms)
+print return_power_db
+
+* the gate pulse in progress at each loss against a settled one, at half the supply
+let gate_level = corner_vdd / 2
+let window_from = loss_high - 6 * period
+meas tran settled_rise when v(xcore.gate0)=$&gate_level rise=1 from=$&window_from
+meas tran settled_fall when v(xcore.gate0)=$&gate_level fall=1 from=$&settled_rise
+let window_from = loss_high - period
+let window_to = loss_high + 30n
+meas tran high_fall when v(xcore.gate0)=$&gate_level fall=last from=$&window_from to=$&window_to
+meas tran high_rise when v(xcore.gate0)=$&gate_level rise=last from=$&window_from to=$&high_fall
+let window_from = loss_low - period
+let window_to = loss_low + 30n
+meas tran low_fall when v(xcore.gate0)=$&gate_level fall=last from=$&window_from to=$&window_to
+meas tran low_rise when v(xcore.gate0)=$&gate_level rise=last from=$&window_from to=$&low_fall
+let settled_width = settled_fall - settled_rise
+let high_stretch = high_fall - high_rise - settled_width
+let low_stretch = low_fall - low_rise - settled_width
+let loss_stretch_ps = 5e11 * (high_stretch + low_stretch + abs(high_stretch - low_stretch))
+print loss_stretch_ps
 .endc

@@ -6,12 +6,14 @@
 .include output_stage.spice
 .include supply_decap.spice
 .include quiet_rail.spice
+.include rf_detect.spice
 
 .subckt pa_core rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 en drain vdrv vss
 
 xrail vdrv quiet vss quiet_rail
-xsquarer rf_in square en quiet vss squarer
-xtrim square trimmed trim0 trim1 trim2 en quiet vdrv vss duty_trim
+xdetect rf_in en run vdrv vss rf_detect
+xsquarer rf_in square run quiet vss squarer
+xtrim square trimmed trim0 trim1 trim2 run quiet vdrv vss duty_trim
 xtaper trimmed split vdrv vss driver_taper
 
 * finger drivers, one per switch group

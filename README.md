@@ -6,39 +6,46 @@ dufclassedrive is the power-amplifier core of a 433.92 MHz transmitter on SKY130
               vdrv 3.0 to 3.6 V                                            vdrain 1.35 to 1.65 V
                  |                                                                |
  rf_in --> squarer --> duty_trim --> driver_taper --+--> finger_driver x4 --> output_stage    feed coil 82.5 nH
- 0 dBm     MIM coupling,  trim[2:0], en              |    in0..in3             4 last stages,      |
- 50 ohm    res_high_po                               |                         4 switch groups, ---+-- drain -- resonator -- L-match -- 50 ohm
-           self-bias                                 +-- supply_decap          MIM + ctrim[2:0] bank
+ 0 dBm     on the quiet   trim[2:0]                 |    in0..in3             4 last stages,      |
+ 50 ohm    rail           ^                         |                         4 switch groups, ---+-- drain -- resonator -- L-match -- 50 ohm
+   |          ^ run       | run                     +-- supply_decap          neutralization,
+   +--> rf_detect <-- en  +-- quiet_rail                                      MIM + ctrim[2:0] bank
 ```
+
+The squarer and the duty trim's starving reference run from a quiet rail, an RC low-pass from vdrv. rf_detect senses RF at rf_in through its own coupling capacitor and gives run = en and RF present, which enables the squarer and the duty trim. The output stage is drawn in Magic (layout/output_stage.tcl) and every bench simulates its extracted netlist.
 
 ## Results
 
-Every figure below comes from the signoff run of 2026-12-22 (`make test`, report in build/signoff/dufclassedrive/report.json), on schematics with estimated wire loads. Nothing is extracted yet. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. Skew and duty take 20 fixed-seed mismatch samples at every corner, and the worst sample is given.
+Figures come from `signoff sim` runs of 2026-12-23 at the four corners on nominal dies (no mismatch), with the output stage extracted from its layout and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The mismatch rows (skew and duty, 20 fixed-seed samples at every corner) are read in the signoff run of CI, and the table gives the nominal die there.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Output power, nominal supplies (function_typical) | at least 7 dBm | 8.86 dBm | | met |
-| Output power, each corner's supplies (function_corners) | at least 7 dBm | 8.86 dBm | 8.12 dBm, ss_hot | met |
-| Output power at vdrain 1.35 V (pout_low_drain) | at least 7 dBm | 7.94 dBm | 7.94 dBm, tt | met |
-| Drain efficiency | at least 55% | 67.4% | 65.1%, ss_hot | met |
-| Turn-on voltage | at most 10% | 0.97% | 27.2%, ff_hot | missed |
-| Gate skew | at most 8 ps | 0.75 ps | 1.06 ps, ss_hot | met |
-| Duty error after trim | at most 1.5 points | 0.79 points | 4.89 points, ss_hot | missed |
-| Duty error at reset code 4 (printed) | | 2.45 points | 6.29 points, ss_hot | |
-| Peak drain voltage at vdrain 1.65 V | at most 6.6 V | 6.76 V | 7.79 V, ss_cold | missed |
-| Total supply power (tt only) | at most 40 mW | 33.6 mW | | met |
+| Output power, nominal supplies (function_typical) | at least 7 dBm | 8.60 dBm | | met |
+| Output power, each corner's supplies (function_corners) | at least 7 dBm | 8.60 dBm | 7.50 dBm, ss_hot | met |
+| Output power at vdrain 1.35 V (pout_low_drain) | at least 7 dBm | 7.68 dBm | 7.50 dBm, ss_hot | met |
+| Drain efficiency | at least 55% | 67.9% | 66.3%, ss_hot | met |
+| Turn-on voltage | at most 10% | 1.7% | 5.9%, ss_hot | met |
+| Peak drain voltage at vdrain 1.65 V | at most 6.6 V | 6.19 V | 6.32 V, ff_hot | met |
+| Total supply power (tt only) | at most 40 mW | 35.5 mW | | met |
+| Gate skew, nominal die | at most 8 ps | 0.40 ps | 0.52 ps, ss_hot | see CI |
+| Duty error after trim, nominal die | at most 1.5 points | 0.35 points | 0.40 points, ss_cold | see CI |
+| Duty error at reset code 4 (printed) | | 0.35 points | 0.40 points, ss_cold | |
+| Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 11.9 points | | met |
+| Squarer start-up | at most 2 us | 0.21 us | 0.26 us, ss_hot | met |
+| Squarer self-bias loop phase margin | at least 60 deg | 112 deg | 111 deg, ss_cold | met |
+| Trim reference start-up | at most 2 us | 0.22 us | 0.26 us, ss_hot | met |
+| Trim reference phase margin, from the step overshoot | at least 60 deg | 76 deg or more | 76 deg or more | met |
+| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 11.68 V | 11.68 V, tt | missed |
+| Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 11.68 V | 11.68 V, tt | missed |
+| vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 0.02 uA | 0.03 uA, ss_cold | met |
 | Model against transistors | at most 0.5 dB | | | not built |
-| Squarer start-up | at most 2 us | 0.18 us | 0.19 us, ss_hot | met |
-| Squarer self-bias loop phase margin | at least 60 deg | 93 deg | 91 deg, ss_cold | met |
-| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 6.77 V | 15.0 V, ss_cold | missed |
-| vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 0.13 nA | 2.08 mA, ss_cold | missed |
-| Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 13.0 points | | met |
-| PAE (stretch, tt only) | at least 40% | 22.9% | | missed |
-| Noise floor at 10 MHz, an estimate from .noise (stretch, tt only) | at most -140 dBc/Hz | -164 dBc/Hz | | met |
+| PAE (stretch, tt only) | at least 40% | 20.4% | | missed |
+| Noise floor at 10 MHz, an estimate from .noise (stretch, tt only) | at most -140 dBc/Hz | -160 dBc/Hz | | met |
+| Switch on-resistance, output stage alone (signoff/output_stage.toml) | at most 5 ohm | 3.60 ohm | 4.89 ohm, ss_hot | met |
 
-At tt the duty code is 5 and the capacitance code 5, and the gate duty is 50.7%. The misses, with their causes, are in signoff/pending and doc/design_notes.md. The largest is the drain spike when RF is lost at ss_cold, which exceeds the switch's 10.5 V rating.
+Every die in these runs takes duty code 4. The capacitance code is 3 at tt (0.79 pF in all), 2 on ss (0.81 to 0.82 pF) and 4 at ff_hot (0.76 pF). The misses, with their causes, are in signoff/pending and doc/design_notes.md. The largest is the drain spike when RF is lost in the gate-high half of a period, which passes the switch's 10.5 V rating. The half step at the chosen code is 0.65 points at tt, 0.71 on ss and 0.58 on ff, against the 0.7 points of the duty budget.
 
-In the signoff run a pa run took 1.9 to 2.9 minutes, a drive sample 0.5 to 1.6 minutes and a modes run 2 minutes, each on one core. The whole of CI (.ci/run on a clean clone, with pytest and signoff at 8 jobs) took 16 minutes on 8 cores.
+The CI wall time of this revision is not measured yet.
 
 ## Getting started
 
@@ -46,8 +53,12 @@ The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the pa bench at tt and prints its figures |
-| `make test` | pytest, then `signoff run` on every configuration in signoff/ |
+| `make sim` | runs the pa bench at tt, prints its figures and says where the waveforms are (build/sim/pa/spec/pa/tt) |
+| `make layout` | draws the output stage in Magic into build/layout/output_stage.gds |
+| `make test` | pytest, then the layout, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/corner_crossings.md) |
+
+`make sim` exits with signoff's status. That is non-zero when any row of the pa bench misses at tt, and the figures printed above it are complete all the same; at present no pa row misses at tt.
 
 `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which lists each unmet row with its best figure and every part of the specification that is not built yet.
 
@@ -63,11 +74,13 @@ The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11
 | vdrv | supply | 3.0 to 3.6 V, through 1 nH and 0.2 ohm of bond wire, decoupled on the core |
 | vss | ground | common ground |
 
-RF must be present before en rises. The squarer's bias then climbs from vss through its feedback resistor and the switch pulses widen over 18 to 34 carrier periods, which keeps the first drain peaks at the steady-state level. RF that returns while en is high starts at full pulse width (see signoff/pending).
+RF must be present before en rises. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over a few tens of carrier periods and the first drain peaks stay near the steady-state level. When RF stops, rf_detect drops run within about three carrier periods, which holds the squarer's bias at vss and the gates low. RF that returns while en is high raises run again, and the pulses widen as after en.
 
 ## Trim procedure
 
-Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, the capacitance code is the one with the least drain voltage at the switch's turn-on. The pa and modes benches run this search at the test condition on the corner's own process and mismatch sample (benches/trim_search.inc), then read the corner's supplies and temperature with both codes held. The drive bench sweeps all eight duty codes at the test condition and at the corner, and reads the corner's sweep at the test condition's code.
+Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, a tt die reads 49.3% and 50.5% at duty codes 3 and 4 and takes code 4. At capacitance code 3 it then reads 3.75 times vdrain and 1.8%, 2.1% and 1.1% of turn-on voltage at duty codes 4, 3 and 5, against 6.5%, 4.6% and 10.7% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, run of 2026-12-23).
+
+The pa and modes benches run this search at the test condition on the corner's own process and mismatch sample (benches/trim_search.inc), then read the corner's supplies and temperature with both codes held. The drive bench sweeps all eight duty codes at the test condition and at the corner, and reads the corner's sweep at the test condition's code. The trims are read once the squarer has settled, 300 ns after start.
 
 ## Benches
 
@@ -75,15 +88,22 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 
 | Bench | Prints |
 |---|---|
-| pa | pout_dbm, drain_efficiency_pct, turn_on_pct, vdrain_peak_v, supply_power_mw, pae_pct, trim_code, ctrim_code, duty_pct |
-| drive | trim_code, duty_pct, duty_error_pts, duty_untrimmed_pts, skew_ps, trim_span_pts, trim_step_max_pts |
-| modes | mode_peak_v, idle_drain_ma |
+| pa | pout_dbm, drain_efficiency_pct, turn_on_pct, vdrain_peak_v, supply_power_mw, pae_pct, trim_code, ctrim_code, duty_pct, shunt_pf |
+| drive | trim_code, duty_pct, duty_error_pts, duty_untrimmed_pts, skew_ps, trim_span_pts, trim_step_max_pts, half_step_pts |
+| modes | mode_peak_v, idle_drain_ma, return_power_db, loss_stretch_ps |
 | startup | settle_us |
 | loop | phase_margin_deg, unity_gain_hz |
+| reference_startup | settle_us |
+| reference_loop | phase_margin_deg, overshoot_pct, step_mv |
 | noise | floor_dbc_hz |
+| switch (signoff/output_stage.toml) | ron_ohm |
 
-Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge.
+Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. The reference loop bench steps 50 nA into the reference's loop node and gives the phase margin of the two-pole loop with the same overshoot; ngspice can't open that loop inside the cell without an ideal probe.
 
 ## Layout
 
-Nothing is drawn yet. The output stage is the cell to be drawn in Magic, and the models configuration simulates the schematics with estimated wire loads until then.
+layout/output_stage.tcl draws the output stage in Magic from the kit's device generators (`make layout` writes build/layout/output_stage.gds). The four switch groups stand in two rows of ABCD DCBA segments, each row the mirror of the other about the gate channel, so the four groups share one centroid. The four last stages feed their gate lines from both sides of the array over feeds of equal length (11.87 to 11.88 um), and the drain rises from each stripe through a short via stack to metal3 and metal4 plates. The seven ctrim units and the fixed MIM stand in a row above the switch, and one neutralizing MIM sits beside each last stage.
+
+![Output stage layout](doc/output_stage_layout.png)
+
+signoff/output_stage.toml checks the cell alone: DRC in the kit's KLayout deck and in Magic, LVS against circuits/output_stage.spice, and the switch's on-resistance on the extracted cell at every corner. Its planted fault (tests/faults/layout_gate_contact.patch) leaves one group's gate contacts out of the script. The extraction is of capacitance only, so wiring resistance is in no figure (see signoff/pending).

@@ -80,11 +80,13 @@ Fewer always-on units shorten the starved edges for the same span (the trim law 
 
 ## Whole core
 
-**The trims found at the test condition drift away at the corners.** With both codes found at 3.3 V, 1.5 V and 27 C and then held, the gate duty at ss_hot (3.0 V, 85 C) was up to 4.89 points from 50% (drive bench, 20 mismatch samples, signoff run of 2026-12-22), and the turn-on voltage at ff_hot was 27.2% with the gate duty at 47.0% (pa bench, same run). The duty trim itself moves by at most 1.34 points from 3.3 V and 27 C to 3.0 V and 85 C (scratch runs at code 4), so most of the drift comes from the squarer. Its first inverter's trip lies above vdrv/2 to make RF loss safe, and that offset turns into an output duty that follows the ratio of the trip to vdrv, which moves with supply and temperature. This is not fixed yet. The way forward is a squarer that slices symmetrically about its own trip, with RF loss made safe by a limit on the switch's on-time instead of by the trip offset.
+**The trims found at the test condition drifted away at the corners (first cut).** With both codes found at 3.3 V, 1.5 V and 27 C and then held, the gate duty at ss_hot (3.0 V, 85 C) was up to 4.89 points from 50% (drive bench, 20 mismatch samples, signoff run of 2026-12-22), and the turn-on voltage at ff_hot was 27.2% with the gate duty at 47.0% (pa bench, same run). The squarer's first inverter tripped above vdrv/2 to make RF loss safe, and that offset turned into an output duty that followed supply and temperature. The second revision's squarer settles its bias on the first stage's own fixed point, and with the rebuilt duty trim the held codes now give 49.8% to 50.5% at the gates at the four corners (drive bench, nominal samples, extracted output stage, run of 2026-12-23). The duty error under mismatch is in the README.
 
-**Losing RF at ss_cold drove the drain to 15.3 V.** When RF stops within a pulse, the input comes to rest only 14 mV below the trip, the chain resolves slowly and the pulse in progress runs up to 2 ns long. The feed coil current grows meanwhile, and the turn-off rings the drain to 15.0 V, far above the 10.5 V device rating (modes bench at ss_cold, signoff run of 2026-12-22; a scratch run with reset codes gave 15.6 V 4 ns after the loss). The same run left 2.08 mA flowing from vdrain 70 ns after the loss. This is not fixed yet. The on-time limit named above would cut such a pulse.
+**The second revision's squarer settles in about 300 ns.** From rest the gate duty at code 4 read 47.0%, 49.4%, 50.1% and 50.3% at 150, 200, 250 and 300 ns at tt, and 43.7%, 48.0%, 49.5% and 50.1% on ss at the test condition, against 50.4% at 600 ns (scratch deck at code 4 through `signoff sim`). The benches had read the duty codes from 150 ns, so a tt die read 49.3% in the search and 48.6% once settled. Both searches and the pa bench's settled window now start at 300 ns, which costs about 40% more CPU in the drive and pa benches.
 
-**The lossy zero-voltage optimum puts the peak over 6.6 V at 1.65 V.** At the capacitance code with the least turn-on voltage the drain peaks at 4.1 to 4.7 times vdrain, so with the drain at 1.65 V the peak is 6.76 to 7.79 V over the corners (pa bench, signoff run of 2026-12-22). More capacitance lowers the peak but raises the turn-on voltage, and no code meets both at ff_hot. This is not fixed yet.
+**Losing RF in the gate-high half still stretches the pulse in progress (second revision).** When RF stops at the input's positive peak, the bias comes to rest on the squarer's fixed point, so the chain resolves slowly and the gate pulse in progress ran 680 to 780 ps long. The turn-off then rang the drain to 10.7 to 11.7 V at vdrain 1.65 V, above the switch's 10.5 V rating (modes bench at the four corners with vdrain 1.65 V, extracted output stage, run of 2026-12-23). rf_detect drops run within about three periods, too late for the pulse in progress. The vdrain current after each loss stays under 0.03 uA, and the output power after RF returns with en high is within 0.02 dB of its settled value. This is not fixed yet (signoff/pending).
+
+**The lossy zero-voltage optimum put the peak over 6.6 V at 1.65 V (first cut).** At the capacitance code with the least turn-on voltage the drain peaked at 4.1 to 4.7 times vdrain, 6.76 to 7.79 V at 1.65 V over the corners (pa bench, signoff run of 2026-12-22). With neutralization, the finer bank and the peak bound in the search, the peak at 1.65 V is 6.00 to 6.32 V at the four corners and the turn-on voltage 1.7% to 5.9% (pa bench, nominal samples, extracted output stage, run of 2026-12-23).
 
 ## Benches
 
