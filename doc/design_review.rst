@@ -152,8 +152,9 @@ worked through hand calculation and eleven short simulations at fixed corners, w
        dies landed at codes 1 to 3, where the 1/(4+k) trim law has its 1.2 to 2.4-point steps, and
        an ss die 1.4 points high would land at code 0 with no shorter code to read.
      - high
-     - The second revision's squarer centres the chain, so dies land at codes 3 to 5 (drive bench,
-       trim_code at every corner). A die still landing at an end code is read by the duty error row.
+     - The second revision's squarer centres the chain, so nominal dies land at code 4 at the four
+       corners, at code 2 at sf and at code 5 at fs (drive and pa benches, corner crossings). A die
+       still landing at an end code is read by the duty error row.
      - drive bench: trim_code and half_step_pts printed at every corner
    * - T2
      - One duty code is now only 1.0 to 1.3 points at the middle codes, so the shorter and longer
