@@ -16,7 +16,7 @@ The squarer and the duty trim's starving reference run from a quiet rail, an RC 
 
 ## Results
 
-Figures come from `signoff sim` runs of 2026-12-23 at the four corners on nominal dies (no mismatch), with the output stage extracted from its layout and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The mismatch rows (skew and duty, 20 fixed-seed samples at every corner) are read in the signoff run of CI, and the table gives the nominal die there.
+Figures come from `signoff sim` runs of 2026-12-23 at the four corners on nominal dies (no mismatch), with the output stage extracted from its layout and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner and give the worst sample, from the signoff run of the same revision in .ci/run on a clean clone (2026-12-23).
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -27,9 +27,9 @@ Figures come from `signoff sim` runs of 2026-12-23 at the four corners on nomina
 | Turn-on voltage | at most 10% | 1.7% | 5.9%, ss_hot | met |
 | Peak drain voltage at vdrain 1.65 V | at most 6.6 V | 6.19 V | 6.32 V, ff_hot | met |
 | Total supply power (tt only) | at most 40 mW | 35.5 mW | | met |
-| Gate skew, nominal die | at most 8 ps | 0.40 ps | 0.52 ps, ss_hot | see CI |
-| Duty error after trim, nominal die | at most 1.5 points | 0.35 points | 0.40 points, ss_cold | see CI |
-| Duty error at reset code 4 (printed) | | 0.35 points | 0.40 points, ss_cold | |
+| Gate skew, 20 samples | at most 8 ps | 1.14 ps | 1.48 ps, ss_hot | met |
+| Duty error after trim, 20 samples | at most 1.5 points | 0.61 points | 0.86 points, ff_hot | met |
+| Duty error at reset code 4, 20 samples (printed) | | 0.73 points | 0.86 points, ff_hot | |
 | Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 11.9 points | | met |
 | Squarer start-up | at most 2 us | 0.21 us | 0.26 us, ss_hot | met |
 | Squarer self-bias loop phase margin | at least 60 deg | 112 deg | 111 deg, ss_cold | met |
@@ -43,7 +43,7 @@ Figures come from `signoff sim` runs of 2026-12-23 at the four corners on nomina
 | Noise floor at 10 MHz, an estimate from .noise (stretch, tt only) | at most -140 dBc/Hz | -160 dBc/Hz | | met |
 | Switch on-resistance, output stage alone (signoff/output_stage.toml) | at most 5 ohm | 3.60 ohm | 4.89 ohm, ss_hot | met |
 
-Every die in these runs takes duty code 4. The capacitance code is 3 at tt (0.79 pF in all), 2 on ss (0.81 to 0.82 pF) and 4 at ff_hot (0.76 pF). The misses, with their causes, are in signoff/pending and doc/design_notes.md. The largest is the drain spike when RF is lost in the gate-high half of a period, which passes the switch's 10.5 V rating. The half step at the chosen code is 0.65 points at tt, 0.71 on ss and 0.58 on ff, against the 0.7 points of the duty budget.
+Every nominal die takes duty code 4, and of the 80 mismatch samples only some tt samples take code 3. The capacitance code is 3 at tt (0.79 pF in all), 2 on ss (0.81 to 0.82 pF) and 4 at ff_hot (0.76 pF). The misses, with their causes, are in signoff/pending and doc/design_notes.md. The largest is the drain spike when RF is lost in the gate-high half of a period, which passes the switch's 10.5 V rating. The half step at the chosen code is 0.62 to 0.71 points at tt, 0.65 to 0.77 on ss and 0.54 to 0.63 on ff over the samples, against the 0.7 points of the duty budget, and the duty error row holds all the same.
 
 The CI wall time of this revision is not measured yet.
 
