@@ -45,7 +45,7 @@ Figures come from `signoff sim` runs of 2026-12-23 at the four corners on nomina
 
 Every nominal die takes duty code 4, and of the 80 mismatch samples only some tt samples take code 3. The capacitance code is 3 at tt (0.79 pF in all), 2 on ss (0.81 to 0.82 pF) and 4 at ff_hot (0.76 pF). The misses, with their causes, are in signoff/pending and doc/design_notes.md. The largest is the drain spike when RF is lost in the gate-high half of a period, which passes the switch's 10.5 V rating. The half step at the chosen code is 0.62 to 0.71 points at tt, 0.65 to 0.77 on ss and 0.54 to 0.63 on ff over the samples, against the 0.7 points of the duty budget, and the duty error row holds all the same.
 
-The CI wall time of this revision is not measured yet.
+The whole of CI (.ci/run on a clean clone of this revision, with an empty HOME) ended with SIGNOFF OPEN for dufclassedrive, 15 of its 18 rows met and the three open ones on signoff/pending, and SIGNOFF PASS for output_stage. It took 2904 s on 8 cores, longer than the 30 minutes aimed at, because the extracted output stage has 252 transistors and each drive sample now waits 300 ns for the squarer to settle. The machine also ran other simulations during its first few minutes.
 
 ## Getting started
 
