@@ -38,7 +38,7 @@ layout:
 CROSSINGS := ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low,sf,fs,ff_passives_high,ss_passives_low
 .PHONY: crossings
 crossings: venv layout
-	signoff sim benches/crossings.toml startup loop reference_startup reference_loop rest drive pa \
+	signoff sim benches/crossings.toml startup loop reference_startup reference_loop detect rest drive modes pa \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # signoff sim exits non-zero when a row misses at tt; the figures it printed are still complete

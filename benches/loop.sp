@@ -2,6 +2,7 @@
 .param vdd=3.3 vdrain=1.5
 .include ../circuits/squarer.spice
 .include ../circuits/supply_decap.spice
+.include ../circuits/quiet_rail.spice
 
 * vdrv through the bond wire
 vsupply supply 0 {vdd}
@@ -13,13 +14,16 @@ xdecouple vdrv 0 supply_decap
 vrf source 0 0
 rsource source rf_in 50
 
-xsquarer rf_in out vdrv vdrv 0 squarer
+* The squarer runs from its quiet rail. Its enable is held high here, because with no RF
+* rf_detect would hold run low and the bias at vss.
+xrail vdrv quiet 0 quiet_rail
+xsquarer rf_in out vdrv quiet 0 squarer
 
 * test currents into the two loop nodes
 * We inject a current into bias and then into stage1 by their hierarchical names and take the 2x2
 * impedance matrix (z_xy is the response at x to a current at y). Every path between the two nets is
-* reciprocal except the transconductance of inv1, so the loop gain of Rf around inv1 is the return
-* ratio z_bs*(z_bs - z_sb)/(z_bb*z_ss - z_bs^2).
+* reciprocal except the transconductance of the first stage's inverter units, so the loop gain of Rf
+* around the first stage is the return ratio z_bs*(z_bs - z_sb)/(z_bb*z_ss - z_bs^2).
 ibias 0 xsquarer.bias dc 0 ac 1
 istage1 0 xsquarer.stage1 dc 0 ac 0
 

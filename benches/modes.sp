@@ -5,16 +5,17 @@
 .param vdd=3.3 vdrain=1.5
 .param rf_on=100n
 .param enable_at=130n
-* RF stops at the input's positive peak (147.25 periods), in the half-period that drives the gates
-* high, and later at its negative peak (299.75 periods). The 200 ps envelope edge makes the phase of
-* each loss definite. Each start is given about 200 ns to settle before the next event.
-.param loss_high=339.35n
-.param back_high=470n
-.param loss_low=690.79n
-.param back_low=822n
-.param disable_at=900n
-.param enable_again=930n
-.param stop=1100n
+* RF stops at the input's positive peak (251.25 periods), in the half-period that drives the gates
+* high, and later at its negative peak (503.75 periods). The 200 ps envelope edge makes the phase of
+* each loss definite. The squarer's bias takes about 450 ns to settle after en and after RF returns,
+* and its rest margin is least once settled, so each loss comes 450 ns after its start.
+.param loss_high=579.02n
+.param back_high=710n
+.param loss_low=1160.93n
+.param back_low=1292n
+.param disable_at=1370n
+.param enable_again=1400n
+.param stop=1570n
 
 * drive supply ramped in 100 ns through the bond wire, drain supply present from the start.
 * While the trims are searched the supply, RF and en are simply on.

@@ -30,8 +30,8 @@ xtrim out trim_out vdrv 0 trim_stub
 cw_out out 0 5f
 
 * threshold servo
-* A DC servo into bias holds the stub output at vdd/2, so inv2, inv3 and the stub sit at their own
-* thresholds along with inv1. Its elements are noiseless, and the inductor and capacitor open it
+* A DC servo into bias holds the stub output at vdd/2, so every stage of the squarer and the stub
+* sit at their own thresholds. Its elements are noiseless, and the inductor and capacitor open it
 * far below the noise band.
 vmid mid 0 {vdd/2}
 lhold trim_out hold 1meg

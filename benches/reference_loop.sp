@@ -7,6 +7,7 @@
 .include ../circuits/quiet_rail.spice
 .include ../circuits/supply_decap.spice
 .include ../circuits/driver_taper.spice
+.include ../circuits/squarer.spice
 
 vsupply supply 0 {vdd}
 lbond supply bond 1n
@@ -22,15 +23,21 @@ rtrim0 trim0 0 1k
 xtrim in trimmed trim0 trim1 trim2 en quiet vdrv 0 duty_trim
 xtaper trimmed split vdrv 0 driver_taper
 
-* 50 nA into the loop node at 300 ns, with a 1 ns edge
-istep 0 xtrim.vloop pwl(0 0 300n 0 301n 50n)
+* the squarer shares the quiet rail and draws its current with RF present
+vrf source 0 sin(0 0.632 433.92meg)
+rsource source rf_in 50
+xsquarer rf_in square vdrv quiet 0 squarer
+cw_square square 0 4f
+
+* 200 nA into the loop node at 1000 ns, once the squarer has settled, with a 1 ns edge
+istep 0 xtrim.vloop pwl(0 0 1000n 0 1001n 200n)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xtrim.vref
-tran 0.5n 1500n
+tran 0.5n 2000n
 let vref = v(xtrim.vref)
 wrdata reference_loop.txt vref
 .endc

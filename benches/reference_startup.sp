@@ -4,6 +4,7 @@
 .include ../circuits/quiet_rail.spice
 .include ../circuits/supply_decap.spice
 .include ../circuits/driver_taper.spice
+.include ../circuits/squarer.spice
 
 * vdrv ramped in 100 ns through the bond wire
 vsupply supply 0 pwl(0 0 100n {vdd})
@@ -20,6 +21,12 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 xtrim in trimmed trim0 trim1 trim2 en quiet vdrv 0 duty_trim
 xtaper trimmed split vdrv 0 driver_taper
+
+* the squarer shares the quiet rail and draws its current with RF present
+vrf source 0 sin(0 0.632 433.92meg)
+rsource source rf_in 50
+xsquarer rf_in square vdrv quiet 0 squarer
+cw_square square 0 4f
 
 .control
 set num_threads=1

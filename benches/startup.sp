@@ -4,6 +4,7 @@
 .include ../circuits/duty_trim.spice
 .include ../circuits/supply_decap.spice
 .include ../circuits/quiet_rail.spice
+.include ../circuits/rf_detect.spice
 
 * vdrv ramp through the bond wire
 vsupply supply 0 pwl(0 0 100n {vdd})
@@ -15,10 +16,12 @@ xdecouple vdrv 0 supply_decap
 vrf source 0 sin(0 0.632 433.92meg)
 rsource source rf_in 50
 
-* en and the high trim bit follow the supply, reset code 4
+* en and the high trim bit follow the supply, reset code 4. The squarer and the trim take run
+* from rf_detect, as in the core.
 xrail vdrv quiet 0 quiet_rail
-xsquarer rf_in square vdrv quiet 0 squarer
-xtrim square trimmed 0 0 vdrv vdrv quiet vdrv 0 duty_trim
+xdetect rf_in vdrv run vdrv 0 rf_detect
+xsquarer rf_in square run quiet 0 squarer
+xtrim square trimmed 0 0 vdrv run quiet vdrv 0 duty_trim
 cw_square square 0 4f
 cw_trimmed trimmed 0 4f
 

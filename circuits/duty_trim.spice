@@ -65,17 +65,18 @@ xmti2 trimb2 trim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 a
 xmtp2 trimb2 trim2 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Pull-up pool
-* Four always-on units a side. Bit units are static, so a cleared bit simply leaves its
-* units off, with no dump path. A set bit moves its weight from the pull-down pool to
-* this one, so code k gives 4+k units up and 11-k down. With few always-on units the
-* starved edges stay short, so a drift of the restoring threshold moves the duty little
-* (0.05 points at code 4 from 3.3 V, 27 C to ss_hot, against 1.0 point with fifteen
-* units). The price is a 1/(4+k) law: steps of about 1 point at the middle codes, where
-* dies land, and 2 points at the ends.
+* Five always-on units up and three down. Bit units are static, so a cleared bit simply
+* leaves its units off, with no dump path. A set bit moves its weight from the pull-down
+* pool to this one, so code k gives 5+k units up and 10-k down. With few always-on units
+* the starved edges stay short, so a drift of the restoring threshold moves the duty
+* little. The price is a 1/(5+k) law, with steps of about 1.5 points where dies land and
+* 2.5 points at the ends. The squarer's rest offset shortens its duty by about 2.5
+* points, and the fifth pull-up unit brings the dies back near code 4.
 xmup0 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmup1 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmup2 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmup3 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup4 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 0
 xmub0_0 bit_up0 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmus0 pool_up trimb0 bit_up0 vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,7 +95,6 @@ xmus2 pool_up trimb2 bit_up2 vdrv sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad
 xmdn0 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdn1 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdn2 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdn3 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 0
 xmdb0_0 bit_dn0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmds0 pool_dn trimb0 bit_dn0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -123,7 +123,7 @@ xmbp in_buf in_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 a
 * voltage never collapses to a rail. With a plain series switch the idle pool charges
 * to the rail and dumps that charge onto the ramp at turn-on, which swamps the starved
 * part of the delay. The cost is that the idle pool current flows all the time.
-* 4 and 2 um: up to 11 units (350 uA at tt) with a small drop
+* 4 and 2 um: up to 12 units (380 uA at tt) with a small drop
 xmsu ramp in_buf pool_up vdrv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdu vss in_b pool_up vdrv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsd ramp in_buf pool_dn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,9 +4,9 @@
 * Pull-up reference
 * The pull-up current is (vdrv - Vgs)/R of this PMOS diode, and the threshold below trips near
 * vdrv - Vgs of a matched PMOS, so the charge time of det follows R and C only.
-* l=430: 4.7 uA at tt
+* l=400: 4.9 uA at tt
 xmpd vp vp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xra vp vss vss sky130_fd_pr__res_high_po w=0.35 l=430
+xra vp vss vss sky130_fd_pr__res_high_po w=0.35 l=400
 
 * Sense reference
 * l=1070: 2.5 uA at tt into six diode units, the same units as the detector
@@ -20,8 +20,8 @@ xmbf nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 
 * Sense
 * The detector sits at the diodes' current density, so with no RF it sinks 2.5 uA against the
-* 9.4 uA pull-up and det charges. The carrier's peaks rectify in the detector and hold det low
-* from about 0.3 V of carrier on the pin at ff_hot and less elsewhere.
+* 9.8 uA pull-up and det charges. The carrier's peaks rectify in the detector and hold det low
+* from about 0.35 V of carrier on the pin at ff_hot and 0.25 V at ss_cold.
 * 10 um square: 0.2 pF, about 0.86 of the carrier reaches the detector gates
 xcs sense rf_in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * l=150: sense settles within about 40 ns of power-up. nb carries no capacitor, since one
@@ -33,7 +33,7 @@ xmdc det sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58
 xmdd det sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmde det sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdf det sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two units of the reference, 9.4 uA at tt
+* two units of the reference, 9.8 uA at tt
 xmpua det vp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpub det vp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -183,6 +183,33 @@ def overshoot(time, values, step_time):
     return max(float(np.max(beyond)), 0.0), step
 
 
+def period_average(time, values, period):
+    """Running mean of values over one period, on a uniform grid of 64 points a period.
+
+    Each value is the mean of the period that ends at its time. Repeated time points, which ngspice
+    writes at breakpoints, are dropped.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise MeasureError("time and values differ in shape")
+    if not period > 0:
+        raise MeasureError(f"a period of {period:g} s")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    kept = np.concatenate(([True], np.diff(time) > 0))
+    time, values = time[kept], values[kept]
+    if time[-1] - time[0] < 2 * period:
+        raise MeasureError("the record is shorter than two periods")
+
+    points = 64
+    grid = np.arange(time[0], time[-1], period / points)
+    resampled = np.interp(grid, time, values)
+    running = np.concatenate(([0.0], np.cumsum(resampled)))
+    averaged = (running[points:] - running[:-points]) / points
+    return grid[points - 1:], averaged
+
+
 def phase_margin_from_overshoot(share):
     """Phase margin, in degrees, of the two-pole loop whose closed-loop step overshoots by share.
 

@@ -157,7 +157,7 @@ def startup(folder, supply):
     return {"settle_us": measure.settle_time(wave.time, wave["out"], supply / 2) * 1e6}
 
 
-STEP_TIME = 300e-9
+STEP_TIME = 1000e-9
 
 
 def reference_startup(folder):
@@ -169,7 +169,9 @@ def reference_startup(folder):
 def reference_loop(folder):
     wave = load(folder / "reference_loop.txt", ("vref",))
     start = wave.window(STEP_TIME - 100e-9, wave.time[-1])
-    share, step = measure.overshoot(start.time, start["vref"], STEP_TIME)
+    # the squarer's carrier ripple on the quiet rail is larger than the overshoot of a 50 nA step
+    time, vref = measure.period_average(start.time, start["vref"], 1 / CARRIER)
+    share, step = measure.overshoot(time, vref, STEP_TIME)
     return {
         "overshoot_pct": 100 * share,
         "step_mv": 1e3 * step,

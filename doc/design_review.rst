@@ -10,6 +10,10 @@ read the first cut's netlists, results and waveforms. Rows T1 to T4 come from on
 the second revision as built (the duty trim with four always-on units, the capacitance search that
 reads a shorter and a longer duty code, the neutralized output stage and its drawn drain), which
 worked through hand calculation and eleven short simulations at fixed corners, with no mismatch.
+Rows U1 to U5 come from one outside reading of the squarer's third attempt (a leak of 10.6 times Rf
+and two gain stages) and the fifth pull-up unit of the duty trim. It read the changed cells and
+benches and ran two plain ngspice decks on ss (a DC sweep of the squarer's fixed point and slicing
+level over supply and temperature, and the start-up circuit at ss_cold), with no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -76,12 +80,13 @@ worked through hand calculation and eleven short simulations at fixed corners, w
        below vdrv/2, so the gates go high for about 10 ns and the next turn-off drives the drain
        towards 30 V.
      - high
-     - The squarer's first inverter trips 0.10 to 0.26 V above vdrv/2, so the driven bias always lies
-       below the rest bias and the gates go low at once. Scratch runs hold the gates low after RF
-       stops at the four corners, at sf and fs and at ten tt mismatch samples. The margin at ss_cold
-       is only 14 mV, and the whole core still drives the drain to 15.3 V there, because the pulse in
-       progress runs long. Listed in signoff/pending.
-     - modes bench: mode_peak_drain and idle_drain_current at every corner
+     - The first cut tripped its first inverter above vdrv/2, which cost duty drift, and the pulse in
+       progress still ran long (15.3 V at ss_cold). The squarer's bias now rests about 40 mV below
+       the first stage's own fixed point, set by a leak of 10.6 times Rf, and two gain stages ahead
+       of the slicer end the pulse in progress within about 30 ps of a settled one. rf_detect then
+       drops run. The gates stay under 2 mV after RF loss over 20 mismatch samples at ss_cold.
+     - modes bench: mode_peak_drain, switch_rating and idle_drain_current at every corner; rest
+       bench: gate_rest under 20 samples at ss_cold and ss_hot
    * - S3
      - The gates are held low until the squarer has settled, so the first pulse after enable is a
        full half period and the first drain peak is about 8 V.
@@ -128,8 +133,10 @@ worked through hand calculation and eleven short simulations at fixed corners, w
        cut's 1.34-point trim drift.
      - medium to high
      - Quantization counted at the codes where dies land, drift shares of 0.25, 0.3 and 0.15 points,
-       0.1 point of margin. The trim stage was rebuilt for drift (four always-on units, balanced
-       restoring inverter), which took its drift at code 4 from 1.06 to 0.07 points at ss_hot.
+       0.1 point of margin. The trim stage was rebuilt for drift (four always-on units a side,
+       balanced restoring inverter), which took its drift at code 4 from 1.06 to 0.07 points at
+       ss_hot. One always-on unit later moved to the pull-up side to recentre the dies after the
+       squarer's rest offset grew, and the worst duty error under mismatch is 1.42 points at ss_hot.
      - drive bench: duty_error under mismatch at every corner, half_step_pts and trim_code printed;
        the drift split in the design notes
    * - R11
@@ -152,8 +159,9 @@ worked through hand calculation and eleven short simulations at fixed corners, w
        dies landed at codes 1 to 3, where the 1/(4+k) trim law has its 1.2 to 2.4-point steps, and
        an ss die 1.4 points high would land at code 0 with no shorter code to read.
      - high
-     - The second revision's squarer centres the chain, so nominal dies land at code 4 at the four
-       corners, at code 2 at sf and at code 5 at fs (drive and pa benches, corner crossings). A die
+     - The second revision's squarer centred the chain, so nominal dies landed at code 4 at the four
+       corners. The third attempt's rest offset shortens the squarer's duty by about 2.5 points, and
+       a fifth always-on pull-up unit brings nominal dies back to code 4 (code 5 at ff_hot). A die
        still landing at an end code is read by the duty error row.
      - drive bench: trim_code and half_step_pts printed at every corner
    * - T2
@@ -179,4 +187,46 @@ worked through hand calculation and eleven short simulations at fixed corners, w
      - The largest time step was raised to 20 ps in the drive bench and 10 ps in the pa bench, each
        compared with 5 ps first (duty within 0.02 points, turn-on within 0.3% of vdrain).
      - CI wall time in the README
-
+   * - U1
+     - The rest and modes benches stopped RF 140 and 205 ns after the squarer's bias was released,
+       before it had settled, so they read a die with 1.4 to 2.4 times the settled rest margin.
+     - high
+     - Each loss now comes 450 ns after its start in both benches (RF stops at 475 ns in the rest
+       bench and at 579 and 1161 ns in the modes bench). The case held: ss_hot then read 6.63 V and
+       a stretch of 95 to 214 ps. The first stage now runs at l=0.5 um and the leak at 8.2 times Rf,
+       which gives 6.00 V at ss_hot and a pulse in progress that ends 62 to 143 ps early.
+     - rest bench: gate_rest and loss_stretch under 20 samples at ss_hot and ff_hot; modes bench at
+       every corner
+   * - U2
+     - No row held the pulse in progress at RF loss, and the gate_rest window, which opens 4 ns after
+       the stop, can't see a stretch that ends sooner.
+     - medium
+     - A loss_stretch row on the rest bench, at most 50 ps on the worst gate under 20 samples at
+       ss_hot and ff_hot. The modes bench still prints loss_stretch_ps at every corner.
+     - rest bench: loss_stretch
+   * - U3
+     - With 5+k units up and 10-k down the trim law is centred near code 2.5 while dies land on codes
+       4 and 5, so the half step there is 0.74 to 1.16 points against the 0.7 points of the duty
+       budget.
+     - medium to high
+     - Not fixed. A smaller rest offset would centre the law again, but a leak of 31 times Rf let the
+       pulse in progress run up to 1 ns long, and the settled bias needs more offset, not less. The
+       duty error row is read under 20 samples at every corner (README). fs dies landed on code 4 at
+       the crossings with the third attempt, not on code 6.
+     - drive bench: duty_error under mismatch at every corner, half_step_pts printed; corner
+       crossings
+   * - U4
+     - The rest offset is not a resistor ratio. It barely moves from 3.0 to 3.6 V and falls 13% from
+       -40 to 85 C, so the hot corners, not the 3.0 V ones, hold the least margin.
+     - low
+     - The squarer's comment was corrected, and the gate_rest and loss_stretch rows run at ss_hot and
+       ff_hot.
+     - rest bench: gate_rest at ss_hot and ff_hot
+   * - U5
+     - The squarer now draws 262 uA at tt against 131 uA before, and with RF at ss_cold the quiet rail
+       carries 378 uA and drops about 0.2 V. The reference benches loaded the rail with the trim alone.
+     - low to medium
+     - Both reference benches load the quiet rail with the squarer driven by RF, and the loop bench
+       steps 200 nA once the squarer has settled and averages the carrier ripple over each period.
+       Its margin then counts the squarer's slow wander as overshoot, so it is a lower bound.
+     - reference_startup and reference_loop at every corner

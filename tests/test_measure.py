@@ -180,6 +180,41 @@ def test_overshoot_needs_a_step():
         measure.overshoot(time, np.full(1001, 1.2), 0.5e-6)
 
 
+def test_period_average_removes_a_carrier_ripple():
+    time, values = second_order_step(0.5)
+    ripple = 0.05 * np.sin(2 * np.pi * time / 10e-9)
+    averaged_time, averaged = measure.period_average(time, values + ripple, 10e-9)
+    share, step = measure.overshoot(averaged_time, averaged, 1e-6)
+    assert share == pytest.approx(np.exp(-np.pi * 0.5 / np.sqrt(0.75)), abs=0.01)
+    assert step == pytest.approx(0.2, rel=1e-3)
+
+
+def test_period_average_of_a_ramp_lags_half_a_period():
+    time = np.linspace(0, 100e-9, 2001)
+    averaged_time, averaged = measure.period_average(time, time * 1e6, 10e-9)
+    assert averaged_time[0] == pytest.approx(10e-9 * 63 / 64)
+    lag = averaged_time - averaged / 1e6
+    assert np.allclose(lag, 10e-9 * 63 / 128, rtol=1e-6)
+
+
+def test_period_average_drops_repeated_points():
+    time = np.array([0.0, 1e-9, 1e-9, 2e-9, 3e-9, 4e-9])
+    values = np.array([0.0, 1.0, 1.0, 2.0, 3.0, 4.0])
+    averaged_time, averaged = measure.period_average(time, values, 1e-9)
+    assert np.allclose(averaged, averaged_time * 1e9 - 63 / 128)
+
+
+@pytest.mark.parametrize("time, values, period", [
+    (np.array([0.0, 2e-9, 1e-9, 3e-9]), np.zeros(4), 1e-9),
+    (np.linspace(0, 1e-9, 11), np.zeros(11), 1e-9),
+    (np.linspace(0, 1e-6, 11), np.zeros(11), 0.0),
+    (np.linspace(0, 1e-6, 11), np.zeros(10), 1e-9),
+])
+def test_period_average_refuses_a_bad_record(time, values, period):
+    with pytest.raises(MeasureError):
+        measure.period_average(time, values, period)
+
+
 def test_phase_margin_from_overshoot():
     # damping 0.5 gives 51.8 degrees and 16.3% overshoot; damping 0.7 gives 65.2 degrees
     assert measure.phase_margin_from_overshoot(0.163) == pytest.approx(51.8, abs=0.3)

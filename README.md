@@ -24,26 +24,29 @@ Figures come from `signoff sim` runs of 2026-12-23 at the four corners on nomina
 | Output power, each corner's supplies (function_corners) | at least 7 dBm | 8.60 dBm | 7.50 dBm, ss_hot | met |
 | Output power at vdrain 1.35 V (pout_low_drain) | at least 7 dBm | 7.68 dBm | 7.50 dBm, ss_hot | met |
 | Drain efficiency | at least 55% | 67.9% | 66.3%, ss_hot | met |
-| Turn-on voltage | at most 10% | 1.7% | 5.9%, ss_hot | met |
+| Turn-on voltage | at most 10% | 2.0% | 7.0%, ss_hot | met |
 | Peak drain voltage at vdrain 1.65 V | at most 6.6 V | 6.19 V | 6.32 V, ff_hot | met |
-| Total supply power (tt only) | at most 40 mW | 35.5 mW | | met |
+| Total supply power (tt only) | at most 40 mW | 36.2 mW | | met |
 | Gate skew, 20 samples | at most 8 ps | 1.14 ps | 1.48 ps, ss_hot | met |
 | Duty error after trim, 20 samples | at most 1.5 points | 0.61 points | 0.86 points, ff_hot | met |
 | Duty error at reset code 4, 20 samples (printed) | | 0.73 points | 0.86 points, ff_hot | |
 | Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 11.9 points | | met |
-| Squarer start-up | at most 2 us | 0.21 us | 0.26 us, ss_hot | met |
-| Squarer self-bias loop phase margin | at least 60 deg | 112 deg | 111 deg, ss_cold | met |
-| Trim reference start-up | at most 2 us | 0.22 us | 0.26 us, ss_hot | met |
-| Trim reference phase margin, from the step overshoot | at least 60 deg | 76 deg or more | 76 deg or more | met |
-| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 11.68 V | 11.68 V, tt | missed |
-| Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 11.68 V | 11.68 V, tt | missed |
-| vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 0.02 uA | 0.03 uA, ss_cold | met |
+| Squarer start-up | at most 2 us | 0.28 us | | met |
+| Squarer self-bias loop phase margin | at least 60 deg | 114 deg | | met |
+| Trim reference start-up | at most 2 us | | 0.24 us, ss_cold | met |
+| Trim reference phase margin, from the step overshoot | at least 60 deg | 68.7 deg | 65.0 deg, ss_cold | met |
+| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 6.19 V | 6.32 V, ff_hot | met |
+| Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 6.19 V | 6.32 V, ff_hot | met |
+| vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 0.02 uA | 0.03 uA, ff_hot | met |
+| Switch gates after RF loss, 20 samples (ss_cold and ss_hot) | at most 0.3 V | | 1.5 mV, ss_cold | met |
+| run falling after RF loss | at most 10 ns | 6.1 ns | 7.4 ns, ss_hot | met |
+| rf_detect supply current | at most 30 uA | 20.0 uA | 28.3 uA, ff_hot | met |
 | Model against transistors | at most 0.5 dB | | | not built |
-| PAE (stretch, tt only) | at least 40% | 20.4% | | missed |
+| PAE (stretch, tt only) | at least 40% | 20.0% | | missed |
 | Noise floor at 10 MHz, an estimate from .noise (stretch, tt only) | at most -140 dBc/Hz | -160 dBc/Hz | | met |
 | Switch on-resistance, output stage alone (signoff/output_stage.toml) | at most 5 ohm | 3.60 ohm | 4.89 ohm, ss_hot | met |
 
-Every nominal die takes duty code 4, and of the 80 mismatch samples only some tt samples take code 3. The capacitance code is 3 at tt (0.79 pF in all), 2 on ss (0.81 to 0.82 pF) and 4 at ff_hot (0.76 pF). The misses, with their causes, are in signoff/pending and doc/design_notes.md. The largest is the drain spike when RF is lost in the gate-high half of a period, which passes the switch's 10.5 V rating. The half step at the chosen code is 0.62 to 0.71 points at tt, 0.65 to 0.77 on ss and 0.54 to 0.63 on ff over the samples, against the 0.7 points of the duty budget, and the duty error row holds all the same.
+Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot. The capacitance code is 3 at tt (0.79 pF in all), 2 on ss (0.81 to 0.82 pF) and 4 at ff_hot (0.76 pF). The squarer's rest offset, which keeps the gates low when RF is lost, leaves the duty error row with little margin. The dies land where the trim steps are about 1.6 points, and every code drifts about 0.7 points from the test condition to ss_hot, so the worst of the 20 samples there reads 1.42 points (doc/design_notes.md, Whole core). The open items are in signoff/pending.
 
 The whole of CI (.ci/run on a clean clone of this revision, with an empty HOME) ended with SIGNOFF OPEN for dufclassedrive, 15 of its 18 rows met and the three open ones on signoff/pending, and SIGNOFF PASS for output_stage. It took 2904 s on 8 cores, longer than the 30 minutes aimed at, because the extracted output stage has 252 transistors and each drive sample now waits 300 ns for the squarer to settle. The machine also ran other simulations during its first few minutes.
 
@@ -78,7 +81,7 @@ RF must be present before en rises. The squarer's bias then climbs from vss thro
 
 ## Trim procedure
 
-Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, a tt die reads 49.3% and 50.5% at duty codes 3 and 4 and takes code 4. At capacitance code 3 it then reads 3.75 times vdrain and 1.8%, 2.1% and 1.1% of turn-on voltage at duty codes 4, 3 and 5, against 6.5%, 4.6% and 10.7% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, run of 2026-12-23).
+Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, a tt die reads 49.3% and 50.9% at duty codes 4 and 5 and takes code 4. At capacitance code 3 it then reads 3.75 times vdrain and 2.2%, 0.9% and 0.6% of turn-on voltage at duty codes 4, 3 and 5, against 4.8%, 4.5% and 8.3% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, run of 2026-12-23).
 
 The pa and modes benches run this search at the test condition on the corner's own process and mismatch sample (benches/trim_search.inc), then read the corner's supplies and temperature with both codes held. The drive bench sweeps all eight duty codes at the test condition and at the corner, and reads the corner's sweep at the test condition's code. The trims are read once the squarer has settled, 300 ns after start.
 
@@ -91,6 +94,8 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 | pa | pout_dbm, drain_efficiency_pct, turn_on_pct, vdrain_peak_v, supply_power_mw, pae_pct, trim_code, ctrim_code, duty_pct, shunt_pf |
 | drive | trim_code, duty_pct, duty_error_pts, duty_untrimmed_pts, skew_ps, trim_span_pts, trim_step_max_pts, half_step_pts |
 | modes | mode_peak_v, idle_drain_ma, return_power_db, loss_stretch_ps |
+| rest | gate_rest_v, run_fall_ns |
+| detect | run_rise_ns, run_low_v, run_fall_ns, run_back_ns, detect_supply_ua |
 | startup | settle_us |
 | loop | phase_margin_deg, unity_gain_hz |
 | reference_startup | settle_us |
@@ -98,7 +103,7 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 | noise | floor_dbc_hz |
 | switch (signoff/output_stage.toml) | ron_ohm |
 
-Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. The reference loop bench steps 50 nA into the reference's loop node and gives the phase margin of the two-pole loop with the same overshoot; ngspice can't open that loop inside the cell without an ideal probe.
+Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. The reference loop bench steps 200 nA into the reference's loop node once the squarer on the same quiet rail has settled, averages the carrier ripple over each period, and gives the phase margin of the two-pole loop with the same overshoot. The squarer's slow wander on the rail counts as overshoot, so the margin is a lower bound. ngspice can't open that loop inside the cell without an ideal probe.
 
 ## Layout
 

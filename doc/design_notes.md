@@ -76,15 +76,32 @@ Fewer always-on units shorten the starved edges for the same span (the trim law 
 
 ## Squarer
 
-**The RF-loss margin is thin at ss_cold.** The first inverter's trip sits 0.26 V above vdrv/2 at tt but only 0.10 V at ss_cold, so after RF stops the input lies only about 14 mV below the trip there. Making inv1 smaller to cut its static current cost this margin, so it was kept at 10.5/1 um and the squarer draws 0.13 mA at tt instead of about 0.1 mA (scratch transient with en high and no RF).
+**The RF-loss margin was thin at ss_cold (first cut).** The first inverter's trip sits 0.26 V above vdrv/2 at tt but only 0.10 V at ss_cold, so after RF stops the input lies only about 14 mV below the trip there. Making inv1 smaller to cut its static current cost this margin, so it was kept at 10.5/1 um and the squarer draws 0.13 mA at tt instead of about 0.1 mA (scratch transient with en high and no RF).
 
 ## Whole core
 
-**The trims found at the test condition drifted away at the corners (first cut).** With both codes found at 3.3 V, 1.5 V and 27 C and then held, the gate duty at ss_hot (3.0 V, 85 C) was up to 4.89 points from 50% (drive bench, 20 mismatch samples, signoff run of 2026-12-22), and the turn-on voltage at ff_hot was 27.2% with the gate duty at 47.0% (pa bench, same run). The squarer's first inverter tripped above vdrv/2 to make RF loss safe, and that offset turned into an output duty that followed supply and temperature. The second revision's squarer settles its bias on the first stage's own fixed point, and with the rebuilt duty trim the held codes now give 49.8% to 50.5% at the gates at the four corners (drive bench, nominal samples, extracted output stage, run of 2026-12-23). The duty error under mismatch is in the README.
+**The trims found at the test condition drifted away at the corners (first cut).** With both codes found at 3.3 V, 1.5 V and 27 C and then held, the gate duty at ss_hot (3.0 V, 85 C) was up to 4.89 points from 50% (drive bench, 20 mismatch samples, signoff run of 2026-12-22), and the turn-on voltage at ff_hot was 27.2% with the gate duty at 47.0% (pa bench, same run). The squarer's first inverter tripped above vdrv/2 to make RF loss safe, and that offset turned into an output duty that followed supply and temperature. The second revision's squarer settles its bias on the first stage's own fixed point, and with the rebuilt duty trim the held codes gave 49.8% to 50.5% at the gates at the four corners (drive bench, nominal samples, extracted output stage, run of 2026-12-23). With the fourth attempt's squarer and the fifth pull-up unit they give 49.2% to 50.3% (drive runs of 2026-12-23). The duty error under mismatch is in the README.
 
 **The second revision's squarer settles in about 300 ns.** From rest the gate duty at code 4 read 47.0%, 49.4%, 50.1% and 50.3% at 150, 200, 250 and 300 ns at tt, and 43.7%, 48.0%, 49.5% and 50.1% on ss at the test condition, against 50.4% at 600 ns (scratch deck at code 4 through `signoff sim`). The benches had read the duty codes from 150 ns, so a tt die read 49.3% in the search and 48.6% once settled. Both searches and the pa bench's settled window now start at 300 ns, which costs about 40% more CPU in the drive and pa benches.
 
-**Losing RF in the gate-high half still stretches the pulse in progress (second revision).** When RF stops at the input's positive peak, the bias comes to rest on the squarer's fixed point, so the chain resolves slowly and the gate pulse in progress ran 680 to 780 ps long. The turn-off then rang the drain to 10.7 to 11.7 V at vdrain 1.65 V, above the switch's 10.5 V rating (modes bench at the four corners with vdrain 1.65 V, extracted output stage, run of 2026-12-23). rf_detect drops run within about three periods, too late for the pulse in progress. The vdrain current after each loss stays under 0.03 uA, and the output power after RF returns with en high is within 0.02 dB of its settled value. This is not fixed yet (signoff/pending).
+**Losing RF in the gate-high half stretched the pulse in progress (second revision).** When RF stops at the input's positive peak, the bias comes to rest near the squarer's fixed point, so the chain resolves slowly and the gate pulse in progress ran 680 to 780 ps long. The turn-off then rang the drain to 10.7 to 11.7 V at vdrain 1.65 V, above the switch's 10.5 V rating (modes bench at the four corners with vdrain 1.65 V, extracted output stage, run of 2026-12-23). rf_detect drops run within about three periods, too late for the pulse in progress.
+
+The third attempt gave the rest state more offset and the chain more gain. The leak from bias to vss went from 31 to 10.6 times Rf, and two more diode-loaded stages of a small unit amplify what is left on stage1 before the slicer. The modes bench then read 6.00 to 6.32 V at the four corners, but it stopped RF only 205 ns after en, before the bias had settled on its driven level (about 450 ns), where the rest margin is least. With the losses moved to 450 ns after each start, ss_hot read 6.63 V, and the rest bench's pulse in progress at ss_hot ran 95 to 214 ps longer than a settled pulse over 20 mismatch samples.
+
+Two more gain stages (scratch copies, rest bench at ss_hot, two samples) took the stretch from 118 to 199 ps down to 95 to 176 ps only, so the chain's gain was not the limit. The first stage, at l=1 um, was too slow to follow a 35 mV step. The fourth attempt runs the first stage at l=0.5 um with the same widths, which doubles its current, and takes the leak to 8.2 times Rf. At ss_hot the pulse in progress now ends 62 to 143 ps early over 20 samples, the gates rest under 13 mV, and the modes bench reads 6.00 V (runs of 2026-12-23).
+
+| Attempt | Highest drain voltage over the mode changes, vdrain 1.65 V | Run |
+|---|---|---|
+| First cut, trip offset in the first inverter | 15.0 V at ss_cold | signoff run of 2026-12-22 |
+| Bias on the first stage's fixed point, leak of 31 times Rf, rf_detect | 10.71 V (ss_cold) to 11.68 V (tt) | modes runs of 2026-12-23 |
+| Leak of 10.6 times Rf and two gain stages ahead of the slicer | 6.20 V (tt) to 6.63 V (ss_hot) with the settled losses | modes runs of 2026-12-23 |
+| First stage at l=0.5 um, leak of 8.2 times Rf | 6.00 V at ss_hot; the four corners in the README | modes runs of 2026-12-23 |
+
+Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, two samples each): 10.6 times Rf gave 118 to 199 ps of stretch, 8.2 times 32 to 90 ps, 6.5 times -49 to -4 ps and 5.3 times -116 to -78 ps. The stronger leaks cost about 1.5 points more of squarer duty and moved the dies to code 5. A leak with 37 kohm of Rf instead of 85 kohm settled the bias faster, but the pulses then widened over only 5 periods after en or RF returning and the first drain peaks at ff_hot rose 0.4 V above the settled ones, so Rf stayed at 85 kohm.
+
+**The rest offset costs output duty.** Any static offset that sets the rest state also moves the sliced duty with RF present, by about offset / (pi A) for a carrier of amplitude A on bias. With the third attempt's squarer the output duty was about 2.5 points short, and the dies moved from code 4 to codes 5 and 6, where the steps are larger (drive runs at the four corners, 2026-12-23). One always-on unit moved from the pull-down pool to the pull-up pool, so code k has 5+k units up and 10-k down, and the span at tt is about 44% to 58%. With the fourth attempt the nominal dies land on code 4 (code 5 at ff_hot) at 49.2% to 50.3% (drive runs of 2026-12-23). The landing steps are about 1.6 points, against 1.1 to 1.3 points before, because the trim law is no longer centred where the dies land, and the top steps grow to about 4 points, where no die lands. The duty error under mismatch is in the README.
+
+**The squarer's current grew.** The gain stages took the squarer from 131 uA to 262 uA at tt at rest (DC run of the third attempt), and the fourth attempt's shorter first stage doubles that stage's current again, so the quiet rail drops more with RF present. Both reference benches now load the rail with the squarer driven by RF.
 
 **The lossy zero-voltage optimum put the peak over 6.6 V at 1.65 V (first cut).** At the capacitance code with the least turn-on voltage the drain peaked at 4.1 to 4.7 times vdrain, 6.76 to 7.79 V at 1.65 V over the corners (pa bench, signoff run of 2026-12-22). With neutralization, the finer bank and the peak bound in the search, the peak at 1.65 V is 6.00 to 6.32 V at the four corners and the turn-on voltage 1.7% to 5.9% (pa bench, nominal samples, extracted output stage, run of 2026-12-23).
 
