@@ -211,8 +211,8 @@ level over supply and temperature, and the start-up circuit at ss_cold), with no
      - medium to high
      - Not fixed. A smaller rest offset would centre the law again, but a leak of 31 times Rf let the
        pulse in progress run up to 1 ns long, and the settled bias needs more offset, not less. The
-       duty error row is read under 20 samples at every corner (README). fs dies landed on code 4 at
-       the crossings with the third attempt, not on code 6.
+       duty error row is read under 20 samples at every corner (1.23 points at worst in the CI run).
+       fs dies land on code 5 at the crossings, not on code 6.
      - drive bench: duty_error under mismatch at every corner, half_step_pts printed; corner
        crossings
    * - U4

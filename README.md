@@ -16,39 +16,40 @@ The squarer and the duty trim's starving reference run from a quiet rail, an RC 
 
 ## Results
 
-Figures come from `signoff sim` runs of 2026-12-23 at the four corners on nominal dies (no mismatch), with the output stage extracted from its layout and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner and give the worst sample, from the signoff run of the same revision in .ci/run on a clean clone (2026-12-23).
+Figures come from the signoff run in .ci/run on a clean clone of this revision (2026-12-23), with the output stage extracted from its layout and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, and the rest rows 20 at ss_hot and ff_hot, and give the worst sample.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | Output power, nominal supplies (function_typical) | at least 7 dBm | 8.60 dBm | | met |
-| Output power, each corner's supplies (function_corners) | at least 7 dBm | 8.60 dBm | 7.50 dBm, ss_hot | met |
-| Output power at vdrain 1.35 V (pout_low_drain) | at least 7 dBm | 7.68 dBm | 7.50 dBm, ss_hot | met |
-| Drain efficiency | at least 55% | 67.9% | 66.3%, ss_hot | met |
-| Turn-on voltage | at most 10% | 2.0% | 7.0%, ss_hot | met |
+| Output power, each corner's supplies (function_corners) | at least 7 dBm | 8.60 dBm | 7.49 dBm, ss_hot | met |
+| Output power at vdrain 1.35 V (pout_low_drain) | at least 7 dBm | 7.68 dBm | 7.49 dBm, ss_hot | met |
+| Drain efficiency | at least 55% | 67.9% | 66.4%, ss_hot | met |
+| Turn-on voltage | at most 10% | 1.9% | 5.3%, ss_hot | met |
 | Peak drain voltage at vdrain 1.65 V | at most 6.6 V | 6.19 V | 6.32 V, ff_hot | met |
-| Total supply power (tt only) | at most 40 mW | 36.2 mW | | met |
-| Gate skew, 20 samples | at most 8 ps | 1.14 ps | 1.48 ps, ss_hot | met |
-| Duty error after trim, 20 samples | at most 1.5 points | 0.61 points | 0.86 points, ff_hot | met |
-| Duty error at reset code 4, 20 samples (printed) | | 0.73 points | 0.86 points, ff_hot | |
-| Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 11.9 points | | met |
-| Squarer start-up | at most 2 us | 0.28 us | | met |
-| Squarer self-bias loop phase margin | at least 60 deg | 114 deg | | met |
-| Trim reference start-up | at most 2 us | | 0.24 us, ss_cold | met |
-| Trim reference phase margin, from the step overshoot | at least 60 deg | 68.7 deg | 65.0 deg, ss_cold | met |
-| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 6.19 V | 6.32 V, ff_hot | met |
-| Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 6.19 V | 6.32 V, ff_hot | met |
-| vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 0.02 uA | 0.03 uA, ff_hot | met |
-| Switch gates after RF loss, 20 samples (ss_cold and ss_hot) | at most 0.3 V | | 1.5 mV, ss_cold | met |
+| Total supply power (tt only) | at most 40 mW | 36.6 mW | | met |
+| Gate skew, 20 samples | at most 8 ps | 1.13 ps | 1.65 ps, ss_hot | met |
+| Duty error after trim, 20 samples | at most 1.5 points | 0.82 points | 1.23 points, ss_cold | met |
+| Duty error at reset code 4, 20 samples (printed) | | 1.84 points | 2.31 points, ff_hot | |
+| Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 13.7 points | | met |
+| Squarer start-up | at most 2 us | 0.27 us | 0.33 us, ss_hot | met |
+| Squarer self-bias loop phase margin | at least 60 deg | 120 deg | 115 deg, ff_hot | met |
+| Trim reference start-up | at most 2 us | 0.24 us | 0.27 us, ss_hot | met |
+| Trim reference phase margin, from the step overshoot (a lower bound) | at least 60 deg | 71.6 deg | 68.2 deg, ss_hot | met |
+| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 6.20 V | 6.33 V, ff_hot | met |
+| Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 6.20 V | 6.33 V, ff_hot | met |
+| vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 0.02 uA | 0.06 uA, ff_hot | met |
+| Switch gates after RF loss, 20 samples (ss_hot and ff_hot) | at most 0.3 V | | 12 mV, ss_hot | met |
+| Pulse in progress at RF loss beyond a settled pulse, 20 samples (ss_hot and ff_hot) | at most 50 ps | | -62 ps, ss_hot | met |
 | run falling after RF loss | at most 10 ns | 6.1 ns | 7.4 ns, ss_hot | met |
 | rf_detect supply current | at most 30 uA | 20.0 uA | 28.3 uA, ff_hot | met |
 | Model against transistors | at most 0.5 dB | | | not built |
-| PAE (stretch, tt only) | at least 40% | 20.0% | | missed |
-| Noise floor at 10 MHz, an estimate from .noise (stretch, tt only) | at most -140 dBc/Hz | -160 dBc/Hz | | met |
+| PAE (stretch, tt only) | at least 40% | 19.8% | | missed |
+| Noise floor at 10 MHz, an estimate from .noise (stretch, tt only) | at most -140 dBc/Hz | -162 dBc/Hz | | met |
 | Switch on-resistance, output stage alone (signoff/output_stage.toml) | at most 5 ohm | 3.60 ohm | 4.89 ohm, ss_hot | met |
 
-Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot. The capacitance code is 3 at tt (0.79 pF in all), 2 on ss (0.81 to 0.82 pF) and 4 at ff_hot (0.76 pF). The squarer's rest offset, which keeps the gates low when RF is lost, leaves the duty error row with little margin. The dies land where the trim steps are about 1.6 points, and every code drifts about 0.7 points from the test condition to ss_hot, so the worst of the 20 samples there reads 1.42 points (doc/design_notes.md, Whole core). The open items are in signoff/pending.
+Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot. Over the mismatch samples, 4 and 5 are the only codes taken. The capacitance code is 3 at tt (0.79 pF in all), 2 on ss (0.81 to 0.82 pF) and 4 at ff_hot (0.76 pF). The half step at the chosen code is 0.78 to 1.35 points over the samples, above the 0.7 points of the duty budget, because the squarer's rest offset, which keeps the gates low when RF is lost, moved the dies off the trim law's finest steps (doc/design_notes.md, Whole core). The duty error row holds all the same, at 1.23 points at worst. A negative stretch means that the pulse in progress ends early. The open items are in signoff/pending.
 
-The whole of CI (.ci/run on a clean clone of this revision, with an empty HOME) ended with SIGNOFF OPEN for dufclassedrive, 15 of its 18 rows met and the three open ones on signoff/pending, and SIGNOFF PASS for output_stage. It took 2904 s on 8 cores, longer than the 30 minutes aimed at, because the extracted output stage has 252 transistors and each drive sample now waits 300 ns for the squarer to settle. The machine also ran other simulations during its first few minutes.
+The whole of CI (.ci/run on a clean clone of this revision, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive, 21 of its 22 rows met and model_agreement open on signoff/pending, and SIGNOFF PASS for output_stage. It took 2156 s on 8 cores, longer than the 30 minutes aimed at, because the extracted output stage has 252 transistors and the drive, modes and rest benches wait for the squarer's bias to settle.
 
 ## Getting started
 
@@ -81,7 +82,7 @@ RF must be present before en rises. The squarer's bias then climbs from vss thro
 
 ## Trim procedure
 
-Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, a tt die reads 49.3% and 50.9% at duty codes 4 and 5 and takes code 4. At capacitance code 3 it then reads 3.75 times vdrain and 2.2%, 0.9% and 0.6% of turn-on voltage at duty codes 4, 3 and 5, against 4.8%, 4.5% and 8.3% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, run of 2026-12-23).
+Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, a nominal tt die reads 49.2% and 50.9% at duty codes 4 and 5 (drive bench at tt, run of 2026-12-23) and takes code 4. At capacitance code 3 it then reads 3.75 times vdrain and 2.2%, 0.5% and 0.7% of turn-on voltage at duty codes 4, 3 and 5, against 4.7%, 4.7% and 8.0% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, CI run of 2026-12-23).
 
 The pa and modes benches run this search at the test condition on the corner's own process and mismatch sample (benches/trim_search.inc), then read the corner's supplies and temperature with both codes held. The drive bench sweeps all eight duty codes at the test condition and at the corner, and reads the corner's sweep at the test condition's code. The trims are read once the squarer has settled, 300 ns after start.
 
@@ -94,7 +95,7 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 | pa | pout_dbm, drain_efficiency_pct, turn_on_pct, vdrain_peak_v, supply_power_mw, pae_pct, trim_code, ctrim_code, duty_pct, shunt_pf |
 | drive | trim_code, duty_pct, duty_error_pts, duty_untrimmed_pts, skew_ps, trim_span_pts, trim_step_max_pts, half_step_pts |
 | modes | mode_peak_v, idle_drain_ma, return_power_db, loss_stretch_ps |
-| rest | gate_rest_v, run_fall_ns |
+| rest | gate_rest_v, loss_stretch_ps, run_fall_ns |
 | detect | run_rise_ns, run_low_v, run_fall_ns, run_back_ns, detect_supply_ua |
 | startup | settle_us |
 | loop | phase_margin_deg, unity_gain_hz |
