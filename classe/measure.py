@@ -195,9 +195,10 @@ def period_average(time, values, period):
         raise MeasureError("time and values differ in shape")
     if not period > 0:
         raise MeasureError(f"a period of {period:g} s")
-    if np.any(np.diff(time) < 0):
+    steps = np.diff(time)
+    if np.any(steps < 0):
         raise MeasureError("time runs backwards")
-    kept = np.concatenate(([True], np.diff(time) > 0))
+    kept = np.concatenate(([True], steps > 0))
     time, values = time[kept], values[kept]
     if time[-1] - time[0] < 2 * period:
         raise MeasureError("the record is shorter than two periods")

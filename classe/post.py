@@ -169,7 +169,7 @@ def reference_startup(folder):
 def reference_loop(folder):
     wave = load(folder / "reference_loop.txt", ("vref",))
     start = wave.window(STEP_TIME - 100e-9, wave.time[-1])
-    # the squarer's carrier ripple on the quiet rail is larger than the overshoot of a 50 nA step
+    # the squarer's carrier ripple on the quiet rail is larger than the step's overshoot
     time, vref = measure.period_average(start.time, start["vref"], 1 / CARRIER)
     share, step = measure.overshoot(time, vref, STEP_TIME)
     return {
