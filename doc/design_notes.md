@@ -110,3 +110,5 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 **ngspice evaluates .csparam again on reset.** The pa bench first copied the corner's supplies with .csparam, then moved to the test condition with alterparam and reset, and so read the test condition back as the corner's. Every at-row ran at 1.5 V. The control block now copies the values into vectors before the first reset.
 
 **A reset brings back the deck's .temp.** An `option temp` given before reset was lost. It is now given after each reset.
+
+**The detect bench read run low while RF was present at ss_cold.** Its window for the lowest run level opened 20 ns after RF, but at ss_cold run rises 24 ns after RF (detect run at ss_cold, 2026-12-23), so the window caught the rise. The window now opens 5 ns after run has risen.
