@@ -48,5 +48,19 @@ sim: venv
 	if [ $$status -ne 0 ]; then echo "make sim: exit $$status, a row of the pa bench misses at tt (listed in signoff/pending)"; fi; \
 	exit $$status
 
+# model sweeps at tt, outside CI; every run, failed or not, is recorded in doc/sweeps/runs.md
+.PHONY: sweeps
+sweeps: venv layout
+	@mkdir -p doc/sweeps; rm -rf build/sweeps; status=0; \
+	signoff sim benches/sweeps.toml sweeps --corner tt --samples 0 -j 1 --out build/sweeps || status=$$?; \
+	if [ $$status -eq 0 ]; then cp build/sweeps/spec/sweeps/tt/vdrain.csv build/sweeps/spec/sweeps/tt/duty.csv build/sweeps/spec/sweeps/tt/shunt.csv doc/sweeps/ || status=$$?; fi; \
+	echo "| $$(date -u +%Y-%m-%d) | $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches classe layout || echo ' with local changes') | $$( [ $$status -eq 0 ] && echo 'passed, CSV files renewed' || echo "failed with exit $$status, CSV files kept") |" >> doc/sweeps/runs.md; \
+	exit $$status
+
+# the datasheet figures in doc/, from the last signoff run in build/signoff and the sweep in doc/sweeps
+.PHONY: plots
+plots: venv
+	$(PYTHON) doc/plot_datasheet.py
+
 clean:
 	rm -rf build

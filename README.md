@@ -42,7 +42,7 @@ Figures come from the signoff run in .ci/run on a clean clone of this revision (
 | Pulse in progress at RF loss beyond a settled pulse, 20 samples (ss_hot and ff_hot) | at most 50 ps | | -62 ps, ss_hot | met |
 | run falling after RF loss | at most 10 ns | 6.1 ns | 7.4 ns, ss_hot | met |
 | rf_detect supply current | at most 30 uA | 20.0 uA | 28.3 uA, ff_hot | met |
-| Model against transistors | at most 0.5 dB | | | not built |
+| Model output power against the extracted transistors | at most 0.5 dB | 0.045 dB | 0.076 dB, ss_cold | met |
 | PAE (stretch, tt only) | at least 40% | 19.8% | | missed |
 | Noise floor at 10 MHz, an estimate from .noise (stretch, tt only) | at most -140 dBc/Hz | -162 dBc/Hz | | met |
 | Switch on-resistance, output stage alone (signoff/output_stage.toml) | at most 5 ohm | 3.60 ohm | 4.89 ohm, ss_hot | met |
@@ -53,7 +53,7 @@ The whole of CI (.ci/run on a clean clone of this revision, with ../shared besid
 
 ## Getting started
 
-The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11 with `venv`, GNU make and `signoff`, the sign-off command that judges every figure below. The Python packages (numpy, scipy and pytest, pinned in requirements.txt) are installed by make into build/venv.
+The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11 with `venv`, GNU make and `signoff`, the sign-off command that judges every figure below. The Python packages (numpy, scipy, matplotlib and pytest, pinned in requirements.txt) are installed by make into build/venv.
 
 | Command | What it does |
 |---|---|
@@ -61,6 +61,8 @@ The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11
 | `make layout` | draws the output stage in Magic into build/layout/output_stage.gds |
 | `make test` | pytest, then the layout, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/corner_crossings.md) |
+| `make sweeps` | the model sweeps at tt with three held transistor runs, outside CI (doc/sweeps/) |
+| `make plots` | draws the datasheet figures in doc/ from the last signoff run (build/signoff) and the vdrain sweep in doc/sweeps/vdrain.csv |
 
 `make sim` exits with signoff's status. That is non-zero when any row of the pa bench misses at tt, and the figures printed above it are complete all the same; at present no pa row misses at tt.
 
@@ -101,10 +103,39 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 | loop | phase_margin_deg, unity_gain_hz |
 | reference_startup | settle_us |
 | reference_loop | phase_margin_deg, overshoot_pct, step_mv |
-| noise | floor_dbc_hz |
+| noise | floor_dbc_hz, jitter_density_s2_hz |
 | switch (signoff/output_stage.toml) | ron_ohm |
 
 Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. The reference loop bench steps 200 nA into the reference's loop node once the squarer on the same quiet rail has settled, averages the carrier ripple over each period, and gives the phase margin of the two-pole loop with the same overshoot. The squarer's slow wander on the rail counts as overshoot, so the margin is a lower bound. ngspice can't open that loop inside the cell without an ideal probe.
+
+The noise bench holds the whole drive chain, the duty trim's starved ramp included, at its switching thresholds with two noiseless DC servos, one into the squarer's bias that holds the trim's input buffer at vdd/2 and one into the starved ramp that holds the finger driver outputs at vdd/2, and reads .noise at the mean of the four finger driver outputs. The output stage is left out, because its switch would conduct at threshold and the kit gives a fully-on nfet_g5v0d10v5 negative noise, so each finger driver carries a 0.56 pF capacitor for its last stage instead. The deck refuses to print a figure when a servo leaves its node more than 20 mV from vdd/2 or the ramp leaves the middle half of the supply. The floor and the gate-edge jitter density (s^2/Hz) are estimates from .noise.
+
+## Class-E model
+
+classe/model.py solves the class-E stage in two ways. The design set follows Acar, Annema and Nauta, "Analytical Design Equations for Class-E Power Amplifiers" (Section III and Appendix II). For any q and duty it solves the two off-state conditions for p and phi, and gives K_L, K_C, K_P and K_X, the normalized drain voltage and switch current, and their peaks. A q with no zero-voltage, zero-slope solution is refused (at 50% duty, q from about 2.44 to 3.58, where the drain would go below zero while the switch is open). q = 0 is the RF-choke limit.
+
+```
+$ python3 -m classe.model design --q 1.412 --duty 0.5 --omega 1e9 --power 1 --supply 1
+K_L = 0.7332, K_C = 0.6841, K_P = 1.363, K_X = -0.0001716 (one per line)
+peak switch voltage = 3.647 x V_DD, peak switch current = 2.647 x I_DC
+R = 1.363 ohm, L = 0.9995 nH, C = 501.8 pF, X = -0.000234 ohm
+```
+
+The second part is a periodic steady state of the real drain network: the feed coil, the series resonator and the L-match of benches/load_network.spice (each coil with its series loss), a voltage-dependent shunt capacitance, and the switch as a table of drain current against gate and drain voltage, driven by four gate trapezoids with their own duty, skew and edge times. It integrates one carrier period by the trapezoid rule, charge-conserving at the drain, and closes the period by shooting. Jitter enters as a spread of the on-time, over which the powers are averaged. `python3 -m classe.model network --supply 1.35 --ron 4.9 --shunt-pf 0.8 --duty 0.49 --skew-ps 2` prints the output power, the drain efficiency, the turn-on and peak voltages and each dissipation for an ohmic switch; `--shunt-table FILE` takes a capacitance table instead. tests/test_model.py checks the published sets within 1%, the worked example, the refusals, the steady state against the design set with an ideal switch, and each loss against a hand-computed case.
+
+The model bench (classe/model_bench.py, a command bench of signoff/dufclassedrive.toml) takes the model's parameters from block simulations at the same corner, through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+
+| Deck | Reading | Source |
+|---|---|---|
+| model_switch | switch drain current against gate (0 to vdd) and drain (-1 to 7 V) with the four gate groups tied, and the on-resistance at 13 mA as the switch bench reads it | extracted output stage |
+| model_shunt | drain capacitance at the carrier against drain bias (-0.6 to 7 V) for every ctrim code, gates held low | extracted output stage |
+| drive | duty, edge phases, 10% to 90% edge times and high level of each gate at the test condition's duty code and its two neighbours | schematic chain, extracted last stages |
+| noise | gate-edge jitter density and an rms edge jitter, an estimate from .noise | schematic chain |
+| model_pa | classe.post.pa's figures with both codes held, 350 ns from rest | whole core, extracted output stage |
+
+The output stage's decks run at the corner and at the test condition on the corner's process. The duty code is the drive sweep's code nearest 50% at the test condition. The capacitance code is chosen by the model with the pa bench's rule at the test condition, and model_pa then runs the transistors at the corner with both codes held. The bench prints pout_error_db, the magnitude of the model's output power less the transistors', for model_agreement, and next to it each figure with its source in its name (pout_model_dbm, pout_extracted_dbm, ron_extracted_ohm, gate_duty_schematic_pct, jitter_estimate_fs and so on). At tt the model read 8.55 dBm against 8.60 dBm on the transistors, and at ss_hot 7.56 against 7.62 dBm (model bench runs of 2026-12-23, codes 4 and 3 at tt, 4 and 1 at ss_hot).
+
+`make sweeps` runs the same block simulations at tt, sweeps the model over the drain supply from 0.3 to 1.65 V (the supply-modulation curve, with held transistor runs at 0.3, 0.975 and 1.65 V beside it), over the gate duty from 45% to 55% and over the eight capacitance codes, and writes doc/sweeps/. doc/sweeps/runs.md records every run.
 
 ## Layout
 

@@ -112,3 +112,13 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 **A reset brings back the deck's .temp.** An `option temp` given before reset was lost. It is now given after each reset.
 
 **The detect bench read run low while RF was present at ss_cold.** Its window for the lowest run level opened 20 ns after RF, but at ss_cold run rises 24 ns after RF (detect run at ss_cold, 2026-12-23), so the window caught the rise. The window now opens 5 ns after run has risen.
+
+## Class-E model
+
+**Newton's method cycled on the piecewise-linear tables.** The steady state solves the drain voltage at the end of each time step from the charge balance, with the switch current and the shunt capacitance interpolated from tables. A plain Newton step jumped between two table segments and never settled with a stepped capacitance (model test, falling capacitance). The step now keeps a bracket of the root and bisects when Newton's step leaves it.
+
+**A loose step tolerance stopped the shooting.** With the drain solved to about 1e-10 V, the period map was too noisy for the shooting method's difference Jacobian, and no steady state closed. The step now runs Newton to a change under 1 pV.
+
+**Resampled charge had no fixed point.** The charge table was the exact integral of the capacitance table, but the step interpolated the capacitance on a resampled grid, so the charge jumped where a bend of the table fell between grid points. The shooting then stopped with a residual of 0.6% (model test, falling capacitance). The charge is now the trapezoid sum of the same samples that the step reads.
+
+**The chain's noise deck lost its operating point at ss_hot.** The whole chain in one servo loop failed gmin and source stepping, and the transient operating point ended with the finger outputs 1.5 V away from their threshold. The deck still printed a floor of -66 dBc/Hz, and the model bench read a jitter of 3.9 ns (model bench at ss_hot, 2026-12-23). Two servos now hold the chain, one into the bias that reads the trim's input buffer and one into the starved ramp that reads the finger outputs, each with a fixed current that carries most of its load. Every analysis starts from a reset, a false point is retried at another servo gain, and the deck refuses to print a figure when a servo's node is more than 20 mV off or the ramp leaves the middle half of the supply. The floor now reads -159.6 to -162.5 dBc/Hz over the four corners (noise deck through signoff at each corner, 2026-12-23).
