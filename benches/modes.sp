@@ -3,7 +3,7 @@
 .include load_network.spice
 
 .param vdd=3.3 vdrain=1.5
-* KLU runs these transients 7 to 15% faster than the default solver, with the same figures
+* KLU gives the default solver's figures to the printed digits (the shunt reading 2 fF higher); its time saving was within the run-to-run scatter
 .options klu
 .param rf_on=100n
 .param enable_at=130n

@@ -16,7 +16,7 @@ The squarer and the duty trim's starving reference run from a quiet rail, an RC 
 
 ## Results
 
-Figures come from the signoff run in .ci/run on a clean clone of this revision (2026-12-23), with the output stage extracted from its layout and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, and the rest rows 20 at ss_hot and ff_hot, and give the worst sample.
+Figures come from the signoff run in .ci/run on a clean clone of 6fa652c (2026-12-23), with the output stage extracted from its layout and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, and the rest rows 20 at ss_hot and ff_hot, and give the worst sample.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ Figures come from the signoff run in .ci/run on a clean clone of this revision (
 
 Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot. Over the mismatch samples, 4 and 5 are the only codes taken. The capacitance code is 3 at tt (0.79 pF in all), 2 on ss (0.81 to 0.82 pF) and 4 at ff_hot (0.76 pF). The half step at the chosen code is 0.78 to 1.35 points over the samples, above the 0.7 points of the duty budget, because the squarer's rest offset, which keeps the gates low when RF is lost, moved the dies off the trim law's finest steps (doc/design_notes.md, Whole core). The duty error row holds all the same, at 1.23 points at worst. A negative stretch means that the pulse in progress ends early. The open items are in signoff/pending.
 
-The whole of CI (.ci/run on a clean clone of this revision, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive, 21 of its 22 rows met and model_agreement open on signoff/pending, and SIGNOFF PASS for output_stage. It took 2156 s on 8 cores, longer than the 30 minutes aimed at, because the extracted output stage has 252 transistors and the drive, modes and rest benches wait for the squarer's bias to settle.
+The whole of CI (.ci/run on a clean clone of 6fa652c, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF PASS for dufclassedrive and SIGNOFF PASS for output_stage. It took 4366 s (73 min) on 8 cores, longer than the 30 minutes aimed at, with other simulation runs sharing the machine for part of it (see signoff/pending, ci_time).
 
 ## Getting started
 

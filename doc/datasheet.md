@@ -2,7 +2,7 @@
 
 dufclassedrive is a class-E power-amplifier core for a 433.92 MHz transmitter on SKY130. It takes a 0 dBm sine from a 50 ohm source, squares it, trims it to 50% duty and switches a 600 um 5 V NMOS into a parallel-circuit class-E load network (q = 1.412, 50% duty). With the board network described below it delivers about 7 mW (8.6 dBm) into 50 ohm from a 1.5 V drain supply at 68% drain efficiency. Two static 3-bit codes set the gate duty and the shunt capacitance at test. The feed coil, the series resonator and the L-match are board parts.
 
-Unless stated otherwise, a figure below comes from the signoff run of the CI run of 0b1e788 (2026-12-23), whose circuits this revision keeps, in which every block but the output stage is simulated as its schematic with estimated wire loads and the output stage as extracted from its layout (capacitance only). The source of each figure is given as schematic, extracted (the whole core with the extracted output stage) or model.
+Unless stated otherwise, a figure below comes from the signoff run of the CI run of 6fa652c (2026-12-23), in which every block but the output stage is simulated as its schematic with estimated wire loads and the output stage as extracted from its layout (capacitance only). The source of each figure is given as schematic, extracted (the whole core with the extracted output stage) or model.
 
 ## Block diagram
 

@@ -113,6 +113,10 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 
 **The detect bench read run low while RF was present at ss_cold.** Its window for the lowest run level opened 20 ns after RF, but at ss_cold run rises 24 ns after RF (detect run at ss_cold, 2026-12-23), so the window caught the rise. The window now opens 5 ns after run has risen.
 
+## CI time
+
+KLU gave the default solver's figures to the printed digits in the pa, drive, modes and rest benches, with the pa bench's shunt reading 2 fF higher. Its time saving was within the scatter between runs on a loaded machine (pa at tt 1209 and 1035 s of CPU against 1324 s; drive at tt 69 s against 85 s; rest none), because the linear solve is only about a fifth of each run. The pa, drive, modes and model_pa decks keep it. A 20 ps largest step in the whole pa run moved the turn-on reading by 0.7 to 1.05% of vdrain at tt and ff_hot, and a 5 ps run showed that 10 ps reads within 0.25%, so the pa run keeps 10 ps. A 20 ps step in the trim search alone kept every code and figure at tt and ff_hot and took about 30% off a pa run (runs of 2026-12-23); it is not yet taken, because the ss corners were checked only through the modes search.
+
 ## Class-E model
 
 **Newton's method cycled on the piecewise-linear tables.** The steady state solves the drain voltage at the end of each time step from the charge balance, with the switch current and the shunt capacitance interpolated from tables. A plain Newton step jumped between two table segments and never settled with a stepped capacitance (model test, falling capacitance). The step now keeps a bracket of the root and bisects when Newton's step leaves it.
