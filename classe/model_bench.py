@@ -61,16 +61,21 @@ def capacitance_code(switch, shunts, drives, main, log):
     return min(allowed, key=lambda code: readings[code][1])
 
 
+def trimmed_codes(found, log):
+    """The drive sweep's duty code and the model's capacitance code, both found at the test condition."""
+    timing = found["gate_timing"].value
+    test_drives = {code: drive_of(timing["test"][code]) for code in timing["codes"]}
+    cap_code = capacitance_code(switch_of(found["switch_table_test"].value), shunts_of(found["shunt_table_test"].value),
+                                test_drives, timing["code"], log)
+    return timing["code"], cap_code
+
+
 def compare(folder, log=print):
     """Figures of the model bench at the corner that the environment names."""
     found = blocks.measure_blocks(folder / "blocks")
     timing = found["gate_timing"].value
-    duty_code = timing["code"]
     jitter_rms = found["jitter"].value["rms_estimate_s"]
-
-    test_drives = {code: drive_of(timing["test"][code]) for code in timing["codes"]}
-    cap_code = capacitance_code(switch_of(found["switch_table_test"].value), shunts_of(found["shunt_table_test"].value),
-                                test_drives, duty_code, log)
+    duty_code, cap_code = trimmed_codes(found, log)
 
     supply = post.parameter("vdrain")
     corner_timing = timing["corner"][duty_code]
@@ -102,19 +107,25 @@ def compare(folder, log=print):
     }
 
 
-def main():
+def run_command(name, compute, preface=None):
+    """A command bench's body: figures of compute(run folder), or a message and exit 1 on any failure."""
     try:
         folder = Path(post.environment("dir"))
-        print("model bench: the output stage's figures come from its extracted layout, the gate timing and jitter "
-              "from the schematic chain (jitter an estimate from .noise), and the transistor run from the whole "
-              "core with the extracted output stage")
-        figures = compare(folder)
+        if preface:
+            print(preface)
+        figures = compute(folder)
     except (BlockError, MeasureError, ModelError, WaveformError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
+
+
+def main():
+    return run_command("model", compare,
+                       "model bench: the output stage's figures come from its extracted layout, the gate timing and jitter "
+                       "from the schematic chain (jitter an estimate from .noise), and the transistor run from the whole "
+                       "core with the extracted output stage")
 
 
 if __name__ == "__main__":

@@ -202,6 +202,11 @@ BENCHES = {
 }
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments):
     if not arguments or arguments[0] not in BENCHES or len(arguments) > 2:
         print(f"usage: python3 -m classe.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
@@ -212,8 +217,7 @@ def main(arguments):
     except (MeasureError, WaveformError) as error:
         print(f"{arguments[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

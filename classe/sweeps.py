@@ -2,16 +2,11 @@
 
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
 from . import blocks, post
-from .blocks import BlockError
-from .measure import MeasureError
-from .model import ModelError
-from .model_bench import capacitance_code, drive_of, shunts_of, state, switch_of
-from .waveform import WaveformError
+from .model_bench import drive_of, run_command, shunts_of, state, switch_of, trimmed_codes
 
 DRAIN_SWEEP = np.round(np.arange(0.30, 1.651, 0.15), 3)
 TRANSISTOR_DRAINS = (0.30, 0.975, 1.65)
@@ -29,10 +24,7 @@ def write_table(path, header, rows, note):
 def run(folder, log=print):
     found = blocks.measure_blocks(folder / "blocks")
     timing = found["gate_timing"].value
-    duty_code = timing["code"]
-    test_drives = {code: drive_of(timing["test"][code]) for code in timing["codes"]}
-    cap_code = capacitance_code(switch_of(found["switch_table_test"].value), shunts_of(found["shunt_table_test"].value),
-                                test_drives, duty_code, log)
+    duty_code, cap_code = trimmed_codes(found, log)
     switch = switch_of(found["switch_table"].value)
     shunts = shunts_of(found["shunt_table"].value)
     drive = drive_of(timing["corner"][duty_code], found["jitter"].value["rms_estimate_s"])
@@ -68,14 +60,7 @@ def run(folder, log=print):
 
 
 def main():
-    try:
-        figures = run(Path(post.environment("dir")))
-    except (BlockError, MeasureError, ModelError, WaveformError) as error:
-        print(f"sweeps: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_command("sweeps", run)
 
 
 if __name__ == "__main__":
