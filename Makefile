@@ -41,11 +41,22 @@ crossings: venv layout
 	signoff sim benches/crossings.toml startup loop reference_startup reference_loop detect rest drive modes pa \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
-# signoff sim exits non-zero when a row misses at tt; the figures it printed are still complete
-sim: venv
-	@status=0; signoff sim signoff/dufclassedrive.toml pa --corner tt --out build/sim/pa || status=$$?; \
+# the pa bench at tt on the drawn output stage; the exit status is signoff sim's, and the last line
+# counts the rows that missed or gave no value
+sim: venv layout
+	@mkdir -p build/sim; rm -f build/sim/pa.status
+	@{ signoff sim signoff/dufclassedrive.toml pa --corner tt -j $(JOBS) --out build/sim/pa; echo $$? > build/sim/pa.status; } 2>&1 | tee build/sim/pa.log
+	@status=$$(cat build/sim/pa.status); \
 	echo "waveforms (pa.txt), deck and log: build/sim/pa/spec/pa/tt"; \
-	if [ $$status -ne 0 ]; then echo "make sim: exit $$status, a row of the pa bench misses at tt (listed in signoff/pending)"; fi; \
+	if [ "$$status" -ne 0 ]; then \
+		missed=$$(grep -c '^row [^,]*, missed' build/sim/pa.log); \
+		unmeasured=$$(grep -c '^row [^,]*, not measured' build/sim/pa.log); \
+		if [ $$missed -eq 0 ] && [ $$unmeasured -eq 0 ]; then \
+			echo "make sim: signoff sim exited with status $$status before judging any row (build/sim/pa.log)"; \
+		else \
+			echo "make sim: signoff sim exited with status $$status: $$missed rows missed their limits and $$unmeasured gave no value at tt, each row's line above says why"; \
+		fi; \
+	fi; \
 	exit $$status
 
 # model sweeps at tt, outside CI; every run, failed or not, is recorded in doc/sweeps/runs.md
