@@ -50,7 +50,9 @@ rload out 0 50
 
 .control
 save drain out xcore.gate0 i(vdrain)
+.include stress_save.inc
 tran 5p $&run_stop 0 20p
+.include stress_write.inc
 meas tran mode_peak_v max v(drain)
 
 * vdrain current from 100 ns after each loss

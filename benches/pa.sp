@@ -34,6 +34,7 @@ vsense drain load_in 0
 * 350 ns: the chain settles from rest, then the last 20 periods are read
 .control
 save drain out source rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3 i(vdrain) i(vsupply) i(vsense)
+.include stress_save.inc
 * 10 ps largest step here and in the search: 20 ps moved the turn-on reading by 0.3% of vdrain at tt
 tran 5p 350n 0 10p
 let gate0 = v(xcore.gate0)
@@ -43,6 +44,7 @@ let gate3 = v(xcore.gate3)
 let idrain = i(vdrain)
 let idrive = i(vsupply)
 wrdata pa.txt drain out source rf_in idrain idrive trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 gate0 gate1 gate2 gate3
+.include stress_write.inc
 
 * Shunt capacitance at the codes held: en low holds the gates low, RF is off at the operating point and
 * the drain sits at vdrain through the feed coil. The core's share of the probe's current, over the

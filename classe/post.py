@@ -138,6 +138,7 @@ def pa(folder, supply, drain_supply):
     gates = [final[gate] for gate in GATES]
     turn_on = measure.turn_on_voltage(final.time, final["drain"], gates, SWITCH_THRESHOLD)
     shunt = shunt_capacitance(folder / "shunt.txt")
+    harmonics = [measure.carrier_amplitude(final.time, final["out"], order * CARRIER) for order in (2, 3)]
     return {
         "pout_dbm": measure.dbm(output),
         "drain_efficiency_pct": 100 * output / drain_power,
@@ -149,7 +150,38 @@ def pa(folder, supply, drain_supply):
         "ctrim_code": cap_code,
         "duty_pct": 100 * float(np.mean(gate_duties(final, supply))),
         "shunt_pf": shunt * 1e12,
+        "harmonic2_dbc": 20 * np.log10(harmonics[0] / carrier),
+        "harmonic3_dbc": 20 * np.log10(harmonics[1] / carrier),
     }
+
+
+# Every MIM of the core as the two nets across it, and the nets across the gate oxide of every
+# output stage device. vdrv stands for the gates of the chain, which swing within it.
+TRIM_UNITS = ("0", "1a", "1b", "2a", "2b", "2c", "2d")
+MIMS = (
+    ("drain", "fixed_mid"), ("fixed_mid", "vss"),
+    *[pair for unit in TRIM_UNITS for pair in (("drain", f"mid{unit}"), (f"mid{unit}", f"slice{unit}"))],
+    *[("drain", f"in{group}") for group in range(4)],
+    ("quiet", "vss"), ("bias", "rf_in"), ("sense", "rf_in"), ("damp", "vss"),
+)
+OXIDES = (
+    *[(gate, "vss") for gate in GATES],
+    *[(f"in{group}", "vss") for group in range(4)],
+    *[("vdrv", f"in{group}") for group in range(4)],
+    ("vdrv", "vss"),
+)
+
+
+def largest_across(wave, pairs):
+    """Largest magnitude over the record of the voltage between the two nets of any pair."""
+    return max(float(np.max(np.abs(wave[top] - (0 if bottom == "vss" else wave[bottom])))) for top, bottom in pairs)
+
+
+def stress(folder):
+    """The largest voltage across any MIM and across any gate oxide in the core over the whole run."""
+    nets = sorted({net for pair in MIMS + OXIDES for net in pair if net != "vss"})
+    wave = load(folder / "stress.txt", nets)
+    return {"mim_peak_v": largest_across(wave, MIMS), "gate_source_peak_v": largest_across(wave, OXIDES)}
 
 
 def startup(folder, supply):
@@ -195,7 +227,8 @@ def parameter(name):
 
 BENCHES = {
     "drive": lambda folder: drive(folder, parameter("vdd")),
-    "pa": lambda folder: pa(folder, parameter("vdd"), parameter("vdrain")),
+    "pa": lambda folder: {**pa(folder, parameter("vdd"), parameter("vdrain")), **stress(folder)},
+    "modes": stress,
     "startup": lambda folder: startup(folder, parameter("vdd")),
     "reference_startup": reference_startup,
     "reference_loop": reference_loop,

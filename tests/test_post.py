@@ -85,7 +85,7 @@ def pa_columns(drain_supply=1.5, amplitude=0.8, duty_code=5, cap_code=2):
     angle = 2 * np.pi * time / PERIOD
     columns = {
         "time": time,
-        "out": amplitude * np.sin(angle) + 0.1 * np.sin(3 * angle),
+        "out": amplitude * np.sin(angle) + 0.08 * np.cos(2 * angle) + 0.1 * np.sin(3 * angle),
         # the drain falls through 0.3 V as the gates rise
         "drain": drain_supply * (1 - np.cos(angle)) + 0.3,
         "source": 0.632 * np.sin(angle),
@@ -130,6 +130,8 @@ def test_pa_figures(tmp_path):
     assert figures["ctrim_code"] == 2
     assert figures["duty_pct"] == pytest.approx(50.0, abs=0.05)
     assert figures["shunt_pf"] == pytest.approx(0.75, rel=1e-6)
+    assert figures["harmonic2_dbc"] == pytest.approx(20 * np.log10(0.08 / 0.8), abs=0.01)
+    assert figures["harmonic3_dbc"] == pytest.approx(20 * np.log10(0.1 / 0.8), abs=0.01)
 
 
 def test_shunt_capacitance_leaves_out_the_load(tmp_path):
