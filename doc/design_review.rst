@@ -13,7 +13,13 @@ worked through hand calculation and eleven short simulations at fixed corners, w
 Rows U1 to U5 come from one outside reading of the squarer's third attempt (a leak of 10.6 times Rf
 and two gain stages) and the fifth pull-up unit of the duty trim. It read the changed cells and
 benches and ran two plain ngspice decks on ss (a DC sweep of the squarer's fixed point and slicing
-level over supply and temperature, and the start-up circuit at ss_cold), with no mismatch.
+level over supply and temperature, and the start-up circuit at ss_cold), with no mismatch. Rows R13
+to R17 come from one outside reading of the built second revision, by reading and a small Python
+model of the lumped network, with the gap and strap findings then run on transistors (the
+schematic chain with the extracted output stage, tt, vdrain at 1.65 V, codes 4 and 3). Rows R18 to
+R20 come from one outside reading of the third revision, from the clean-clone CI's waveforms and
+logs and by hand calculation, with no simulation. A row whose fix is not built yet says so, and
+stands in signoff/pending under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +236,66 @@ level over supply and temperature, and the start-up circuit at ss_cold), with no
        steps 200 nA once the squarer has settled and averages the carrier ripple over each period.
        Its margin then counts the squarer's slow wander as overshoot, so it is a lower bound.
      - reference_startup and reference_loop at every corner
+   * - R13
+     - An RF gap of one to three carrier periods is shorter than rf_detect's timeout, so run stays
+       high and the pulses come back at full width onto a resonator that has partly rung down. Gaps
+       of one to four periods at both phases read 9.72 V on the drain at tt, 9.62 V at ss_cold and
+       7.51 V at ff_hot with vdrain at 1.65 V.
+     - high
+     - Not built yet. Every restart after a gap must be a soft one, held to the 6.6 V row with gap
+       cases of one to four periods at both phases and a fine sweep from 2 to 3.5 periods.
+     - none yet (signoff/pending, rf_gaps)
+   * - R14
+     - vdrv reached the right-hand last stages through 1 um of met1 and a 1 um met2 bar about 180 um
+       long (2 to 3 mA/um, about 26 ohm in series with two PMOS groups), the drain plates were 1.6 um
+       wide, and the capacitance-only extraction hid the wiring's resistance.
+     - high
+     - vdrv and vss reach the last stages from both sides, and the straps and drain plates are
+       sized to the kit's current-density figures at 90 C, each stated beside its strap in
+       layout/output_stage.tcl. An RC extraction outside CI reads the switch's on-resistance and
+       the gates' skew and edge times with wiring resistance.
+     - make rc (doc/rc_extraction.md); switch_on_resistance in signoff/output_stage.toml
+   * - R15
+     - The fixed shunt MIM and every switched-in trim unit carried the whole drain, 5.63 V at tt and
+       6.32 V at ff_hot with vdrain at 1.65 V, above the 5.0 V range of the kit's MiM model.
+     - high
+     - Each shunt MIM is a series pair of cap_mim_m3_1 of twice the capacitance, with a bleed on
+       the middle node, so each half carries about half the drain.
+     - pa bench: mim_voltage; modes bench: mode_mim_voltage; both at every corner with vdrain at
+       1.65 V
+   * - R16
+     - The squarer's rest offset shortens the duty by about offset / (pi A), so -3 dBm moves a tt die
+       trimmed at 0 dBm by about 1 point, and every bench drives exactly 0 dBm.
+     - medium
+     - Not built yet. Drive runs at -2 and +2 dBm, with the codes found at 0 dBm, and a stated input
+       range in the datasheet.
+     - none yet (signoff/pending, input_range)
+   * - R17
+     - Power-up with en tied high is never run, and while the trim's unit current is low the ramp can
+       park high with the gates high and DC in the feed coil.
+     - medium
+     - Not built yet. vdrv ramped with en high, with RF present and absent, at every corner.
+     - none yet (signoff/pending, power_up_en_high)
+   * - R18
+     - No single capacitance target lands tt, ss and ff on their best codes (an overlap of about
+       8 fF), and drain efficiency is flat over the bank, so neither can pick the code at test.
+     - high
+     - Not built yet. The code comes from an on-chip reading that tracks the turn-on voltage,
+       brought out on duty_mon in a test setting, with its window stated against a tester accuracy.
+     - none yet (signoff/pending, trim_from_pins and capacitance_reading)
+   * - R19
+     - A clamp of the squarer's bias on a missing edge would hold itself through the soft start that
+       it causes, since the soft start makes no edges for at least 35 ns.
+     - medium
+     - Not built yet. A one-shot that re-arms after a number of good edges, or a slicer at rf_in
+       that does not depend on the squarer's bias.
+     - none yet (signoff/pending, rf_gaps)
+   * - R20
+     - Waiting for the duty monitor to settle at every code would add about 326 ns to each drive, pa
+       and modes run, and the device merge speeds up only the output stage.
+     - medium
+     - The output stage's extracted fingers are merged where they share all four nets, and the
+       speed-up was measured on one pa run before the budget counted on it. The monitor is not
+       built yet, and its benches are to take the settled value from the four gates' mean.
+     - CI wall time and CPU-minutes in the README; the monitor error not built yet
+       (signoff/pending, duty_monitor)
