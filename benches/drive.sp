@@ -73,6 +73,7 @@ else
   reset
   option temp=27
   run
+  rusage time tranpoints traniter trancuts
   let gate0 = v(xcore.gate0)
   let gate1 = v(xcore.gate1)
   let gate2 = v(xcore.gate2)
@@ -84,6 +85,7 @@ else
   option temp=$corner_temp
   run
 end
+rusage time tranpoints traniter trancuts
 let gate0 = v(xcore.gate0)
 let gate1 = v(xcore.gate1)
 let gate2 = v(xcore.gate2)

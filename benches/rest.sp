@@ -56,6 +56,7 @@ cload load 0 20p
 set num_threads=1
 save xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3 xcore.run
 tran 5p $&rest_stop 0 20p
+rusage time tranpoints traniter trancuts
 
 * highest gate level from 4 ns after the stop, as a magnitude
 let window_from = loss + 4n
