@@ -293,25 +293,28 @@ def crossing_near(wave, gate, threshold, edge, moment, side):
     return found[0] if side > 0 else found[-1]
 
 
-def gate_timing(folder, supply=None):
+def gate_timing(folder, supply=None, at_test=None):
     """Gate timing of the drive bench's sweeps at the test condition's code and its two neighbours.
 
     Returns the code and, under "test" and "corner", a dict for each code of per-gate lists: duty
     (share of the period at vdrv/2), rise_phase_s and fall_phase_s (half-vdrv crossings against the
     mean rising crossing of the four gates), rise_time_s and fall_time_s (10% to 90%) and high_v,
-    each the mean over the last two periods of the code's hold.
+    each the mean over the last two periods of the code's hold. supply and at_test default to the
+    corner's.
     """
     folder = Path(folder)
     supply = post.parameter("vdd") if supply is None else supply
+    at_test = post.at_test_condition() if at_test is None else at_test
     result = {}
     for condition, name, volts in (("test", "drive_test.txt", post.TEST_SUPPLY), ("corner", "drive.txt", supply)):
-        readings = post.duty_sweep(folder / name, volts)
         if condition == "test":
+            wave, readings = post.duty_sweep(folder / name, volts)
             chosen = post.nearest_half(readings)
             codes = sorted({max(chosen - 1, 0), chosen, min(chosen + 1, 7)})
             result["code"] = chosen
             result["codes"] = codes
-        wave = load(folder / name, post.GATES)
+        else:
+            wave, readings = post.duty_sweep(folder / name, volts, range(8) if at_test else post.corner_codes(chosen))
         result[condition] = {}
         for code in codes:
             window, duties = readings[code]

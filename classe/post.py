@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import blocks, measure
 from .measure import MeasureError
 from .waveform import WaveformError, load
 
@@ -17,6 +17,8 @@ SOURCE_OHMS = 50.0
 SWITCH_THRESHOLD = 0.8
 TEST_SUPPLY = 3.3
 GATES = ("gate0", "gate1", "gate2", "gate3")
+RESET_CODE = 4
+TEST_CONDITION = {"vdd": 3.3, "vdrain": 1.5, "temp": 27.0}
 
 
 def code_segments(wave, bits, supply):
@@ -42,16 +44,26 @@ def searched(segments, least_periods):
     return [(code, start, stop) for code, start, stop in segments if stop - start >= least_periods * PERIOD]
 
 
-def duty_sweep(path, supply):
-    """Gate duties of each duty code in a sweep, read over the last two periods of its hold."""
+def corner_codes(test_code):
+    """Codes that the drive bench holds at a corner, from the lowest to the highest of the test code, its
+    neighbours and the reset code 4."""
+    needed = (max(test_code - 1, 0), test_code, min(test_code + 1, 7), RESET_CODE)
+    return list(range(min(needed), max(needed) + 1))
+
+
+def duty_sweep(path, supply, codes=tuple(range(8))):
+    """The waveform and the gate duties of each duty code in a sweep, read over the last two periods of its hold.
+
+    The sweep must hold exactly the codes given.
+    """
     wave = load(path, ("trim0", "trim1", "trim2", *GATES))
     readings = {}
     for code, start, stop in searched(code_segments(wave, ("trim0", "trim1", "trim2"), supply), 3):
         window = last_periods(wave, stop, 2)
         readings[code] = window, gate_duties(window, supply)
-    if sorted(readings) != list(range(8)):
-        raise MeasureError(f"{path}: the sweep read codes {sorted(readings)}, not 0 to 7")
-    return readings
+    if sorted(readings) != sorted(codes):
+        raise MeasureError(f"{path}: the sweep read codes {sorted(readings)}, not {sorted(codes)}")
+    return wave, readings
 
 
 def nearest_half(readings):
@@ -67,24 +79,28 @@ def half_step(mean_duty, code):
     return 50 * max(steps)
 
 
-def drive(folder, supply):
-    test = duty_sweep(folder / "drive_test.txt", TEST_SUPPLY)
+def drive(folder, supply, at_test):
+    _, test = duty_sweep(folder / "drive_test.txt", TEST_SUPPLY)
     chosen = nearest_half(test)
-    readings = duty_sweep(folder / "drive.txt", supply)
-    mean_duty = [float(np.mean(readings[code][1])) for code in range(8)]
+    # away from the test condition the deck holds only the codes that these figures read
+    wave, readings = duty_sweep(folder / "drive.txt", supply, range(8) if at_test else corner_codes(chosen))
     window, duties = readings[chosen]
-    span, step = measure.trim_span(mean_duty)
     gates = [(window.time, window[gate]) for gate in GATES]
-    return {
+    edges = blocks.edge_timing(wave, window.time[0], window.time[-1], supply)
+    figures = {
         "trim_code": chosen,
-        "duty_pct": mean_duty[chosen] * 100,
+        "duty_pct": float(np.mean(duties)) * 100,
         "duty_error_pts": max(abs(share - 0.5) for share in duties) * 100,
-        "duty_untrimmed_pts": max(abs(share - 0.5) for share in readings[4][1]) * 100,
+        "duty_untrimmed_pts": max(abs(share - 0.5) for share in readings[RESET_CODE][1]) * 100,
         "skew_ps": measure.skew(gates, supply / 2) * 1e12,
-        "trim_span_pts": span,
-        "trim_step_max_pts": step,
+        "gate_rise_ps": max(edges["rise_time_s"]) * 1e12,
+        "gate_fall_ps": max(edges["fall_time_s"]) * 1e12,
         "half_step_pts": half_step([float(np.mean(test[code][1])) for code in range(8)], chosen),
     }
+    if at_test:
+        figures["trim_span_pts"], figures["trim_step_max_pts"] = measure.trim_span(
+            [float(np.mean(readings[code][1])) for code in range(8)])
+    return figures
 
 
 def shunt_capacitance(path):
@@ -193,8 +209,13 @@ def parameter(name):
         raise MeasureError(f"SIGNOFF_{name.upper()} is not a number") from None
 
 
+def at_test_condition():
+    corner = {name: parameter(name) for name in TEST_CONDITION}
+    return all(abs(corner[name] - value) < 1e-9 for name, value in TEST_CONDITION.items())
+
+
 BENCHES = {
-    "drive": lambda folder: drive(folder, parameter("vdd")),
+    "drive": lambda folder: drive(folder, parameter("vdd"), at_test_condition()),
     "pa": lambda folder: pa(folder, parameter("vdd"), parameter("vdrain")),
     "startup": lambda folder: startup(folder, parameter("vdd")),
     "reference_startup": reference_startup,

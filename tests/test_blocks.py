@@ -121,9 +121,10 @@ def gate(time, duty, delay, rise, fall, low, high):
     return low + (high - low) * np.clip(share, 0, 1)
 
 
-def drive_columns(delays, rises, falls, offsets, low=0.0, high=3.3, first=0.454):
-    time = np.arange(0, START + 8 * HOLD, 2e-12)
-    code = np.clip((time - START) // HOLD, 0, 7).astype(int)
+def drive_columns(delays, rises, falls, offsets, low=0.0, high=3.3, first=0.454, codes=range(8)):
+    codes = np.asarray(codes)
+    time = np.arange(0, START + len(codes) * HOLD, 2e-12)
+    code = codes[np.clip((time - START) // HOLD, 0, len(codes) - 1).astype(int)]
     columns = {"time": time}
     for bit in range(3):
         columns[f"trim{bit}"] = 3.3 * ((code >> bit) & 1)
@@ -167,7 +168,7 @@ def test_gate_timing(tmp_path):
     columns = drive_columns(DELAYS, RISES, FALLS, OFFSETS, low=0.2, high=3.2)
     write(tmp_path / "drive_test.txt", columns)
     write(tmp_path / "drive.txt", columns)
-    timing = blocks.gate_timing(tmp_path, supply=3.3)
+    timing = blocks.gate_timing(tmp_path, supply=3.3, at_test=True)
     # code 3 reads 49.9% on average at 1.65 V, code 4 51.3%
     assert timing["code"] == 3
     assert timing["codes"] == [2, 3, 4]
@@ -183,7 +184,7 @@ def test_gate_timing_follows_the_gates_in_either_order(tmp_path):
     backward = drive_columns(DELAYS[::-1], RISES[::-1], FALLS[::-1], OFFSETS[::-1])
     write(tmp_path / "drive_test.txt", forward)
     write(tmp_path / "drive.txt", backward)
-    timing = blocks.gate_timing(tmp_path, supply=3.3)
+    timing = blocks.gate_timing(tmp_path, supply=3.3, at_test=True)
     check(timing["test"][3], expected(3, DELAYS, RISES, FALLS, OFFSETS, 0.0, 3.3, 3.3))
     check(timing["corner"][3], expected(3, DELAYS[::-1], RISES[::-1], FALLS[::-1], OFFSETS[::-1], 0.0, 3.3, 3.3))
     corner_rises = np.array(timing["corner"][3]["rise_time_s"]) * 1e12
@@ -191,14 +192,36 @@ def test_gate_timing_follows_the_gates_in_either_order(tmp_path):
 
 
 def test_gate_timing_reads_the_corner_at_the_test_code(tmp_path):
-    # at the corner (3.0 V) every code runs 1.45 points longer and the gates swing to 2.9 V
+    # at the corner (3.0 V) every code runs 1.45 points longer and the gates swing to 2.9 V; the deck
+    # holds only codes 2 to 4 there
     write(tmp_path / "drive_test.txt", drive_columns(DELAYS, RISES, FALLS, OFFSETS))
     corner = tuple(offset + 0.0145 for offset in OFFSETS)
-    write(tmp_path / "drive.txt", drive_columns(DELAYS, RISES, FALLS, corner, high=2.9))
-    timing = blocks.gate_timing(tmp_path, supply=3.0)
+    write(tmp_path / "drive.txt", drive_columns(DELAYS, RISES, FALLS, corner, high=2.9, codes=(2, 3, 4)))
+    timing = blocks.gate_timing(tmp_path, supply=3.0, at_test=False)
     assert timing["code"] == 3
-    check(timing["corner"][3], expected(3, DELAYS, RISES, FALLS, corner, 0.0, 2.9, 3.0))
+    assert sorted(timing["corner"]) == [2, 3, 4]
+    for code in (2, 3, 4):
+        check(timing["corner"][code], expected(code, DELAYS, RISES, FALLS, corner, 0.0, 2.9, 3.0))
     assert timing["corner"][3]["high_v"] == pytest.approx([2.9] * 4, abs=1e-6)
+
+
+@pytest.mark.parametrize("codes", [range(8), (3, 4, 5)])
+def test_gate_timing_refuses_a_corner_with_other_codes(tmp_path, codes):
+    write(tmp_path / "drive_test.txt", drive_columns(DELAYS, RISES, FALLS, OFFSETS))
+    write(tmp_path / "drive.txt", drive_columns(DELAYS, RISES, FALLS, OFFSETS, codes=codes))
+    with pytest.raises(MeasureError, match=r"not \[2, 3, 4\]"):
+        blocks.gate_timing(tmp_path, supply=3.0, at_test=False)
+
+
+def test_gate_timing_takes_the_test_condition_from_the_corner(tmp_path, monkeypatch):
+    write(tmp_path / "drive_test.txt", drive_columns(DELAYS, RISES, FALLS, OFFSETS))
+    write(tmp_path / "drive.txt", drive_columns(DELAYS, RISES, FALLS, OFFSETS, codes=(2, 3, 4)))
+    for name, value in (("VDD", "3.0"), ("VDRAIN", "1.35"), ("TEMP", "85")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert sorted(blocks.gate_timing(tmp_path)["corner"]) == [2, 3, 4]
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
+        blocks.gate_timing(tmp_path)
 
 
 @pytest.mark.parametrize("first, code, codes", [(0.5, 0, [0, 1]), (0.3985, 7, [6, 7])])
@@ -206,7 +229,7 @@ def test_gate_timing_clips_the_codes_at_the_ends(tmp_path, first, code, codes):
     columns = drive_columns(DELAYS, RISES, FALLS, OFFSETS, first=first)
     write(tmp_path / "drive_test.txt", columns)
     write(tmp_path / "drive.txt", columns)
-    timing = blocks.gate_timing(tmp_path, supply=3.3)
+    timing = blocks.gate_timing(tmp_path, supply=3.3, at_test=True)
     assert timing["code"] == code
     assert timing["codes"] == codes
     assert sorted(timing["corner"]) == codes
@@ -224,10 +247,10 @@ def test_gate_timing_takes_the_supply_from_the_corner(tmp_path, monkeypatch):
 def test_gate_timing_refuses_a_garbled_or_missing_file(tmp_path):
     write(tmp_path / "drive.txt", drive_columns(DELAYS, RISES, FALLS, OFFSETS))
     with pytest.raises(WaveformError, match="no such waveform file"):
-        blocks.gate_timing(tmp_path, supply=3.3)
+        blocks.gate_timing(tmp_path, supply=3.3, at_test=True)
     case(tmp_path, "garbled_row.txt", "drive_test.txt")
     with pytest.raises(WaveformError, match="not all numbers"):
-        blocks.gate_timing(tmp_path, supply=3.3)
+        blocks.gate_timing(tmp_path, supply=3.3, at_test=True)
 
 
 # Decks and their corner

@@ -23,21 +23,32 @@ def bits(time, code_at, names):
     return {name: SUPPLY * ((codes >> index) & 1) for index, name in enumerate(names)}
 
 
-# drive: codes 0..7 held for four periods each; gate duty rises 1.45 points a code from 45.4%
+# drive: codes held for four periods each, 0 to 7 in a whole sweep; gate duty rises 1.45 points a
+# code from 45.4%
 HOLD = 4 * PERIOD
 DRIVE_START = 2 * PERIOD
+GATE_PHASE = PERIOD / 4
+EDGES = (40e-12,) * 4
 
 
-def drive_code(moment):
-    return int(np.clip((moment - DRIVE_START) // HOLD, 0, 7))
+def pulses(time, duty, delay, rise, fall):
+    """Gate pulses with linear edges, rising through half height at n PERIOD + delay, duty periods wide there."""
+    phase = (time - delay + PERIOD / 4) % PERIOD - PERIOD / 4
+    share = np.minimum((phase + rise / 2) / rise, (duty * PERIOD + fall / 2 - phase) / fall)
+    return SUPPLY * np.clip(share, 0, 1)
 
 
-def drive_columns(offsets=(0.0, 0.002, -0.003, 0.001), delays=(0.0, 2e-12, -1e-12, 4e-12)):
-    time = np.arange(0, DRIVE_START + 8 * HOLD, 1e-12)
-    columns = {"time": time, **bits(time, drive_code, ("trim0", "trim1", "trim2"))}
-    duty = np.array([0.454 + 0.0145 * drive_code(moment) for moment in time])
+def drive_columns(offsets=(0.0, 0.002, -0.003, 0.001), delays=(0.0, 2e-12, -1e-12, 4e-12), codes=range(8),
+                  rises=EDGES, falls=EDGES, slow=None):
+    """The drive bench's table for a run that holds codes in turn; slow = (code, factor) stretches that code's edges."""
+    codes = np.asarray(codes)
+    time = np.arange(0, DRIVE_START + len(codes) * HOLD, 1e-12)
+    code = codes[np.clip((time - DRIVE_START) // HOLD, 0, len(codes) - 1).astype(int)]
+    columns = {"time": time, **{f"trim{bit}": SUPPLY * ((code >> bit) & 1) for bit in range(3)}}
+    duty = 0.454 + 0.0145 * code
+    stretch = 1.0 if slow is None else np.where(code == slow[0], slow[1], 1.0)
     for index, (offset, delay) in enumerate(zip(offsets, delays)):
-        columns[f"gate{index}"] = clock(time, duty + offset, delay)
+        columns[f"gate{index}"] = pulses(time, duty + offset, GATE_PHASE + delay, rises[index] * stretch, falls[index] * stretch)
     return columns
 
 
@@ -48,7 +59,7 @@ def write_drive(folder, columns, test_columns=None):
 
 def test_drive_figures(tmp_path):
     write_drive(tmp_path, drive_columns())
-    figures = post.drive(tmp_path, SUPPLY)
+    figures = post.drive(tmp_path, SUPPLY, at_test=True)
     # code 3 gives 49.75% on average, code 4 51.2%
     assert figures["trim_code"] == 3
     assert figures["duty_pct"] == pytest.approx(49.75, abs=0.05)
@@ -59,25 +70,78 @@ def test_drive_figures(tmp_path):
     assert figures["trim_span_pts"] == pytest.approx(10.15, abs=0.05)
     assert figures["trim_step_max_pts"] == pytest.approx(1.45, abs=0.05)
     assert figures["half_step_pts"] == pytest.approx(0.725, abs=0.03)
+    # 10% to 90% of a 40 ps linear edge
+    assert figures["gate_rise_ps"] == pytest.approx(32, abs=0.1)
+    assert figures["gate_fall_ps"] == pytest.approx(32, abs=0.1)
 
 
 def test_drive_worst_gate_in_either_order(tmp_path):
     offsets = (0.0, 0.009, -0.002, 0.001)
     write_drive(tmp_path, drive_columns(offsets=offsets))
-    forward = post.drive(tmp_path, SUPPLY)
+    forward = post.drive(tmp_path, SUPPLY, at_test=True)
     write_drive(tmp_path, drive_columns(offsets=offsets[::-1]))
-    backward = post.drive(tmp_path, SUPPLY)
+    backward = post.drive(tmp_path, SUPPLY, at_test=True)
     assert forward["trim_code"] == backward["trim_code"] == 3
     assert forward["duty_error_pts"] == pytest.approx(backward["duty_error_pts"], abs=0.01)
     assert forward["duty_error_pts"] == pytest.approx(0.65, abs=0.05)
+
+
+RISES = (60e-12, 90e-12, 70e-12, 80e-12)
+FALLS = (110e-12, 100e-12, 130e-12, 120e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drive_edge_times_are_the_worst_gate_in_either_order(tmp_path, order):
+    write_drive(tmp_path, drive_columns(rises=RISES[::order], falls=FALLS[::order]))
+    figures = post.drive(tmp_path, SUPPLY, at_test=True)
+    assert figures["gate_rise_ps"] == pytest.approx(0.8 * 90, abs=0.1)
+    assert figures["gate_fall_ps"] == pytest.approx(0.8 * 130, abs=0.1)
+
+
+def test_drive_edge_times_are_read_at_the_corner_at_the_test_code(tmp_path):
+    # the corner's edges are 1.5 times slower, and code 4 twice as slow again
+    corner = drive_columns(codes=(2, 3, 4), rises=[1.5 * rise for rise in RISES], falls=[1.5 * fall for fall in FALLS],
+                           slow=(4, 2.0))
+    write_drive(tmp_path, corner, test_columns=drive_columns(rises=RISES, falls=FALLS))
+    figures = post.drive(tmp_path, SUPPLY, at_test=False)
+    assert figures["trim_code"] == 3
+    assert figures["gate_rise_ps"] == pytest.approx(1.2 * 90, abs=0.2)
+    assert figures["gate_fall_ps"] == pytest.approx(1.2 * 130, abs=0.2)
+
+
+@pytest.mark.parametrize("code, held", [(3, [2, 3, 4]), (4, [3, 4, 5]), (5, [4, 5, 6]), (6, [4, 5, 6, 7]),
+                                        (2, [1, 2, 3, 4]), (0, [0, 1, 2, 3, 4]), (7, [4, 5, 6, 7])])
+def test_corner_codes(code, held):
+    assert post.corner_codes(code) == held
+
+
+def test_drive_at_a_corner_reads_the_held_codes(tmp_path):
+    # every code runs 1.45 points longer at the corner, and the deck holds codes 2, 3 and 4
+    corner = drive_columns(offsets=(0.0145,) * 4, codes=(2, 3, 4))
+    write_drive(tmp_path, corner, test_columns=drive_columns(offsets=(0.0,) * 4))
+    figures = post.drive(tmp_path, SUPPLY, at_test=False)
+    assert figures["trim_code"] == 3
+    assert figures["duty_pct"] == pytest.approx(51.2, abs=0.05)
+    assert figures["duty_error_pts"] == pytest.approx(1.2, abs=0.05)
+    assert figures["duty_untrimmed_pts"] == pytest.approx(2.65, abs=0.05)
+    assert figures["half_step_pts"] == pytest.approx(0.725, abs=0.03)
+    # the span is the test condition's own
+    assert "trim_span_pts" not in figures and "trim_step_max_pts" not in figures
+
+
+@pytest.mark.parametrize("codes", [range(8), (3, 4, 5), (2, 3)])
+def test_drive_at_a_corner_refuses_other_codes(tmp_path, codes):
+    write_drive(tmp_path, drive_columns(codes=codes), test_columns=drive_columns())
+    with pytest.raises(post.MeasureError, match=r"not \[2, 3, 4\]"):
+        post.drive(tmp_path, SUPPLY, at_test=False)
 
 
 def test_drive_needs_every_code(tmp_path):
     columns = drive_columns()
     keep = columns["time"] < DRIVE_START + 7 * HOLD
     write_drive(tmp_path, {name: values[keep] for name, values in columns.items()})
-    with pytest.raises(post.MeasureError, match="not 0 to 7"):
-        post.drive(tmp_path, SUPPLY)
+    with pytest.raises(post.MeasureError, match=r"not \[0, 1, 2, 3, 4, 5, 6, 7\]"):
+        post.drive(tmp_path, SUPPLY, at_test=True)
 
 
 def pa_columns(drain_supply=1.5, amplitude=0.8, duty_code=5, cap_code=2):
@@ -182,9 +246,9 @@ def test_startup_settle(tmp_path):
 
 def test_drive_reads_the_corner_at_the_test_code(tmp_path):
     # at the corner every code runs 1.45 points longer, so code 3 of the test sweep reads 51.2%
-    corner = drive_columns(offsets=(0.0145,) * 4)
+    corner = drive_columns(offsets=(0.0145,) * 4, codes=(2, 3, 4))
     write_drive(tmp_path, corner, test_columns=drive_columns(offsets=(0.0,) * 4))
-    figures = post.drive(tmp_path, SUPPLY)
+    figures = post.drive(tmp_path, SUPPLY, at_test=False)
     assert figures["trim_code"] == 3
     assert figures["duty_pct"] == pytest.approx(51.2, abs=0.05)
     assert figures["duty_error_pts"] == pytest.approx(1.2, abs=0.05)
@@ -193,29 +257,55 @@ def test_drive_reads_the_corner_at_the_test_code(tmp_path):
 def test_drive_needs_the_test_sweep(tmp_path):
     write(tmp_path / "drive.txt", drive_columns())
     with pytest.raises(post.WaveformError, match="drive_test.txt"):
-        post.drive(tmp_path, SUPPLY)
+        post.drive(tmp_path, SUPPLY, at_test=True)
+
+
+def test_drive_refuses_a_garbled_corner(tmp_path):
+    write(tmp_path / "drive_test.txt", drive_columns())
+    (tmp_path / "drive.txt").write_text((Path(__file__).parent / "cases" / "garbled_row.txt").read_text())
+    with pytest.raises(post.WaveformError, match="not all numbers"):
+        post.drive(tmp_path, SUPPLY, at_test=False)
+
+
+def at_corner(monkeypatch, vdd="3.3", vdrain="1.5", temp="27"):
+    for name, value in (("VDD", vdd), ("VDRAIN", vdrain), ("TEMP", temp)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
 
 
 def test_main_fails_on_a_missing_file(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    at_corner(monkeypatch)
     assert post.main(["drive", str(tmp_path)]) == 1
     assert "no such waveform file" in capsys.readouterr().err
 
 
-def test_main_fails_without_the_corner(tmp_path, capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+@pytest.mark.parametrize("name", ["VDD", "VDRAIN", "TEMP"])
+def test_main_fails_without_the_corner(tmp_path, capsys, monkeypatch, name):
+    at_corner(monkeypatch)
+    monkeypatch.delenv(f"SIGNOFF_{name}")
     write_drive(tmp_path, drive_columns())
     assert post.main(["drive", str(tmp_path)]) == 1
-    assert "SIGNOFF_VDD" in capsys.readouterr().err
+    assert f"SIGNOFF_{name}" in capsys.readouterr().err
 
 
 def test_main_prints_figures(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    at_corner(monkeypatch)
     write_drive(tmp_path, drive_columns())
     assert post.main(["drive", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "trim_code = 3" in lines
+    assert any(line.startswith("trim_span_pts = ") for line in lines)
     assert all(" = " in line for line in lines)
+
+
+def test_main_holds_a_corner_to_its_codes(tmp_path, capsys, monkeypatch):
+    # a whole sweep where the deck should have held codes 2 to 4 fails, at another supply or temperature
+    at_corner(monkeypatch, temp="85")
+    write_drive(tmp_path, drive_columns())
+    assert post.main(["drive", str(tmp_path)]) == 1
+    assert "not [2, 3, 4]" in capsys.readouterr().err
+    write_drive(tmp_path, drive_columns(codes=(2, 3, 4)), test_columns=drive_columns())
+    assert post.main(["drive", str(tmp_path)]) == 0
+    assert "trim_span_pts" not in capsys.readouterr().out
 
 
 def test_main_refuses_an_unknown_bench():
