@@ -80,17 +80,33 @@ let at_test = (corner_vdd eq 3.3) and (corner_vdrain eq 1.5) and ($temp eq 27)
 * step (ss_hot, extracted output stage) in a quarter of the time.
 let sweep_stop = search + 8 * hold
 
+* The settle runs with no step limit, so only the truncation error sets the step there (about 50
+* ps on average against 20 ps). ngspice takes the step limit again on resume, and the 20 ps limit
+* holds from 6 periods before the first reading window, which leaves the duty within 0.01 points
+* and the skew within 0.01 ps of a 20 ps settle (ss_hot, nominal die and two samples).
+let fine_from = search + hold - 8 * period
+
 * The code is found once at the test condition (3.3 V, 1.5 V, 27 C) and then held, so the corner
 * is read at the test condition's code. Mismatch stays the same across reset.
 if at_test
-  tran 10p $&sweep_stop 0 20p
+  set nostepsizelimit
+  stop when time = $&fine_from
+  tran 20p $&sweep_stop
+  unset nostepsizelimit
+  resume
+  delete all
   rusage time tranpoints traniter trancuts
 else
   alterparam vdd=3.3
   alterparam vdrain=1.5
   reset
   option temp=27
-  tran 10p $&sweep_stop 0 20p
+  set nostepsizelimit
+  stop when time = $&fine_from
+  tran 20p $&sweep_stop
+  unset nostepsizelimit
+  resume
+  delete all
   rusage time tranpoints traniter trancuts
   let gate0 = v(xcore.gate0)
   let gate1 = v(xcore.gate1)
@@ -147,13 +163,19 @@ else
     let slot = slot + 1
   end
   let corner_stop = search + (last_code + 1) * hold
+  let corner_fine_from = search + (first_code + 1) * hold - 8 * period
   echo "corner codes: test code $&test_code, codes $&first_code to $&last_code"
 
   alterparam vdd=$&corner_vdd
   alterparam vdrain=$&corner_vdrain
   reset
   option temp=$corner_temp
-  tran 10p $&corner_stop 0 20p
+  set nostepsizelimit
+  stop when time = $&corner_fine_from
+  tran 20p $&corner_stop
+  unset nostepsizelimit
+  resume
+  delete all
   rusage time tranpoints traniter trancuts
 end
 let gate0 = v(xcore.gate0)
