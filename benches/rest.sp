@@ -55,7 +55,17 @@ cload load 0 20p
 .control
 set num_threads=1
 save xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3 xcore.run
-tran 5p $&rest_stop 0 20p
+
+* The settle runs with no step limit, so only the truncation error sets the step there. ngspice
+* takes the step limit again on resume, and the 20 ps limit holds from 6 periods before the
+* settled pulse is read.
+let fine_from = loss - 12 * period
+set nostepsizelimit
+stop when time = $&fine_from
+tran 20p $&rest_stop
+unset nostepsizelimit
+resume
+delete all
 rusage time tranpoints traniter trancuts
 
 * highest gate level from 4 ns after the stop, as a magnitude
