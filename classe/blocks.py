@@ -252,10 +252,14 @@ def edge_timing(wave, start, stop, supply):
             if abs(rise - anchor) > post.PERIOD / 4:
                 raise MeasureError(f"a gate has no rising edge within a quarter period of {anchor:.4g} s")
             later, earlier = gate_falls[gate_falls > rise], gate_falls[gate_falls < rise]
+            # a run that stops at the end of a code's hold can cut its last pulse
+            if len(later) == 0 and wave.time[-1] - rise < post.PERIOD:
+                pulse = None
+                break
             if len(later) == 0 or len(earlier) == 0 or later[0] - rise > post.PERIOD:
                 raise MeasureError(f"the gate pulse rising at {rise:.4g} s has no fall on either side")
             pulse.append((earlier[-1], rise, later[0]))
-        if all(fall <= stop for _, _, fall in pulse):
+        if pulse and all(fall <= stop for _, _, fall in pulse):
             pulses.append(pulse)
     if not pulses:
         raise MeasureError(f"no whole gate pulse from {start:.4g} to {stop:.4g} s")

@@ -205,6 +205,27 @@ def test_gate_timing_reads_the_corner_at_the_test_code(tmp_path):
     assert timing["corner"][3]["high_v"] == pytest.approx([2.9] * 4, abs=1e-6)
 
 
+def test_gate_timing_leaves_out_a_pulse_cut_by_the_end_of_the_run(tmp_path):
+    # the corner stops 0.2 periods after the last code's last rising edge, before its fall
+    write(tmp_path / "drive_test.txt", drive_columns(DELAYS, RISES, FALLS, OFFSETS))
+    corner = drive_columns(DELAYS, RISES, FALLS, OFFSETS, codes=(2, 3, 4))
+    keep = corner["time"] < START + 3 * HOLD - PERIOD + GATE_PHASE + 0.2 * PERIOD
+    write(tmp_path / "drive.txt", {name: values[keep] for name, values in corner.items()})
+    timing = blocks.gate_timing(tmp_path, supply=3.3, at_test=False)
+    check(timing["corner"][4], expected(4, DELAYS, RISES, FALLS, OFFSETS, 0.0, 3.3, 3.3))
+
+
+def test_edge_timing_refuses_a_gate_that_stops_switching(tmp_path):
+    # gate2 rises and then stays high, far from the end of the run
+    rise = START + 5 * HOLD + 2 * PERIOD + GATE_PHASE + DELAYS[2]
+    columns = drive_columns(DELAYS, RISES, FALLS, OFFSETS)
+    columns["gate2"] = np.where(columns["time"] > rise + 0.1 * PERIOD, 3.3, columns["gate2"])
+    write(tmp_path / "drive.txt", columns)
+    wave = blocks.load(tmp_path / "drive.txt", post.GATES)
+    with pytest.raises(MeasureError, match="no fall"):
+        blocks.edge_timing(wave, rise - 0.3 * PERIOD, rise + 0.9 * PERIOD, 3.3)
+
+
 @pytest.mark.parametrize("codes", [range(8), (3, 4, 5)])
 def test_gate_timing_refuses_a_corner_with_other_codes(tmp_path, codes):
     write(tmp_path / "drive_test.txt", drive_columns(DELAYS, RISES, FALLS, OFFSETS))
