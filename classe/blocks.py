@@ -312,13 +312,13 @@ def gate_timing(folder, supply=None, at_test=None):
     result = {}
     for condition, name, volts in (("test", "drive_test.txt", post.TEST_SUPPLY), ("corner", "drive.txt", supply)):
         if condition == "test":
-            wave, readings = post.duty_sweep(folder / name, volts)
+            wave, readings = post.read_sweep(folder / name, volts)
             chosen = post.nearest_half(readings)
             codes = sorted({max(chosen - 1, 0), chosen, min(chosen + 1, 7)})
             result["code"] = chosen
             result["codes"] = codes
         else:
-            wave, readings = post.duty_sweep(folder / name, volts, range(8) if at_test else post.corner_codes(chosen))
+            wave, readings = post.read_sweep(folder / name, volts, range(8) if at_test else post.corner_codes(chosen))
         result[condition] = {}
         for code in codes:
             window, duties = readings[code]

@@ -51,7 +51,7 @@ def corner_codes(test_code):
     return list(range(min(needed), max(needed) + 1))
 
 
-def duty_sweep(path, supply, codes=tuple(range(8))):
+def read_sweep(path, supply, codes=tuple(range(8))):
     """The waveform and the gate duties of each duty code in a sweep, read over the last two periods of its hold.
 
     The sweep must hold exactly the codes given.
@@ -64,6 +64,11 @@ def duty_sweep(path, supply, codes=tuple(range(8))):
     if sorted(readings) != sorted(codes):
         raise MeasureError(f"{path}: the sweep read codes {sorted(readings)}, not {sorted(codes)}")
     return wave, readings
+
+
+def duty_sweep(path, supply, codes=tuple(range(8))):
+    """Gate duties of each duty code in a sweep, as read_sweep reads them."""
+    return read_sweep(path, supply, codes)[1]
 
 
 def nearest_half(readings):
@@ -80,10 +85,10 @@ def half_step(mean_duty, code):
 
 
 def drive(folder, supply, at_test):
-    _, test = duty_sweep(folder / "drive_test.txt", TEST_SUPPLY)
+    test = duty_sweep(folder / "drive_test.txt", TEST_SUPPLY)
     chosen = nearest_half(test)
     # away from the test condition the deck holds only the codes that these figures read
-    wave, readings = duty_sweep(folder / "drive.txt", supply, range(8) if at_test else corner_codes(chosen))
+    wave, readings = read_sweep(folder / "drive.txt", supply, range(8) if at_test else corner_codes(chosen))
     window, duties = readings[chosen]
     gates = [(window.time, window[gate]) for gate in GATES]
     edges = blocks.edge_timing(wave, window.time[0], window.time[-1], supply)
