@@ -117,6 +117,29 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 
 KLU gave the default solver's figures to the printed digits in the pa, drive, modes and rest benches, with the pa bench's shunt reading 2 fF higher. Its time saving was within the scatter between runs on a loaded machine (pa at tt 1209 and 1035 s of CPU against 1324 s; drive at tt 69 s against 85 s; rest none), because the linear solve is only about a fifth of each run. The pa, drive, modes and model_pa decks keep it. A 20 ps largest step in the whole pa run moved the turn-on reading by 0.7 to 1.05% of vdrain at tt and ff_hot, and a 5 ps run showed that 10 ps reads within 0.25%, so the pa run keeps 10 ps. A 20 ps step in the trim search alone kept every code and figure at tt and ff_hot and took about 30% off a pa run (runs of 2026-12-23); it is not yet taken, because the ss corners were checked only through the modes search.
 
+**The drive bench holds only the codes around the test code at a corner.** Away from the test condition the drive bench's figures read the corner at the test code and its two neighbours (the model bench's gate timing) and at code 4 (duty_untrimmed_pts). The deck now finds the test code itself from the test sweep, reading each code as classe.post does (the mean gate duty over one period in the last two of its hold, nearest 50%), and runs the corner from the lowest to the highest of those codes. The post script fails unless the corner holds exactly those codes. A first version packed the needed codes into the first holds after the settle, and the duty at the test code moved by 0.14 to 0.17 points at ss_hot (49.84% against 49.98% on the nominal die), because the duty there still drifts by about 0.5 points per 100 ns as the squarer's bias settles. Each code therefore keeps its own hold and time, and the codes below the first one needed hold that one from the start. A die on code 4 skips two holds of eight and one on code 5 skips one, so a corner run is only 2.5% to 5% shorter. The trim span needs a whole sweep, so it is printed at tt only, which is all that its row reads. The corner sweeps are gone from `make crossings` too, where the span had read 9.2 points at ss_passives_low (doc/corner_crossings.md), and doc/plot_datasheet.py, which draws the duty against the code from every corner's drive.txt, now stops with a MeasureError at ss_cold, ss_hot and ff_hot.
+
+**The settle runs with no step limit.** ngspice 45 takes the transient's step limit again on every resume, and with `nostepsizelimit` set and no tmax on the tran line the limit becomes a fiftieth of the run, so only the truncation error sets the step. The drive deck sets it for the settle and unsets it 6 periods before its first reading window (290.8 ns in the test sweep, 318.4 ns at the corner of a code 4 die), so every reading is still taken with the 20 ps limit. The settle then steps about 50 ps on average. Starting the 20 ps limit at the corner's own first window (318.4 ns for a code 4 die) rather than at 290 ns took the corner transient from 8241 to 7420 points on the nominal die at ss_hot. Only the shorter corner allows that start, since a whole corner sweep reads code 0 first. The rest bench does the same up to 12 periods before RF stops (448 ns), 6 periods before its settled pulse. In a trial the 20 ps limit from 250 ns instead of 290 ns gave the same figures within 0.002 points.
+
+Drive runs at ss_hot on the nominal die and mismatch samples 1 and 2 (runs of 2026-12-23). The transient points and the CPU time are ngspice's own (rusage), test sweep and corner together. The machine was shared with other simulation runs, which made the same transient take from 57 to 110 s, so the point counts are the firmer measure.
+
+| Deck | Transient points, nominal die | CPU s, nominal, 1, 2 | duty_error_pts, nominal, 1, 2 | skew_ps, nominal, 1, 2 | Codes |
+|---|---|---|---|---|---|
+| Before, whole corner sweep with the 20 ps limit | 19339 + 19091 | 134, 116, 118 | 0.0224, 0.0404, 0.0307 | 0.5373, 1.0180, 1.1981 | 4, 5, 4 |
+| Corner codes only | 19335 + 18122 | 140, 147, 172 | 0.0229, 0.0413, 0.0312 | 0.5374, 1.0180, 1.1985 | 4, 5, 4 |
+| and the settle with no step limit | 10179 + 7420 | 65, 76, 72 | 0.0168, 0.0359, 0.0256 | 0.5376, 1.0187, 1.2031 | 4, 5, 4 |
+
+The duty moved by at most 0.006 points, duty_untrimmed_pts by at most 0.006 points (1.5960 against 1.6017 on sample 1) and the skew by at most 0.005 ps. The new gate_rise_ps and gate_fall_ps (10% to 90% of the worst gate at the test code, read at the corner) are 167.7 and 151.2 ps on the nominal die at ss_hot. At tt, the test condition, the deck runs the test sweep alone. It took 10606 transient points and 37 s of CPU there, against 69 to 85 s in the solver trials above, with code 4 at 49.19%, a span of 13.75 points and edges of 139.9 and 120.6 ps (drive at tt, run of 2026-12-23).
+
+Rest runs at ss_hot (runs of 2026-12-23):
+
+| Deck | Transient points, nominal die | CPU s, nominal, 1, 2 | gate_rest_v, nominal, 1, 2 | loss_stretch_ps, nominal, 1, 2 |
+|---|---|---|---|---|
+| Before, 20 ps limit throughout | 25167 | 83, 153, 114 | 9.997, 8.664, 11.735 mV | -103.4, -122.8, -64.9 |
+| Settle with no step limit | 10582 | 45, 43, 45 | 10.039, 8.676, 11.773 mV | -102.3, -122.7, -64.3 |
+
+The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (nominal die) and run_fall_ns by at most 0.008 ns. Both benches now take about 55% fewer transient points at ss_hot. If the other corners gain alike, the drive bench's 81 runs take about 70 CPU-minutes instead of 143 and the rest bench's 40 about 30 instead of 69, which the next clean-clone CI has to confirm.
+
 ## Class-E model
 
 **Newton's method cycled on the piecewise-linear tables.** The steady state solves the drain voltage at the end of each time step from the charge balance, with the switch current and the shunt capacitance interpolated from tables. A plain Newton step jumped between two table segments and never settled with a stepped capacitance (model test, falling capacitance). The step now keeps a bracket of the root and bisects when Newton's step leaves it.
