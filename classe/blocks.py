@@ -11,7 +11,6 @@ import numpy as np
 
 from . import measure, post
 from .measure import MeasureError
-from .waveform import load
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"

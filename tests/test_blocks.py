@@ -9,7 +9,7 @@ import pytest
 from classe import blocks, post
 from classe.blocks import BlockError
 from classe.measure import MeasureError
-from classe.waveform import WaveformError
+from classe.waveform import WaveformError, load
 from signals import PERIOD
 
 CASES = Path(__file__).parent / "cases"
@@ -221,7 +221,7 @@ def test_edge_timing_refuses_a_gate_that_stops_switching(tmp_path):
     columns = drive_columns(DELAYS, RISES, FALLS, OFFSETS)
     columns["gate2"] = np.where(columns["time"] > rise + 0.1 * PERIOD, 3.3, columns["gate2"])
     write(tmp_path / "drive.txt", columns)
-    wave = blocks.load(tmp_path / "drive.txt", post.GATES)
+    wave = load(tmp_path / "drive.txt", post.GATES)
     with pytest.raises(MeasureError, match="no fall"):
         blocks.edge_timing(wave, rise - 0.3 * PERIOD, rise + 0.9 * PERIOD, 3.3)
 
