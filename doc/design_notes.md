@@ -129,7 +129,7 @@ Drive runs at ss_hot on the nominal die and mismatch samples 1 and 2 (runs of 20
 | Corner codes only | 19335 + 18122 | 140, 147, 172 | 0.0229, 0.0413, 0.0312 | 0.5374, 1.0180, 1.1985 | 4, 5, 4 |
 | and the settle with no step limit | 10179 + 7420 | 65, 76, 72 | 0.0168, 0.0359, 0.0256 | 0.5376, 1.0187, 1.2031 | 4, 5, 4 |
 
-The duty moved by at most 0.006 points, duty_untrimmed_pts by at most 0.006 points (1.5960 against 1.6017 on sample 1) and the skew by at most 0.005 ps. The new gate_rise_ps and gate_fall_ps (10% to 90% of the worst gate at the test code, read at the corner) are 167.7 and 151.2 ps on the nominal die at ss_hot. At tt, the test condition, the deck runs the test sweep alone. It took 10606 transient points and 37 s of CPU there, against 69 to 85 s in the solver trials above, with code 4 at 49.19%, a span of 13.75 points and edges of 139.9 and 120.6 ps (drive at tt, run of 2026-12-23).
+The duty moved by at most 0.006 points, duty_untrimmed_pts by at most 0.006 points (1.5960 against 1.6017 on sample 1) and the skew by at most 0.005 ps. The model bench at ss_hot read the same figures as in the README on the new deck (7.563 against 7.623 dBm, codes 4 and 1, model bench at ss_hot, run of 2026-12-23). The new gate_rise_ps and gate_fall_ps (10% to 90% of the worst gate at the test code, read at the corner) are 167.7 and 151.2 ps on the nominal die at ss_hot. At tt, the test condition, the deck runs the test sweep alone. It took 10606 transient points and 37 s of CPU there, against 69 to 85 s in the solver trials above, with code 4 at 49.19%, a span of 13.75 points and edges of 139.9 and 120.6 ps (drive at tt, run of 2026-12-23). The nominal dies at ff_hot and ss_cold kept codes 5 and 4 at 50.32% and 49.35%, inside the README's 49.2% to 50.3% band to its rounding, in 20783 and 19179 transient points (drive at ff_hot and ss_cold, runs of 2026-12-23). Those two corners were not run on the old deck here.
 
 Rest runs at ss_hot (runs of 2026-12-23):
 
@@ -138,7 +138,7 @@ Rest runs at ss_hot (runs of 2026-12-23):
 | Before, 20 ps limit throughout | 25167 | 83, 153, 114 | 9.997, 8.664, 11.735 mV | -103.4, -122.8, -64.9 |
 | Settle with no step limit | 10582 | 45, 43, 45 | 10.039, 8.676, 11.773 mV | -102.3, -122.7, -64.3 |
 
-The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (nominal die) and run_fall_ns by at most 0.008 ns. Both benches now take about 55% fewer transient points at ss_hot. If the other corners gain alike, the drive bench's 81 runs take about 70 CPU-minutes instead of 143 and the rest bench's 40 about 30 instead of 69, which the next clean-clone CI has to confirm.
+The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (nominal die) and run_fall_ns by at most 0.008 ns. At ff_hot the nominal die read 1.447 mV, -231.0 ps and 5.354 ns against 1.449 mV, -231.6 ps and 5.352 ns, in 13168 transient points and 52 s of CPU against 25799 points and 96 s (rest at ff_hot, runs of 2026-12-23). Both benches now take about 55% fewer transient points at ss_hot. If the other corners gain alike, the drive bench's 81 runs take about 70 CPU-minutes instead of 143 and the rest bench's 40 about 30 instead of 69, which the next clean-clone CI has to confirm.
 
 ## Class-E model
 
