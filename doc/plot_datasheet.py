@@ -37,7 +37,7 @@ class PlotError(Exception):
 # readers
 
 def read_corners(path):
-    """vdd, vdrain and temperature of each corner, from the specification's corner table."""
+    """Process, vdd, vdrain and temperature of each corner, from the specification's corner table."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such corner table")
@@ -48,10 +48,10 @@ def read_corners(path):
     corners = {}
     for entry in table.get("corner", []):
         try:
-            corners[entry["name"]] = {"vdd": float(entry["vdd"]), "vdrain": float(entry["params"]["vdrain"]),
-                                      "temp": float(entry["temp"])}
+            corners[entry["name"]] = {"process": str(entry["process"]), "vdd": float(entry["vdd"]),
+                                      "vdrain": float(entry["params"]["vdrain"]), "temp": float(entry["temp"])}
         except (KeyError, TypeError, ValueError) as error:
-            raise PlotError(f"{path}: a corner without a readable vdd, vdrain or temp ({error!r})") from None
+            raise PlotError(f"{path}: a corner without a readable process, vdd, vdrain or temp ({error!r})") from None
     missing = [name for name in CORNERS if name not in corners]
     if missing:
         raise PlotError(f"{path}: no corner {', '.join(missing)}")
@@ -231,12 +231,11 @@ def plot_duty_trim(duties, corners):
     for level in (45, 50, 55):
         axes.axhline(level, color="grey", linewidth=0.8, linestyle="-" if level == 50 else "--")
     for name, duty in duties.items():
-        corner = corners[name]
-        axes.plot(range(8), duty, "o-", label=f"{name}, {corner['vdd']:g} V, {corner['temp']:g} C")
+        axes.plot(range(8), duty, "o-", label=f"{corners[name]['process']} process, 3.3 V, 27 C")
     axes.set_xticks(range(8))
     axes.set_xlabel("duty code trim[2:0]")
     axes.set_ylabel("mean gate duty (%)")
-    axes.set_title(f"drive bench, mismatch sample 1 ({CHAIN})")
+    axes.set_title(f"drive bench at the test condition, mismatch sample 1 ({CHAIN})")
     axes.grid(alpha=0.3)
     axes.legend(fontsize="small")
     return figure
@@ -255,8 +254,9 @@ def main(arguments):
         window = read_waveforms(spec / "pa/tt/pa.txt")
         sweep = read_vdrain_sweep(sweeps / "vdrain.csv")
         search = read_capacitance_search(spec / "pa/tt/run.log")
-        duties = {name: read_duty_sweep(spec / f"drive/{name}_sample_1/drive.txt", corners[name]["vdd"])
-                  for name in CORNERS}
+        # the whole sweep runs at the test condition, on each corner's process
+        duties = {name: read_duty_sweep(spec / f"drive/{name}_sample_1/drive_test.txt", post.TEST_SUPPLY)
+                  for name in ("tt", "ss_hot", "ff_hot")}
     except (PlotError, WaveformError, MeasureError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
