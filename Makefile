@@ -21,7 +21,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits non-zero on FAIL and ERROR; OPEN means every failure is on signoff/pending
-signoff: venv layout
+signoff: venv layout merged
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run -j $(JOBS) $$config || exit 1; \
@@ -33,6 +33,14 @@ layout:
 	rm -f build/layout/output_stage.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/output_stage.tcl </dev/null
 	test -s build/layout/output_stage.gds
+
+# the output stage with parallel fingers merged, which the models configuration simulates
+.PHONY: merged
+merged: venv layout
+	rm -rf build/merged
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract_merged.tcl </dev/null
+	$(PYTHON) -m classe.extraction build/merged/fingers.spice build/merged/magic_merged.spice \
+		circuits/output_stage.spice build/merged/output_stage.spice
 
 # each block's shortest bench once at the crossings of the ranges, outside CI (doc/corner_crossings.md)
 CROSSINGS := ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low,sf,fs,ff_passives_high,ss_passives_low
