@@ -101,7 +101,9 @@ save drain xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3
 * end of the duty search: duty_search + 8 duty_hold
 stop when time = 374n
 let search_stop = cap_search + 8 * cap_window + 0.5n
-tran 5p $&search_stop 0 10p
+* A 20 ps largest step picks the same codes as 10 ps at all four corners and saves about a third of a
+* pa run; the including deck's own read keeps its 10 ps.
+tran 5p $&search_stop 0 20p
 
 * duty code: mean gate duty nearest 50%, each code read over its last two periods
 let gate_level = 1.65
