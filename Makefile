@@ -42,6 +42,15 @@ merged: venv layout
 	$(PYTHON) -m classe.extraction build/merged/fingers.spice build/merged/magic_merged.spice \
 		circuits/output_stage.spice build/merged/output_stage.spice
 
+# the output stage with wiring resistance against capacitance only, outside CI (doc/wiring_resistance.md)
+.PHONY: rc
+rc: venv layout
+	@rm -rf build/rc; status=0; \
+	signoff sim benches/rc.toml switch drive --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/rc/rc || status=$$?; \
+	signoff sim benches/rc.toml switch drive --corner tt,ss_hot --samples 0 -j $(JOBS) -D parasitics=c --out build/rc/c || status=$$?; \
+	$(PYTHON) -m classe.wiring build/rc/rc build/rc/c || status=$$?; \
+	exit $$status
+
 # each block's shortest bench once at the crossings of the ranges, outside CI (doc/corner_crossings.md)
 CROSSINGS := ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low,sf,fs,ff_passives_high,ss_passives_low
 .PHONY: crossings
