@@ -115,7 +115,43 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 
 ## CI time
 
-KLU gave the default solver's figures to the printed digits in the pa, drive, modes and rest benches, with the pa bench's shunt reading 2 fF higher. Its time saving was within the scatter between runs on a loaded machine (pa at tt 1209 and 1035 s of CPU against 1324 s; drive at tt 69 s against 85 s; rest none), because the linear solve is only about a fifth of each run. The pa, drive, modes and model_pa decks keep it. A 20 ps largest step in the whole pa run moved the turn-on reading by 0.7 to 1.05% of vdrain at tt and ff_hot, and a 5 ps run showed that 10 ps reads within 0.25%, so the pa run keeps 10 ps. A 20 ps step in the trim search alone kept every code and figure at tt and ff_hot and took about 30% off a pa run (runs of 2026-12-23); it is not yet taken, because the ss corners were checked only through the modes search.
+KLU gave the default solver's figures to the printed digits in the pa, drive, modes and rest benches, with the pa bench's shunt reading 2 fF higher. Its time saving was within the scatter between runs on a loaded machine (pa at tt 1209 and 1035 s of CPU against 1324 s; drive at tt 69 s against 85 s; rest none), because the linear solve is only about a fifth of each run. The pa, drive, modes and model_pa decks keep it. A 20 ps largest step in the whole pa run moved the turn-on reading by 0.7 to 1.05% of vdrain at tt and ff_hot, and a 5 ps run showed that 10 ps reads within 0.25%, so the pa run keeps 10 ps. A 20 ps step in the trim search alone kept every code and figure at tt and ff_hot and took about 30% off a pa run (runs of 2026-12-23), and it was taken once the ss corners had been checked on the merged netlist (below).
+
+**signoff's own extraction simulated every finger.** The output stage came out of signoff's extraction as 252 transistors and 12 MIMs against 23 devices in the schematic, and every bench simulated all of them. The models configuration now takes a netlist of our own through the cell's `extracted` key (`make merged`, before `make signoff`). Magic extracts the drawn cell once, with capacitance, and writes it twice: finger by finger, and with `ext2spice merge conservative`, which joins fingers that share all four nets into one instance with M. classe.extraction keeps Magic's instances and fixes two things. Magic gives a merged instance the junction areas of its first finger, and a finger whose source and drain were swapped to merge brings the wrong side's areas, which in a first trial moved the drain capacitance by 20 fF. Each instance therefore takes the mean of its fingers' areas and perimeters on its own drain and source sides. It also carries mult equal to m (mf on a MIM), because the kit scales its mismatch sigma by sqrt(l w mult) and never multiplies by mult. The 252 transistors become 19, and the 88 capacitances are Magic's own. signoff/output_stage.toml stays on signoff's extraction.
+
+One pa run and one drive run at tt on each netlist, alone, gave these figures (signoff sim at tt with --samples 0 and the pa bench at vdrain 1.5 V, 2026-12-23, commit ad32d58 with the 10 ps search). CPU time is the user time of `signoff sim` under /usr/bin/time, with other runs sharing the machine.
+
+| Bench | Figure | signoff's extraction | Merged |
+|---|---|---|---|
+| pa | trim_code, ctrim_code | 4, 3 | 4, 3 |
+| pa | pout_dbm | 8.5989 | 8.5989 |
+| pa | drain_efficiency_pct | 67.922 | 67.922 |
+| pa | turn_on_pct | 1.8827 | 1.8827 |
+| pa | vdrain_peak_v | 5.6225 | 5.6225 |
+| pa | duty_pct | 49.334 | 49.334 |
+| pa | shunt_pf | 0.78908 | 0.78705 |
+| pa | CPU time | 346 s | 137 s |
+| drive | trim_code | 4 | 4 |
+| drive | duty_pct | 49.195 | 49.195 |
+| drive | duty_error_pts | 0.80671 | 0.80671 |
+| drive | skew_ps | 0.41982 | 0.41982 |
+| drive | trim_span_pts | 13.743 | 13.730 |
+| drive | CPU time | 79 s | 33 s |
+
+The merge takes 2.5 times off a pa run and 2.4 times off a drive run, and every transient figure agrees to the printed digits.
+
+**The shunt reading moves by 2 fF with the orientation of conducting fingers.** The pa bench's shunt reading fell by 2.0 fF on the merged netlist, although every net there carries exactly the junction area, perimeter and capacitance of signoff's netlist. In a scratch AC run of the output stage alone at the shunt reading's operating point (tt, ctrim code 3, gates low, drain at 1.5 V), swapping source and drain on the ctrim unit switches alone took the drain from 789.3 fF to 787.7 fF, and on the last stages alone to 789.8 fF, while swapping the off switch fingers changed nothing. Those devices conduct at a drain-source voltage of a few nV, where the kit's model does not give the same capacitances both ways round, and a merged instance has only one orientation. The reading is a small-signal one, a capacitance code is worth 32 fF and the transients do not move, so the merge is kept as it is.
+
+**The trim search's 20 ps step held at every corner.** On the merged netlist, pa runs with the search at 10 ps and at 20 ps (the deck's own read at 10 ps in both) gave the same codes and the same printed figures at all four corners (signoff sim of 2026-12-23 with --samples 0 and the corner's own vdrain, commit ad32d58, with the search's step changed for the 20 ps runs). The search took 15 to 35% off each run.
+
+| Corner | Codes | pout_dbm | drain_efficiency_pct | turn_on_pct | vdrain_peak_v | duty_pct | shunt_pf | CPU at 10 ps | CPU at 20 ps |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4, 3 | 8.5989 | 67.922 | 1.8827 | 5.6225 | 49.334 | 0.78705 | 137 s | 117 s |
+| ss_cold | 4, 2 | 7.6668 | 68.301 | 3.5213 | 4.9856 | 49.396 | 0.81197 | 157 s | 103 s |
+| ss_hot | 4, 2 | 7.4941 | 66.372 | 5.3421 | 4.9029 | 50.064 | 0.81430 | 154 s | 101 s |
+| ff_hot | 5, 4 | 9.4703 | 67.556 | 2.3847 | 6.3173 | 50.551 | 0.75860 | 135 s | 95 s |
+
+The search's own readings moved more than the figures but left a wide margin. On ss (both ss corners search at the same test condition), the chosen code 2 read 2.82% at its worst duty code with 10 ps and 2.67% with 20 ps, against 9.30% and 8.94% for code 1, the next best. The search now takes 20 ps.
 
 ## Class-E model
 
