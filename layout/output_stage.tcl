@@ -8,11 +8,13 @@ set segment {w 6.25 l 0.5 nf 6}
 set order {0 1 2 3 3 2 1 0}
 set pstage {w 5 l 0.5 nf 24}
 set nstage {w 5 l 0.5 nf 8}
-set fixed {w 7.2 l 7.2}
+set fixed {w 10.24 l 10.24}
 set neutral {w 3.72 l 3.72}
-set unit {w 4.38 l 4.38}
+set unit {w 6.25 l 6.25}
 set unit_switch {w 6 l 0.5 nf 4}
 set unit_bits {0 1 1 2 2 2 2}
+set unit_names {0 1a 1b 2a 2b 2c 2d}
+set bleed {w 0.35 l 19 nx 5 snake 1 guard 1}
 
 # Gate lines from the bottom of the channel up; groups 0 and 1 are fed from the left
 set line_group {0 2 3 1}
@@ -54,12 +56,20 @@ proc mim {params} {
     return [dict create cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$params]]
 }
 
+proc resistor {params} {
+    return [dict create resistor 1 cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 {*}$params]]
+}
+
 proc measure {device} {
     load [dict get $device cell]
     select top cell
     set outline [box values]
     dict set device outline $outline
     box values {*}$outline
+    if {[dict exists $device resistor]} {
+        dict set device contacts [selected xpolycontact]
+        return $device
+    }
     if {![dict exists $device type]} {
         dict set device plate [selected mimcap]
         return $device
@@ -137,8 +147,9 @@ set fixed [mim $fixed]
 set neutral [mim $neutral]
 set unit [mim $unit]
 set unit_switch [mos n $unit_switch]
+set bleed [resistor $bleed]
 units microns
-foreach name {switch pstage nstage fixed neutral unit unit_switch} {set $name [measure [set $name]]}
+foreach name {switch pstage nstage fixed neutral unit unit_switch bleed} {set $name [measure [set $name]]}
 
 cellname create output_stage
 load output_stage
@@ -293,35 +304,109 @@ foreach {y1 y2} [list [expr {$bus0 + 0.45}] [expr {$bus0 - $bus}] [expr {$bus1 -
 tag vss m1 [expr {$right / 2.0}] [expr {$bus0 - $bus / 2.0}]
 
 # Shunt capacitance above row 1
-# The ctrim units stand in a row with their bottom plates on one metal3 bar, which is the drain,
-# and each unit's switch above it, facing down; the slice node climbs to the switch on metal4.
-# The fixed MIM ends the row, with its bottom plate's metal4 strip away from the units; its top
-# plate reaches the last unit's drain strip on metal4, and its bottom plate drops onto the vss bus.
+# Each ctrim unit is a column: the drain half sits with its bottom plate on one metal3 bar,
+# which is the drain, the slice half above it, and the unit's switch above that, facing down.
+# The slice node climbs to the switch on metal4. The two bleed resistors of each pair lie under
+# its MIMs. The fixed pair ends the row, mirrored so that its bottom plates' metal4 strips face
+# the units and the middle node leaves on the far side; its upper half's bottom plate climbs to
+# the vss rail on metal4.
 lassign [dict get $unit outline] ux1 uy1 ux2 uy2
-lassign [dict get $unit plate] ax1 - ax2 -
-lassign [dict get $unit_switch outline] tx1 ty1 tx2 ty2
+lassign [dict get $unit plate] ax1 ay1 ax2 ay2
 lassign [dict get $fixed outline] fx1 fy1 fx2 fy2
-set unit_pitch [expr {$ux2 - $ux1}]
+lassign [dict get $fixed plate] bx1 by1 bx2 by2
+lassign [dict get $bleed outline] rx1 ry1 rx2 ry2
+lassign [dict get $bleed contacts] cx1 cy1 cx2 cy2
+lassign [dict get $unit_switch outline] tx1 ty1 tx2 ty2
 set count [llength $unit_bits]
-set row_width [expr {$count * $unit_pitch + 1.4 + $fx2 - $fx1}]
-set first [expr {($right - $row_width) / 2.0}]
-set base [expr {$bus1_top + 1.5}]
-set trim_base [expr {$base + max($uy2 - $uy1, $fy2 - $fy1) + 3.5}]
+set column 12.6
+set offset 3.2
+set row_width [expr {($count + 1) * $column + 5.81 + 7.7}]
+set first [expr {($right - $row_width) / 2.0 + 5.81}]
+set base [expr {$bus1_top + 3.5}]
+set bleed_y [expr {$base - 3.0 - $ry1}]
+set low_y [expr {$bleed_y + $cy1 + 1.08}]
+set high_y [expr {$base + 16.3}]
+set slice_base [expr {$base + ($uy2 - $uy1) + 1.25}]
+set trim_base [expr {$base + 19.5}]
 set trim_top [expr {$trim_base + $ty2 - $ty1}]
 set tnf [dict get $unit_switch nf]
+set fixed_x [expr {$first + $count * $column}]
+set row_left [expr {$first - 5.81 - 0.5}]
+set row_right [expr {$fixed_x + 7.7 + 0.5}]
+
+# Pad stack from metal1 up to the given layer, centred on a point
+proc stack {x y top} {
+    set layers {m1 via1 m2 via2 m3 via3 m4}
+    foreach layer [lrange $layers 0 [lsearch $layers $top]] {
+        set half [expr {[string match via* $layer] ? 0.2 : 0.3}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Bleed resistor with its lower and upper contacts brought to metal1, returning both points
+proc bleed {device name x y} {
+    lassign [dict get $device contacts] cx1 cy1 cx2 cy2
+    box values $x $y $x $y
+    getcell [dict get $device cell] child 0 0 parent $x $y
+    identify $name
+    set points {}
+    foreach {px py} [list [expr {$x + $cx1 + 0.175}] [expr {$y + $cy1 + 1.08}] [expr {$x + $cx2 - 0.175}] [expr {$y + $cy2 - 1.08}]] {
+        rect mcon [expr {$px - 0.175}] [expr {$py - 0.3}] [expr {$px + 0.175}] [expr {$py + 0.3}]
+        lappend points [list $px $py]
+    }
+    return $points
+}
+
+proc label_net {text layer x y} {
+    box values [ongrid [expr {$x - 0.1}]] [ongrid [expr {$y - 0.1}]] [ongrid [expr {$x + 0.1}]] [ongrid [expr {$y + 0.1}]]
+    label $text c $layer
+}
 
 for {set index 0} {$index < $count} {incr index} {
     set bit [lindex $unit_bits $index]
-    set x [expr {$first + $index * $unit_pitch - $ux1}]
-    set centre [expr {$x + ($ax1 + $ax2) / 2.0}]
-    place $unit cs$index $x [expr {$base - $uy1}] 1
+    set name [lindex $unit_names $index]
+    set centre [expr {$first + $index * $column}]
+    set x [expr {$centre - ($ax1 + $ax2) / 2.0}]
+    place $unit cs${index}a $x [expr {$base - $uy1}] 1
+    place $unit cs${index}b $x [expr {$slice_base - $uy1}] 1
+    set strip_left [expr {$x + $ax2 + 1.16}]
+    set strip_right [expr {$x + $ax2 + 1.64}]
+
+    # middle node: drain half's top plate across the gap to the slice half's bottom-plate strip
+    set gap_low [expr {$base + $uy2 - $uy1 + 0.3}]
+    rect m4 [expr {$centre - 0.5}] [expr {$base - $uy1 + $ay2 - 0.4}] [expr {$centre + 0.5}] [expr {$gap_low + 0.5}]
+    rect m4 [expr {$centre - 0.5}] $gap_low $strip_right [expr {$gap_low + 0.5}]
+    rect m4 $strip_left $gap_low $strip_right [expr {$slice_base + 0.5}]
+    label_net mid$name m4 [expr {$centre + 2.0}] [expr {$gap_low + 0.25}]
+
+    # bleeds: drain to middle on the right, middle to slice on the left
+    lassign [bleed $bleed rs${index}a [expr {$centre + $offset}] $bleed_y] drain_end middle_end
+    lassign [bleed $bleed rs${index}b [expr {$centre - $offset}] $bleed_y] middle_low slice_end
+    lassign $drain_end px py
+    stack $px $py m3
+    lassign $middle_end mx my
+    stack $mx $high_y m4
+    rect m1 [expr {$mx - 0.175}] $my [expr {$mx + 0.175}] $high_y
+    rect m4 $strip_left [expr {$slice_base + 3.0}] [expr {$mx + 0.3}] [expr {$high_y + 0.3}]
+    lassign $middle_low lx ly
+    stack $lx $ly m2
+    rect m2 [expr {$lx - 0.2}] $ly [expr {$lx + 0.2}] [expr {$gap_low + 0.5}]
+    rect m2 [expr {$lx - 0.2}] $gap_low [expr {$mx + 0.2}] [expr {$gap_low + 0.5}]
+    rect m2 [expr {$mx - 0.2}] $gap_low [expr {$mx + 0.2}] $high_y
+    lassign $slice_end sx sy
+    stack $sx $high_y m4
+    rect m1 [expr {$sx - 0.175}] $sy [expr {$sx + 0.175}] $high_y
+    rect m4 [expr {$sx - 0.3}] [expr {$high_y - 0.3}] $centre [expr {$high_y + 0.3}]
+
+    # switch, with the slice node climbing to its drain plate
     set switch_x [expr {$centre - [stripe $unit_switch [expr {$tnf / 2}]]}]
     place $unit_switch ms$index $switch_x [expr {$trim_base + $ty2}] -1
     wire ms$index $unit_switch 0.4
     plate ms$index $unit_switch [expr {[stripe $unit_switch 1] - 0.2}] [expr {[stripe $unit_switch [expr {$tnf - 1}]] + 0.2}]
     lassign [at ms$index 0 [expr {[dict get $unit_switch middle] + 0.8}]] - low
-    rect m4 [expr {$centre - 0.8}] [expr {$base - $uy1}] [expr {$centre + 0.8}] [expr {$low + 1.5}]
+    rect m4 [expr {$centre - 0.8}] [expr {$slice_base - $uy1}] [expr {$centre + 0.8}] [expr {$low + 1.5}]
     rect via3 [expr {$centre - 0.8}] [expr {$low + 0.15}] [expr {$centre + 0.8}] [expr {$low + 1.45}]
+    label_net slice$name m4 $centre [expr {$high_y + 1.0}]
 
     # gate bars of one bit joined along the row
     lassign [at ms$index [finger $unit_switch 0] [dict get $unit_switch pad]] gate_x gate_y
@@ -332,18 +417,47 @@ for {set index 0} {$index < $count} {incr index} {
     set gate_end [expr {$switch_x + [finger $unit_switch [expr {$tnf - 1}]]}]
     rect m1 [expr {$bit_start - 0.23}] [expr {$gate_y - 0.115}] [expr {$gate_end + 0.23}] [expr {$gate_y - 0.7}]
 }
-set units_right [expr {$first + $count * $unit_pitch}]
-rect m3 $first $base $units_right [expr {$base + 1.0}]
-set drain_strap [expr {($first + $units_right) / 2.0}]
-rect m3 [expr {$drain_strap - 1.5}] [mirror $drain_high 1] [expr {$drain_strap + 1.5}] [expr {$base + 0.5}]
 
-set fixed_x [expr {$units_right + 1.4 - $fx1}]
-place $fixed cfix $fixed_x [expr {$base - $fy1}] 1
-rect m4 [expr {$units_right - 0.5}] [expr {$base + 1.0}] [expr {$fixed_x + [lindex [dict get $fixed plate] 0] + 1.0}] [expr {$base + 3.0}]
-rect m3 [expr {$fixed_x - 2.0}] [expr {$bus1 + 0.3}] [expr {$fixed_x + 2.0}] [expr {$base + 0.5}]
-rect via1 [expr {$fixed_x - 1.8}] [expr {$bus1 + 0.5}] [expr {$fixed_x - 0.8}] [expr {$bus1 + 1.5}]
-rect m2 [expr {$fixed_x - 1.8}] [expr {$bus1 + 0.5}] [expr {$fixed_x + 1.8}] [expr {$bus1 + 1.5}]
-rect via2 [expr {$fixed_x + 0.8}] [expr {$bus1 + 0.5}] [expr {$fixed_x + 1.8}] [expr {$bus1 + 1.5}]
+# Fixed pair, mirrored: both top plates on fixed_mid, the lower bottom plate on the drain bar
+set fixed_origin [expr {$fixed_x + ($bx1 + $bx2) / 2.0}]
+set fixed_low [expr {$base - $fy1}]
+set fixed_high [expr {$base + ($fy2 - $fy1) + 1.2 - $fy1}]
+foreach half {a b} y [list $fixed_low $fixed_high] {
+    box values $fixed_origin $y $fixed_origin $y
+    getcell [dict get $fixed cell] h child 0 0 parent $fixed_origin $y
+    identify cfix$half
+}
+set gap_middle [expr {$base + ($fy2 - $fy1) + 0.6}]
+rect m4 [expr {$fixed_x - 0.5}] [expr {$fixed_low + $by2 - 0.4}] [expr {$fixed_x + 0.5}] [expr {$fixed_high + $by1 + 0.4}]
+rect m4 [expr {$fixed_x - 0.5}] [expr {$gap_middle - 0.25}] [expr {$fixed_x + 7.7}] [expr {$gap_middle + 0.25}]
+stack [expr {$fixed_x + 7.4}] $gap_middle m4
+label_net fixed_mid m4 [expr {$fixed_x + 3.0}] $gap_middle
+set vss_strip [expr {$fixed_origin - $bx2 - 1.4}]
+rect m4 [expr {$vss_strip - 0.24}] [expr {$fixed_high}] [expr {$vss_strip + 0.24}] [expr {$trim_top + 1.3}]
+stack $vss_strip [expr {$trim_top + 1.0}] m4
+
+lassign [bleed $bleed rfixa [expr {$fixed_x + $offset}] $bleed_y] drain_end middle_end
+lassign [bleed $bleed rfixb [expr {$fixed_x - $offset}] $bleed_y] vss_end middle_low
+lassign $drain_end px py
+stack $px $py m3
+foreach point [list $middle_end $middle_low] {
+    lassign $point mx my
+    stack $mx $high_y m2
+    rect m1 [expr {$mx - 0.175}] $my [expr {$mx + 0.175}] $high_y
+}
+lassign $middle_low lx -
+rect m2 [expr {$lx - 0.3}] [expr {$high_y - 0.3}] [expr {$fixed_x + 7.6}] [expr {$high_y + 0.3}]
+rect m2 [expr {$fixed_x + 7.2}] [expr {$gap_middle - 0.3}] [expr {$fixed_x + 7.6}] [expr {$high_y + 0.3}]
+lassign $vss_end vx vy
+rect m1 [expr {$vx - 0.175}] $bus1_top [expr {$vx + 0.175}] $vy
+
+# Drain bar under the row and the strap down to row 1's plate
+# The last unit's drain half and the fixed pair's lower half are joined to their full height,
+# because the narrow notch between them breaks Magic's wide-metal spacing rule (met3.3c).
+rect m3 [expr {$fixed_x - $column - ($ax1 + $ax2) / 2.0 + $ux2 - 0.1}] $base [expr {$fixed_origin + $fx1 + 0.1}] [expr {$base + $uy2 - $uy1}]
+rect m3 [expr {$first - 3.4}] [expr {$base - 1.6}] [expr {$fixed_x + ($bx2 - $bx1) / 2.0 + 0.2}] [expr {$base + 1.0}]
+set drain_strap [expr {$first + 3 * $column + $column / 2.0}]
+rect m3 [expr {$drain_strap - 1.5}] [mirror $drain_high 1] [expr {$drain_strap + 1.5}] [expr {$base + 0.5}]
 
 # Neutralizing MIMs between the upper and lower last stages on each side, the lower stage's
 # nearer the array. Their bottom plates abut, and the nearer one's metal4 strip takes the drain
@@ -374,13 +488,17 @@ foreach side {-1 1} {
 # vss rail over the ctrim switches and the walls beside the array
 # The walls carry row 1's source current, so they are doubled on metal3, with no stacks where
 # the feeds cross them on metal2.
-rect m1 [expr {$stage_edge(-1) + 1.0}] $trim_top [expr {$stage_edge(1) - 1.0}] [expr {$trim_top + $rail}]
+rect m1 $row_left $trim_top $row_right [expr {$trim_top + $rail}]
+foreach index {2 6} {
+    set x [expr {$first + $index * $column + 5.6}]
+    rect m1 $x [expr {$bus1_top - 1.0}] [expr {$x + 1.4}] [expr {$trim_top + $rail}]
+}
 set band_low [expr {[line_y 0] - 1.0}]
 set band_high [expr {[line_y 3] + 1.0}]
 foreach x [list [expr {-($clearance + $line_pitch) / 2.0}] [expr {$right + $clearance / 2.0}]] {
     set x1 [expr {$x - $wall / 2.0}]
     set x2 [expr {$x + $wall / 2.0}]
-    rect m1 $x1 [expr {$bus0 - $bus}] $x2 [expr {$trim_top + $rail}]
+    rect m1 $x1 [expr {$bus0 - $bus}] $x2 $bus1_top
     rect m3 $x1 [expr {$bus0 - $bus}] $x2 $bus1_top
     foreach {y1 y2} [list [expr {$bus0 - $bus}] $band_low $band_high $bus1_top] {
         rect via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
@@ -390,6 +508,7 @@ foreach x [list [expr {-($clearance + $line_pitch) / 2.0}] [expr {$right + $clea
 
 select top cell
 puts "output_stage: [box width] x [box height] um"
+puts "stage edges $stage_edge(-1) $stage_edge(1), row $row_left $row_right, trim_top [expr {$trim_top - $base}]"
 foreach group {0 1 2 3} {puts "gate$group feed: [format %.2f [dict get $feeds $group]] um"}
 file mkdir [file dirname $outfile]
 gds write $outfile
