@@ -36,8 +36,8 @@ xcn3 in3 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 * extracted cell carries 0.78 pF at code 3 at tt (small-signal at the drain supply with the
 * gates low), where the capacitance rule lands at tt with 1.5 codes of margin to either end
 * over the corners.
-xcfixa fixed_mid drain sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-xcfixb fixed_mid vss sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcfixa fixed_mid drain sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcfixb fixed_mid vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * bleeds
 * The kit's MIM has no DC path, so every middle node goes to the drain through 184 kohm of

@@ -8,7 +8,7 @@ set segment {w 6.25 l 0.5 nf 6}
 set order {0 1 2 3 3 2 1 0}
 set pstage {w 5 l 0.5 nf 24}
 set nstage {w 5 l 0.5 nf 8}
-set fixed {w 6.4 l 6.4}
+set fixed {w 4.5 l 4.5}
 set neutral {w 3.72 l 3.72}
 set unit {w 6.25 l 6.25}
 set unit_switch {w 6 l 0.5 nf 4}
@@ -481,7 +481,7 @@ rect m2 [expr {$lx - 0.2}] [expr {$gap_middle - 0.3}] [expr {$fixed_x + 7.6}] [e
 # against met3's 14.9 mA/um.
 # The last unit's drain half and the fixed pair's lower half are joined to their full height,
 # because the narrow notch between them breaks Magic's wide-metal spacing rule (met3.3c).
-rect m3 [expr {$fixed_x - $column - ($ax1 + $ax2) / 2.0 + $ux2 - 0.1}] $base [expr {$fixed_origin + $fx1 + 0.1}] [expr {$base + $uy2 - $uy1}]
+rect m3 [expr {$fixed_x - $column - ($ax1 + $ax2) / 2.0 + $ux2 - 0.1}] $base [expr {$fixed_origin + $fx1 + 0.1}] [expr {$base + min($uy2 - $uy1, $fy2 - $fy1)}]
 rect m3 [expr {$first - 3.4}] [expr {$base - 1.6}] [expr {$fixed_x + ($bx2 - $bx1) / 2.0 + 0.2}] [expr {$base + 1.0}]
 set drain_strap [expr {$first + 3 * $column + $column / 2.0}]
 rect m3 [expr {$drain_strap - 1.5}] [mirror $drain_high 1] [expr {$drain_strap + 1.5}] [expr {$base + 0.5}]
