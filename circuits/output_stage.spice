@@ -29,71 +29,71 @@ xcn2 in2 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 xcn3 in3 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
 * fixed shunt capacitance
-* Two 6.4 x 6.4 um MIMs in series (86 fF each, 43 fF as a pair), so that each half carries about
-* half of the drain swing, with both top plates on fixed_mid. Sized on the extracted cell: the
-* drain halves' bottom plates and the wider drain plates add about 70 fF to the drain, so a pair
-* of 10.24 um halves (108 fF) moved the capacitance code from 3 to 1 at tt. With 6.4 um the
-* extracted cell carries 0.78 pF at code 3 at tt (small-signal at the drain supply with the
-* gates low), where the capacitance rule lands at tt with 1.5 codes of margin to either end
-* over the corners.
-xcfixa fixed_mid drain sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcfixb fixed_mid vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* Two 6.4 x 6.4 um MIMs in series (86 fF each, 43 fF as a pair), with both top plates on
+* fixed_mid, so that the middle node has no bottom-plate capacitance to unbalance it. The bottom
+* plates of the trim units' drain halves, the bleeds' contacts and the drawn drain add about
+* 0.15 pF of wiring and finger-to-finger capacitance, so the extracted cell carries about 0.78 pF
+* at code 3 at tt (small-signal at the drain supply with the gates low), where the capacitance
+* rule lands at tt with 1.5 codes of margin to either end over the corners.
+xcfix_drain fixed_mid drain sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcfix_vss fixed_mid vss sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 
-* bleeds
-* The kit's MIM has no DC path, so every middle node goes to the drain through 184 kohm of
-* res_high_po (two 5 x 19 um snakes of 0.35 um poly in series), which holds it at the drain's DC.
-* That is about 40 times the reactance of a half at 433.92 MHz, and only half of the drain swing
-* lies across it, so an on pair costs about 6 uW at tt. The lower half then carries the drain's
-* DC and half its swing, 4.1 V at a 6.6 V peak with vdrain at 1.65 V.
-xrfixa drain fixed_bleed vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrfixb fixed_bleed fixed_mid vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+* bleeds across every half
+* The kit's MIM has no DC path, so each half gets its own 92 kohm res_high_po (a 5 x 19 um snake
+* of 0.35 um poly) in parallel. Equal resistors across equal halves make a compensated divider,
+* so each half carries half of the drain at DC and at the carrier alike. 92 kohm is 21 times the
+* reactance of a half at 433.92 MHz, and an on pair costs about 35 uW at tt.
+xrfix_drain drain fixed_mid vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrfix_vss fixed_mid vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
 
 * ctrim bank
 * Seven identical units, each two 6.25 x 6.25 um MIMs in series (82 fF each, 41 fF as a pair) on
 * a 24 um switch in 4 fingers: bit 0 switches one unit, bit 1 two and bit 2 four, so both the
 * capacitance and the switch resistance are exactly 1:2:4. An off unit still adds its pair in
-* series with the switch's drain junction, so a step is about 32 fF at tt.
+* series with the switch's drain junction, so a step is about 30 fF at tt.
 * An off slice floats and follows the drain, so the trim switch's drain and a top plate face the
 * slice node. The drain half's bottom plate sits on the drain, where its substrate capacitance
-* is harmless. Each unit bleeds its middle node to the drain, as the fixed pair does: with the
-* switch on the middle node sits at the drain's DC and each half takes half the swing, and with
-* it off the pair carries only the small share of the drain that the junction leaves it, so the
-* bleed sees almost no swing. A bleed to vss would put most of the drain swing across an off
-* unit's resistor and pull its floating slice below vss onto the switch's drain diode.
-xcs0a mid0 drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xcs0b slice0 mid0 sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs0a drain bleed0 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs0b bleed0 mid0 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+* is harmless. The unit's bleeds run from the drain to the middle node and on to the slice
+* rather than to vss. With the switch on they hold the middle node at half the drain, and with
+* it off they hold the slice at the drain's DC, so the off slice stays above vss and the switch's
+* drain diode never conducts, and the pair and its bleeds see only the small share of the swing
+* that the junction leaves them. A bleed to vss would hold an off unit's middle node at 0 V while
+* it follows most of the drain swing, so that unit's resistor would cost more than an on one,
+* and the floating slice would swing below vss onto the diode every period.
+xcs0_drain mid0 drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xcs0_slice slice0 mid0 sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xrs0_drain drain mid0 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs0_slice mid0 slice0 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
 xms0 slice0 ctrim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xcs1aa mid1a drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xcs1ab slice1a mid1a sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs1aa drain bleed1a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs1ab bleed1a mid1a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xcs1a_drain mid1a drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xcs1a_slice slice1a mid1a sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xrs1a_drain drain mid1a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs1a_slice mid1a slice1a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
 xms1a slice1a ctrim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xcs1ba mid1b drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xcs1bb slice1b mid1b sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs1ba drain bleed1b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs1bb bleed1b mid1b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xcs1b_drain mid1b drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xcs1b_slice slice1b mid1b sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xrs1b_drain drain mid1b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs1b_slice mid1b slice1b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
 xms1b slice1b ctrim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xcs2aa mid2a drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xcs2ab slice2a mid2a sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs2aa drain bleed2a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs2ab bleed2a mid2a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xcs2a_drain mid2a drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xcs2a_slice slice2a mid2a sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xrs2a_drain drain mid2a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs2a_slice mid2a slice2a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
 xms2a slice2a ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xcs2ba mid2b drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xcs2bb slice2b mid2b sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs2ba drain bleed2b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs2bb bleed2b mid2b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xcs2b_drain mid2b drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xcs2b_slice slice2b mid2b sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xrs2b_drain drain mid2b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs2b_slice mid2b slice2b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
 xms2b slice2b ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xcs2ca mid2c drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xcs2cb slice2c mid2c sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs2ca drain bleed2c vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs2cb bleed2c mid2c vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xcs2c_drain mid2c drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xcs2c_slice slice2c mid2c sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xrs2c_drain drain mid2c vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs2c_slice mid2c slice2c vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
 xms2c slice2c ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xcs2da mid2d drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xcs2db slice2d mid2d sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs2da drain bleed2d vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs2db bleed2d mid2d vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xcs2d_drain mid2d drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xcs2d_slice slice2d mid2d sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xrs2d_drain drain mid2d vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs2d_slice mid2d slice2d vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
 xms2d slice2d ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 .ends output_stage

@@ -8,7 +8,7 @@ set segment {w 6.25 l 0.5 nf 6}
 set order {0 1 2 3 3 2 1 0}
 set pstage {w 5 l 0.5 nf 24}
 set nstage {w 5 l 0.5 nf 8}
-set fixed {w 4.5 l 4.5}
+set fixed {w 6.4 l 6.4}
 set neutral {w 3.72 l 3.72}
 set unit {w 6.25 l 6.25}
 set unit_switch {w 6 l 0.5 nf 4}
@@ -207,10 +207,12 @@ foreach group {0 1 2 3} {
 }
 
 # Drain plates along the rows on metal3 and metal4, joined across the channel by two metal4 bridges
-# Each row's plate carries half of the drain pin's 7.2 mA average and at most half of its 12.3 mA
-# rms, on 2.4 um of met3 and 2.4 um of met4: 0.75 and 1.3 mA/um against 6.8 and 14.9 mA/um
-# (sky130_fd_sc_hd technology LEF, Tj = 90 C). Each of the 48 drain stripes' stacks carries
-# 0.15 mA average, about 0.04 mA a via1 cut and 0.05 mA a via2 cut against 0.29 and 0.48 mA.
+# Currents in these comments are the worst of a tt and an ff_hot run with vdrain at 1.65 V (the
+# drain pin carries 8.0 mA average and 13.4 mA rms at ff_hot), and the limits are those of the
+# sky130_fd_sc_hd technology LEF at Tj = 90 C. Each row's plate carries half of the drain pin's
+# current, 4.0 mA average and at most 6.7 mA rms, on 2.4 um of met3 and 2.4 um of met4: 0.83 and
+# 1.4 mA/um against 6.8 and 14.9 mA/um. Each of the 48 drain stripes' stacks carries 0.17 mA
+# average, about 0.04 mA a via1 cut and 0.06 mA a via2 cut against 0.29 and 0.48 mA.
 set drain_low [expr {[dict get $switch middle] - $drain_plate / 2.0}]
 set drain_high [expr {[dict get $switch middle] + $drain_plate / 2.0}]
 set plate_left [expr {[stripe $switch 1] - $sx1 - 0.2}]
@@ -283,9 +285,9 @@ foreach {group side upper} {0 -1 0 1 -1 1 2 1 0 3 1 1} {
     dict set feeds $group [expr {abs($y - [mirror $near $upper]) + abs($feed - $edge)}]
 
     # vdrv rail under the PMOS and a strap at the outer edge, with a vdrv pin on each side
-    # Each half of a strap feeds one last stage, 0.58 mA average and 2.4 mA rms, which on 3 um of
-    # met1 is 0.19 and 0.8 mA/um against 2.8 and 6.1 mA/um (sky130_fd_sc_hd technology LEF,
-    # Tj = 90 C). The rail under each PMOS is 2.6 um of met1 and carries the same stage.
+    # Each half of a strap feeds one last stage, 0.67 mA average and 2.7 mA rms at ff_hot, which
+    # on 3 um of met1 is 0.22 and 0.91 mA/um against 2.8 and 6.1 mA/um (sky130_fd_sc_hd
+    # technology LEF, Tj = 90 C). The rail under each PMOS is 2.6 um of met1 for the same stage.
     set rail_far [mirror [expr {$bus0 - $rail}] $upper]
     set rail_near [mirror [expr {$bus0 + 0.6}] $upper]
     set strap [expr {$side < 0 ? $px + $px1 - 2.5 : $px + $px2 + 2.5}]
@@ -302,15 +304,16 @@ foreach {group side upper} {0 -1 0 1 -1 1 2 1 0 3 1 1} {
 
 # met2 tie between the straps
 # With both vdrv pins bonded it carries only the difference between the sides. With one pin
-# alone it carries two stages, 1.2 mA average and 4.8 mA rms on 1 um, still within met2's 2.8
-# and 6.1 mA/um.
+# alone it would carry two stages, 1.3 mA average and 5.5 mA rms on 1 um, just within met2's 2.8
+# and 6.1 mA/um, so both pins must be bonded.
 rect m2 $ends(-1) [expr {$bus0 - 2 * $rail - 0.5}] $ends(1) [expr {$bus0 - 2 * $rail - 1.5}]
 
 # vss: both source buses on metal1 and metal2, a wall beside the array on each side, and a vss
 # pin at each end and the middle of row 0's bus. The buses cover the guard rings' own metal
 # strips, which would otherwise sit too close to wide metal. A bus carries its row's source
-# current, 3.6 mA average and at most 6.2 mA rms, with the last stages' own 0.58 and 2.4 mA
-# each: on 3.5 um of met1 and 2.2 um of met2 that is under 1.5 mA/um against 2.8 and 6.1 mA/um.
+# current, 4.0 mA average and at most 6.7 mA rms at ff_hot, and two last stages at 0.67 and 2.7
+# mA each: on 3.5 um of met1 and 2.2 um of met2 that is at most 0.93 and 2.1 mA/um against 2.8
+# and 6.1 mA/um.
 set bus1_top [expr {$bus1 + $bus + 1.0}]
 foreach {y1 y2} [list [expr {$bus0 + 0.45}] [expr {$bus0 - $bus}] [expr {$bus1 - 0.45}] $bus1_top] {
     set y [expr {($y1 + $y2) / 2.0}]
@@ -345,7 +348,6 @@ set base [expr {$bus1_top + 3.5}]
 set bleed_y [expr {$base - 3.0 - $ry1}]
 set low_y [expr {$bleed_y + $cy1 + 1.08}]
 set high_y [expr {$base + 16.3}]
-set riser_y [expr {$base + 17.3}]
 set slice_base [expr {$base + ($uy2 - $uy1) + 1.25}]
 set trim_base [expr {$base + 19.5}]
 set trim_top [expr {$trim_base + $ty2 - $ty1}]
@@ -399,29 +401,24 @@ for {set index 0} {$index < $count} {incr index} {
     rect m4 $strip_left $gap_low $strip_right [expr {$slice_base + 0.5}]
     label_net mid$name m4 [expr {$centre + 2.0}] [expr {$gap_low + 0.25}]
 
-    # bleed: two resistors in series from the drain to the middle node, joined on metal2 at
-    # their upper contacts; the middle node climbs to metal4 above the slice half
-    lassign [bleed $bleed rs${index}a [expr {$centre + $offset}] $bleed_y] drain_end upper_right
-    lassign [bleed $bleed rs${index}b [expr {$centre - $offset}] $bleed_y] middle_end upper_left
+    # bleeds: drain to middle on the right, middle to slice on the left
+    lassign [bleed $bleed rs${index}a [expr {$centre + $offset}] $bleed_y] drain_end middle_end
+    lassign [bleed $bleed rs${index}b [expr {$centre - $offset}] $bleed_y] middle_low slice_end
     lassign $drain_end px py
     stack $px $py m3
-    foreach point [list $upper_right $upper_left] {
-        lassign $point ux uy
-        stack $ux $high_y m2
-        rect m1 [expr {$ux - 0.175}] $uy [expr {$ux + 0.175}] $high_y
-    }
-    rect m2 [expr {[lindex $upper_left 0] - 0.3}] [expr {$high_y - 0.3}] [expr {[lindex $upper_right 0] + 0.3}] [expr {$high_y + 0.3}]
-    set riser [expr {[lindex $upper_right 0] + 0.7}]
-    lassign $middle_end lx ly
+    lassign $middle_end mx my
+    stack $mx $high_y m4
+    rect m1 [expr {$mx - 0.175}] $my [expr {$mx + 0.175}] $high_y
+    rect m4 $strip_left [expr {$slice_base + 3.0}] [expr {$mx + 0.3}] [expr {$high_y + 0.3}]
+    lassign $middle_low lx ly
     stack $lx $ly m2
     rect m2 [expr {$lx - 0.2}] $ly [expr {$lx + 0.2}] [expr {$gap_low + 0.5}]
-    rect m2 [expr {$lx - 0.2}] $gap_low [expr {$riser + 0.2}] [expr {$gap_low + 0.5}]
-    rect m2 [expr {$riser - 0.2}] $gap_low [expr {$riser + 0.2}] [expr {$riser_y + 0.3}]
-    foreach layer {via2 m3 via3 m4} {
-        set half [expr {[string match via* $layer] ? 0.2 : 0.3}]
-        rect $layer [expr {$riser - $half}] [expr {$riser_y - $half}] [expr {$riser + $half}] [expr {$riser_y + $half}]
-    }
-    rect m4 $strip_left [expr {$slice_base + 3.0}] [expr {$riser + 0.3}] [expr {$riser_y + 0.3}]
+    rect m2 [expr {$lx - 0.2}] $gap_low [expr {$mx + 0.2}] [expr {$gap_low + 0.5}]
+    rect m2 [expr {$mx - 0.2}] $gap_low [expr {$mx + 0.2}] $high_y
+    lassign $slice_end sx sy
+    stack $sx $high_y m4
+    rect m1 [expr {$sx - 0.175}] $sy [expr {$sx + 0.175}] $high_y
+    rect m4 [expr {$sx - 0.3}] [expr {$high_y - 0.3}] $centre [expr {$high_y + 0.3}]
 
     # switch, with the slice node climbing to its drain plate
     set switch_x [expr {$centre - [stripe $unit_switch [expr {$tnf / 2}]]}]
@@ -461,24 +458,24 @@ set vss_strip [expr {$fixed_origin - $bx2 - 1.4}]
 rect m4 [expr {$vss_strip - 0.24}] [expr {$fixed_high}] [expr {$vss_strip + 0.24}] [expr {$trim_top + 1.3}]
 stack $vss_strip [expr {$trim_top + 1.0}] m4
 
-lassign [bleed $bleed rfixa [expr {$fixed_x + $offset}] $bleed_y] drain_end upper_right
-lassign [bleed $bleed rfixb [expr {$fixed_x - $offset}] $bleed_y] middle_end upper_left
+lassign [bleed $bleed rfixa [expr {$fixed_x + $offset}] $bleed_y] drain_end middle_end
+lassign [bleed $bleed rfixb [expr {$fixed_x - $offset}] $bleed_y] vss_end middle_low
 lassign $drain_end px py
 stack $px $py m3
-foreach point [list $upper_right $upper_left] {
-    lassign $point ux uy
-    stack $ux $high_y m2
-    rect m1 [expr {$ux - 0.175}] $uy [expr {$ux + 0.175}] $high_y
+foreach point [list $middle_end $middle_low] {
+    lassign $point mx my
+    stack $mx $high_y m2
+    rect m1 [expr {$mx - 0.175}] $my [expr {$mx + 0.175}] $high_y
 }
-rect m2 [expr {[lindex $upper_left 0] - 0.3}] [expr {$high_y - 0.3}] [expr {[lindex $upper_right 0] + 0.3}] [expr {$high_y + 0.3}]
-lassign $middle_end lx ly
-stack $lx $ly m2
-rect m2 [expr {$lx - 0.2}] $ly [expr {$lx + 0.2}] [expr {$gap_middle + 0.3}]
-rect m2 [expr {$lx - 0.2}] [expr {$gap_middle - 0.3}] [expr {$fixed_x + 7.6}] [expr {$gap_middle + 0.3}]
+lassign $middle_low lx -
+rect m2 [expr {$lx - 0.3}] [expr {$high_y - 0.3}] [expr {$fixed_x + 7.6}] [expr {$high_y + 0.3}]
+rect m2 [expr {$fixed_x + 7.2}] [expr {$gap_middle - 0.3}] [expr {$fixed_x + 7.6}] [expr {$high_y + 0.3}]
+lassign $vss_end vx vy
+rect m1 [expr {$vx - 0.175}] $bus1_top [expr {$vx + 0.175}] $vy
 
 # Drain bar under the row and the strap down to row 1's plate
-# The 3 um met3 strap carries the same shunt-row current as the vss rail, about 0.9 mA/um rms
-# against met3's 14.9 mA/um.
+# The 3 um met3 strap carries the same shunt-row current as the vss rail, 1.0 mA/um rms against
+# met3's 14.9 mA/um.
 # The last unit's drain half and the fixed pair's lower half are joined to their full height,
 # because the narrow notch between them breaks Magic's wide-metal spacing rule (met3.3c).
 rect m3 [expr {$fixed_x - $column - ($ax1 + $ax2) / 2.0 + $ux2 - 0.1}] $base [expr {$fixed_origin + $fx1 + 0.1}] [expr {$base + min($uy2 - $uy1, $fy2 - $fy1)}]
@@ -513,11 +510,11 @@ foreach side {-1 1} {
 }
 
 # vss rail over the ctrim switches and the walls beside the array
-# The rail and its two walls into row 1's bus carry the shunt row's current, at most about 2.8
-# mA rms with every unit on (0.33 pF times the rms slope of the drain at tt), so even one wall
-# alone stays at 2 mA/um on its 1.4 um of met1. The walls beside the array carry row 1's source current, half
-# each (1.8 mA average, at most 3.1 mA rms on 2 um of met1 and 2 um of met3), so they are
-# doubled on metal3, with no stacks where the feeds cross them on metal2.
+# The rail and its two walls into row 1's bus carry the shunt row's current, at most 3.0 mA rms
+# with every unit on (0.33 pF times the rms slope of the drain at ff_hot), so even one wall alone
+# stays at 2.2 mA/um on its 1.4 um of met1. The walls beside the array carry half of row 1's
+# source current each (2.0 mA average, at most 3.4 mA rms on 2 um of met1 and 2 um of met3), so
+# they are doubled on metal3, with no stacks where the feeds cross them on metal2.
 rect m1 $row_left $trim_top $row_right [expr {$trim_top + $rail}]
 foreach index {2 6} {
     set x [expr {$first + $index * $column + 5.6}]
