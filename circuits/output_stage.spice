@@ -35,16 +35,16 @@ xcn3 in3 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 * 0.15 pF of wiring and finger-to-finger capacitance, so the extracted cell carries about 0.78 pF
 * at code 3 at tt (small-signal at the drain supply with the gates low), where the capacitance
 * rule lands at tt with 1.5 codes of margin to either end over the corners.
-xcfix_drain fixed_mid drain sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-xcfix_vss fixed_mid vss sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcfix_drain fixed_mid drain sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcfix_vss fixed_mid vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * bleeds across every half
-* The kit's MIM has no DC path, so each half gets its own 92 kohm res_high_po (a 5 x 19 um snake
-* of 0.35 um poly) in parallel. Equal resistors across equal halves make a compensated divider,
-* so each half carries half of the drain at DC and at the carrier alike. 92 kohm is 21 times the
-* reactance of a half at 433.92 MHz, and an on pair costs about 35 uW at tt.
-xrfix_drain drain fixed_mid vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrfix_vss fixed_mid vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+* The kit's MIM has no DC path, so each half gets its own 187 kohm res_high_po (a 5 x 38 um
+* snake of 0.35 um poly) in parallel. Equal resistors across equal halves make a compensated
+* divider, so each half carries half of the drain at DC and at the carrier alike. 187 kohm is
+* over 40 times the reactance of a half at 433.92 MHz, and an on pair costs about 17 uW at tt.
+xrfix_drain drain fixed_mid vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
+xrfix_vss fixed_mid vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
 
 * ctrim bank
 * Seven identical units, each two 6.25 x 6.25 um MIMs in series (82 fF each, 41 fF as a pair) on
@@ -62,38 +62,38 @@ xrfix_vss fixed_mid vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
 * and the floating slice would swing below vss onto the diode every period.
 xcs0_drain mid0 drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 xcs0_slice slice0 mid0 sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs0_drain drain mid0 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs0_slice mid0 slice0 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs0_drain drain mid0 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
+xrs0_slice mid0 slice0 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
 xms0 slice0 ctrim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcs1a_drain mid1a drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 xcs1a_slice slice1a mid1a sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs1a_drain drain mid1a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs1a_slice mid1a slice1a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs1a_drain drain mid1a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
+xrs1a_slice mid1a slice1a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
 xms1a slice1a ctrim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcs1b_drain mid1b drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 xcs1b_slice slice1b mid1b sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs1b_drain drain mid1b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs1b_slice mid1b slice1b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs1b_drain drain mid1b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
+xrs1b_slice mid1b slice1b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
 xms1b slice1b ctrim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcs2a_drain mid2a drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 xcs2a_slice slice2a mid2a sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs2a_drain drain mid2a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs2a_slice mid2a slice2a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs2a_drain drain mid2a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
+xrs2a_slice mid2a slice2a vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
 xms2a slice2a ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcs2b_drain mid2b drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 xcs2b_slice slice2b mid2b sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs2b_drain drain mid2b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs2b_slice mid2b slice2b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs2b_drain drain mid2b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
+xrs2b_slice mid2b slice2b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
 xms2b slice2b ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcs2c_drain mid2c drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 xcs2c_slice slice2c mid2c sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs2c_drain drain mid2c vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs2c_slice mid2c slice2c vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs2c_drain drain mid2c vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
+xrs2c_slice mid2c slice2c vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
 xms2c slice2c ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcs2d_drain mid2d drain sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 xcs2d_slice slice2d mid2d sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
-xrs2d_drain drain mid2d vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
-xrs2d_slice mid2d slice2d vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=91.36
+xrs2d_drain drain mid2d vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
+xrs2d_slice mid2d slice2d vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
 xms2d slice2d ctrim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 .ends output_stage

@@ -8,13 +8,13 @@ set segment {w 6.25 l 0.5 nf 6}
 set order {0 1 2 3 3 2 1 0}
 set pstage {w 5 l 0.5 nf 24}
 set nstage {w 5 l 0.5 nf 8}
-set fixed {w 6.4 l 6.4}
+set fixed {w 3.5 l 3.5}
 set neutral {w 3.72 l 3.72}
 set unit {w 6.25 l 6.25}
 set unit_switch {w 6 l 0.5 nf 4}
 set unit_bits {0 1 1 2 2 2 2}
 set unit_names {0 1a 1b 2a 2b 2c 2d}
-set bleed {w 0.35 l 19 nx 5 snake 1 guard 1}
+set bleed {w 0.35 l 38 nx 5 snake 1 guard 1}
 
 # Gate lines from the bottom of the channel up; groups 0 and 1 are fed from the left
 set line_group {0 2 3 1}
@@ -347,9 +347,9 @@ set first [expr {($right - $row_width) / 2.0 + 5.81}]
 set base [expr {$bus1_top + 3.5}]
 set bleed_y [expr {$base - 3.0 - $ry1}]
 set low_y [expr {$bleed_y + $cy1 + 1.08}]
-set high_y [expr {$base + 16.3}]
+set high_y [expr {$bleed_y + $cy2 - 0.48}]
 set slice_base [expr {$base + ($uy2 - $uy1) + 1.25}]
-set trim_base [expr {$base + 19.5}]
+set trim_base [expr {$bleed_y + $ry2 + 1.95}]
 set trim_top [expr {$trim_base + $ty2 - $ty1}]
 set tnf [dict get $unit_switch nf]
 set fixed_x [expr {$first + $count * $column}]
