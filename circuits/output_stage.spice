@@ -29,20 +29,21 @@ xcn2 in2 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 xcn3 in3 drain sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
 * fixed shunt capacitance
-* Two 6.4 x 6.4 um MIMs in series (86 fF each, 43 fF as a pair), with both top plates on
+* Two 3.5 x 3.5 um MIMs in series (27 fF each, 13 fF as a pair), with both top plates on
 * fixed_mid, so that the middle node has no bottom-plate capacitance to unbalance it. The bottom
-* plates of the trim units' drain halves, the bleeds' contacts and the drawn drain add about
-* 0.15 pF of wiring and finger-to-finger capacitance, so the extracted cell carries about 0.78 pF
-* at code 3 at tt (small-signal at the drain supply with the gates low), where the capacitance
-* rule lands at tt with 1.5 codes of margin to either end over the corners.
+* plates of the trim units' drain halves, the bleeds' body capacitance and the drawn drain make
+* up the rest, so the extracted cell carries about 0.79 pF at code 3 at tt (small-signal at the
+* drain supply with the gates low), and the capacitance rule takes codes 1 to 4 over tt, ss_hot
+* and ff_hot.
 xcfix_drain fixed_mid drain sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcfix_vss fixed_mid vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * bleeds across every half
 * The kit's MIM has no DC path, so each half gets its own 187 kohm res_high_po (a 5 x 38 um
 * snake of 0.35 um poly) in parallel. Equal resistors across equal halves make a compensated
-* divider, so each half carries half of the drain at DC and at the carrier alike. 187 kohm is
-* over 40 times the reactance of a half at 433.92 MHz, and an on pair costs about 17 uW at tt.
+* divider, so each half carries about half of the drain at DC and at the carrier alike. 187 kohm
+* is 14 times the reactance of a fixed half and 42 times that of a trim half at 433.92 MHz, and
+* an on pair costs about 17 uW at tt.
 xrfix_drain drain fixed_mid vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
 xrfix_vss fixed_mid vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=186.36
 

@@ -207,12 +207,13 @@ foreach group {0 1 2 3} {
 }
 
 # Drain plates along the rows on metal3 and metal4, joined across the channel by two metal4 bridges
-# Currents in these comments are the worst of a tt and an ff_hot run with vdrain at 1.65 V (the
-# drain pin carries 8.0 mA average and 13.4 mA rms at ff_hot), and the limits are those of the
-# sky130_fd_sc_hd technology LEF at Tj = 90 C. Each row's plate carries half of the drain pin's
-# current, 4.0 mA average and at most 6.7 mA rms, on 2.4 um of met3 and 2.4 um of met4: 0.83 and
-# 1.4 mA/um against 6.8 and 14.9 mA/um. Each of the 48 drain stripes' stacks carries 0.17 mA
-# average, about 0.04 mA a via1 cut and 0.06 mA a via2 cut against 0.29 and 0.48 mA.
+# Currents in these comments are the worst of the pa bench at tt and at ff_hot with vdrain at
+# 1.65 V, read with a probe in the output stage's vdrv (the drain pin carries 7.9 mA average and
+# 13.4 mA rms at ff_hot), and the limits are those of the sky130_fd_sc_hd technology LEF at
+# Tj = 90 C. Each row's plate carries half of the drain pin's current, 3.9 mA average and at most
+# 6.7 mA rms, on 2.4 um of met3 and 2.4 um of met4: 0.82 and 1.4 mA/um against 6.8 and 14.9
+# mA/um. Each of the 48 drain stripes' stacks carries 0.16 mA average, about 0.04 mA a via1 cut
+# and 0.06 mA a via2 cut against 0.29 and 0.48 mA.
 set drain_low [expr {[dict get $switch middle] - $drain_plate / 2.0}]
 set drain_high [expr {[dict get $switch middle] + $drain_plate / 2.0}]
 set plate_left [expr {[stripe $switch 1] - $sx1 - 0.2}]
@@ -311,8 +312,8 @@ rect m2 $ends(-1) [expr {$bus0 - 2 * $rail - 0.5}] $ends(1) [expr {$bus0 - 2 * $
 # vss: both source buses on metal1 and metal2, a wall beside the array on each side, and a vss
 # pin at each end and the middle of row 0's bus. The buses cover the guard rings' own metal
 # strips, which would otherwise sit too close to wide metal. A bus carries its row's source
-# current, 4.0 mA average and at most 6.7 mA rms at ff_hot, and two last stages at 0.67 and 2.7
-# mA each: on 3.5 um of met1 and 2.2 um of met2 that is at most 0.93 and 2.1 mA/um against 2.8
+# current, 3.9 mA average and at most 6.7 mA rms at ff_hot, and two last stages at 0.67 and 2.7
+# mA each: on 3.5 um of met1 and 2.2 um of met2 that is at most 0.92 and 2.1 mA/um against 2.8
 # and 6.1 mA/um.
 set bus1_top [expr {$bus1 + $bus + 1.0}]
 foreach {y1 y2} [list [expr {$bus0 + 0.45}] [expr {$bus0 - $bus}] [expr {$bus1 - 0.45}] $bus1_top] {
@@ -328,10 +329,10 @@ foreach x [list [expr {$stage_edge(-1) + 1.5}] [expr {$right / 2.0}] [expr {$sta
 # Shunt capacitance above row 1
 # Each ctrim unit is a column: the drain half sits with its bottom plate on one metal3 bar,
 # which is the drain, the slice half above it, and the unit's switch above that, facing down.
-# The slice node climbs to the switch on metal4. The two bleed resistors of each pair lie under
-# its MIMs. The fixed pair ends the row, mirrored so that its bottom plates' metal4 strips face
-# the units and the middle node leaves on the far side; its upper half's bottom plate climbs to
-# the vss rail on metal4.
+# The slice node climbs to the switch on metal4. The two bleed resistors of each pair stand side
+# by side under its MIMs and reach up to the switch. The fixed pair ends the row, mirrored so
+# that its bottom plates' metal4 strips face the units and the middle node leaves on the far
+# side. Its upper half's bottom plate climbs to the vss rail on metal4.
 lassign [dict get $unit outline] ux1 uy1 ux2 uy2
 lassign [dict get $unit plate] ax1 ay1 ax2 ay2
 lassign [dict get $fixed outline] fx1 fy1 fx2 fy2

@@ -26,6 +26,34 @@ Failures met while building the core, each with its cause and the fix. Figures n
 
 **An undamped decoupling rang at 708 MHz.** The 51 pF of MIM behind the 1 nH bond wire had a Q of 21.5 (99 ohm peak). A res_generic_po of about 1.7 ohm in series with the MIM brings the Q to 1.8 to 2.7 over the passive corners (AC runs of the bond wire and the cell). res_high_po would need about 25 wide units in parallel for a few ohms, so the kit's generic poly is used there. The carrier ripple on vdrv stays at about 230 mV peak to peak at tt, with the 868 MHz part down from 98 to 76 mV.
 
+**The shunt MIMs ran above the kit's 5.0 V model range.** The fixed MIM and every switched-in trim unit carried the whole drain, 5.63 V at tt with vdrain at 1.5 V and 6.32 V at ff_hot with vdrain at 1.65 V (pa bench, CI run of 2026-12-23), while the kit's cap_mim_m3_1 model is valid from 0 to 5.0 V across its plates (SKY130 device details, MiM capacitor). Each of them is now two MIMs in series of twice the capacitance, with an equal res_high_po bleed across each half, so that the pair is a compensated divider and each half carries about half of the drain. The largest voltage across any MIM, read from scratch copies of the pa deck that also write the middle nodes (settled periods, and in brackets from the start of the run):
+
+| MIM | tt, vdrain 1.5 V | ff_hot, vdrain 1.65 V |
+|---|---|---|
+| Fixed pair, drain half | 3.25 V | 3.52 V |
+| Fixed pair, vss half | 2.49 V | 2.68 V |
+| Trim unit switched on, either half | 3.02 V | 3.28 V |
+| Trim unit switched off, either half | 1.12 V | 1.24 V |
+| Neutralizing MIM, input to drain | 2.96 V (3.69 V) | 3.19 V (3.97 V) |
+
+The readings come from scratch copies of the pa runs at tt and at ff_hot (vdrain 1.65 V) of 2026-12-24 on this drawing, with the drain peaking at 5.73 and 6.19 V. The fixed pair's drain half carries 57% of the drain, because the two bleeds' body capacitance (6.5 fF) on fixed_mid is large against its 27 fF halves. Note that each scratch copy took a different capacitance code from the signoff run of the same deck (2 against 3 at tt, 5 against 4 at ff_hot). The copies differ only by a 0 V probe in the output stage's vdrv and the saved vectors, and the search's peaks agree within 0.2%, but its turn-on readings one duty code longer moved by up to 10 points of vdrain, so the table's trim units are at those codes. The neutralizing MIMs stay as they were. They see the drain less the last stage's input, which is high while the drain peaks.
+
+**The pairs and their bleeds added capacitance to the drain twice.** With fixed halves of 10.24 um (108 fF as a pair, the old value) the search took code 1 at tt with 0.795 pF in all, because the trim units' drain halves put twice the old bottom-plate area on the drain (pa run at tt, first drawing of the pairs). Halves of 6.4 um brought tt back to code 3 with 0.783 pF. The kit's res_high_po model then puts the body's capacitance at the two ends of each bleed (3.3 fF an end for 187 kohm), so doubling the bleeds moved tt to code 2 with 0.795 pF, and the fixed halves are now 3.5 um (pa runs at tt of 2026-12-23 and 24).
+
+**Bleeds of 92 kohm cost 0.9 points of drain efficiency.** A bleed across each half loads the pair with the drain's DC and its whole swing, about 35 uW for an on pair. The drawn core read 66.98% at tt against 67.9% before the pairs (pa run at tt, code 3), and the bleeds took 116 uW at tt in a scratch copy of the same deck at code 2. With 187 kohm the same drawing read 67.72% at code 2 (pa run at tt), and with the fixed halves cut to 3.5 um the bleeds take 60 uW at tt (scratch copy at code 2).
+
+**One bleed per pair to the drain let the off slices reach the switch's diode.** A single 184 kohm bleed from each middle node to the drain takes only half of the drain swing (23 uW in all at tt), but an off unit's slice then floats again and swung from -0.56 V to 3.6 V at tt. The drain efficiency read 66.45% at tt at code 3 against 66.98% with a bleed across each half (pa runs at tt), so the bleed across each half was kept. With it, an off slice sits at the drain's DC and swings from about 0.3 V to 4.4 V. The lower half of a pair with one bleed would also carry the drain's DC, 3.5 V at tt against 3.0 V.
+
+**What the pairs cost.** With the 3.5 um fixed halves, the 187 kohm bleeds, the wider drain plates and the vdrv straps, one pa run at each of three corners (signoff sim with nominal samples, 2026-12-24) read:
+
+| Corner | Code | Shunt | Output power | Drain efficiency | Turn-on | Peak drain |
+|---|---|---|---|---|---|---|
+| tt, vdrain 1.5 V | 3 | 0.787 pF | 8.58 dBm | 67.5% | 0.90% | 5.59 V |
+| ss_hot, vdrain 1.35 V | 1 | 0.793 pF | 7.55 dBm | 66.2% | 1.41% | 4.98 V |
+| ff_hot, vdrain 1.65 V | 4 | 0.752 pF | 9.47 dBm | 66.9% | 2.17% | 6.32 V |
+
+Before the pairs the CI run of 2026-12-23 read 8.60 dBm and 67.9% at tt, 7.49 dBm and 66.4% at ss_hot, and 6.32 V of peak at ff_hot with vdrain at 1.65 V, so the 7 dBm row keeps its margin. The ss_hot die now takes code 1, one code lower than the ss dies of that run.
+
 ## Output stage layout
 
 **The kit's generators draw in Magic's current units.** With `units microns` set before a later `gencell_makecell`, an 8-finger NMOS came out 3 um wide with no guard ring. The script makes every device before it changes units. A Tcl procedure named `snap` did the same kind of damage, because it replaced a Magic command that the generators call.
@@ -37,6 +65,12 @@ Failures met while building the core, each with its cause and the fix. Figures n
 **Wiring resistance is not extracted.** The configurations extract capacitance only. In a scratch copy with `parasitics = "rc"` the on-resistance read 4.88 ohm at tt and 6.19 ohm at ss_hot against 3.60 and 4.89 ohm with capacitance only, with about 11 mV of the 17 mV at 13 mA on vss inside the rows. This is listed in signoff/pending.
 
 **DRC and LVS faults met while drawing.** Via1 on the kit's 0.23 um stripes failed the one-direction enclosure rule, so the metal1 is widened to 0.26 um at each via stack. A 3.5 um source bus 0.21 um from a guard ring's metal1 broke the wide-metal spacing rule (met1.3b), so the buses now cover those strips. Metal3 within 1.34 um of a MIM in another cell broke capm.11 even where it was connected, and the gaps were widened. LVS once found the drain shorted to vss because the fixed MIM had been placed mirrored, which put its bottom-plate metal4 against the drain link.
+
+**A pair's two halves need 1.34 um of space in Magic.** With 1.1 um of metal3 between a unit's drain half and slice half, Magic's capm.11 counted each half's bottom plate as unrelated metal3 beside the other half's MIM (14 errors in `signoff run` of signoff/output_stage.toml). The gap is now 1.25 um. The narrow notch between the last unit's drain half and the fixed pair's lower half broke Magic's wide-metal spacing (met3.3c), so the two are joined to their full height on metal3.
+
+**The bleeds set the size of the shunt row.** Each 187 kohm bleed is a 5 x 38 um snake of 0.35 um res_high_po (extracted l = 186.36 um), and a pair's two bleeds stand side by side under its MIMs, so a unit's column is 12.6 um wide and 40 um tall. The row is 103 um wide and the cell grew from 132 x 55 um to 136 x 84 um. The row extends beyond the vss buses over the upper last stages, so the two walls that tie its top rail to row 1's bus stand between columns where no ctrim gate bar crosses. Note that netgen does compare the bleeds' lengths, so the schematic carries the extracted l.
+
+**vdrv reached the right-hand last stages through one pin.** The single vdrv pin on the left fed the right-hand stages through a 1 um met2 tie about 180 um long. Each side now has its own vdrv pin and a 3 um met1 strap, and row 0's vss bus has a pin at each end and in the middle. The figures behind every strap are in the comments of layout/output_stage.tcl: a last stage draws 0.58 mA average and 2.4 mA rms from vdrv at tt and 0.67 and 2.7 mA at ff_hot, and the drain pin carries 7.9 mA average and 13.4 mA rms at ff_hot (scratch copies of the pa deck with a probe in the output stage's vdrv, tt and ff_hot with vdrain at 1.65 V). The old straps were within the kit's met1 and met2 figures too (2.8 mA/um average and 6.1 mA/um rms, sky130_fd_sc_hd technology LEF at Tj = 90 C), but the tie ran at 4.8 mA/um rms at tt. Wiring resistance is still not extracted, as noted above.
 
 ## Drive chain
 
