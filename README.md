@@ -57,14 +57,16 @@ The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the pa bench at tt, prints its figures and says where the waveforms are (build/sim/pa/spec/pa/tt) |
+| `make sim` | draws the output stage, runs the pa bench at tt at the corner's own drain supply and at 1.35 and 1.65 V, prints its figures and says where the waveforms are (build/sim/pa/spec/pa/tt) |
 | `make layout` | draws the output stage in Magic into build/layout/output_stage.gds |
-| `make test` | pytest, then the layout, then `signoff run` on every configuration in signoff/ |
+| `make merged` | extracts the drawn output stage with its parallel fingers merged into build/merged/output_stage.spice, the netlist that the benches simulate |
+| `make rc` | the switch and drive benches at tt and ss_hot on the output stage extracted with wiring resistance, against capacitance only, outside CI (doc/wiring_resistance.md) |
+| `make test` | pytest, then the layout and the merged extraction, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/corner_crossings.md) |
 | `make sweeps` | the model sweeps at tt with three held transistor runs, outside CI (doc/sweeps/) |
 | `make plots` | draws the datasheet figures in doc/ from the last signoff run (build/signoff) and the vdrain sweep in doc/sweeps/vdrain.csv |
 
-`make sim` exits with signoff's status. That is non-zero when any row of the pa bench misses at tt, and the figures printed above it are complete all the same; at present no pa row misses at tt.
+`make sim` exits with signoff's status, which is non-zero when a row of the pa bench misses at tt or gives no value there. Its last line then counts the rows of each kind, and each row's own line above it says why. The pae stretch row misses but gates nothing, so `make sim` exits with status 0 today.
 
 `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which lists each unmet row with its best figure and every part of the specification that is not built yet.
 
@@ -77,7 +79,7 @@ The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11
 | ctrim[2:0] | input | static shunt-capacitance code in the vdrv domain, reset value 4, higher code gives more capacitance |
 | en | input | vdrv-domain enable; low holds the switch off and the squarer's bias at vss |
 | drain | output | switch drain, to the off-core feed coil and resonator |
-| vdrv | supply | 3.0 to 3.6 V, through 1 nH and 0.2 ohm of bond wire, decoupled on the core |
+| vdrv | supply | 3.0 to 3.6 V, through 1 nH and 0.2 ohm of bond wire, decoupled on the core; the output stage has a vdrv pin on each side, and both must be bonded |
 | vss | ground | common ground |
 
 RF must be present before en rises. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over a few tens of carrier periods and the first drain peaks stay near the steady-state level. When RF stops, rf_detect drops run within about three carrier periods, which holds the squarer's bias at vss and the gates low. RF that returns while en is high raises run again, and the pulses widen as after en.
@@ -86,7 +88,7 @@ RF must be present before en rises. The squarer's bias then climbs from vss thro
 
 Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, a nominal tt die reads 49.2% and 50.9% at duty codes 4 and 5 (drive bench at tt, run of 2026-12-23) and takes code 4. At capacitance code 3 it then reads 3.75 times vdrain and 2.2%, 0.5% and 0.7% of turn-on voltage at duty codes 4, 3 and 5, against 4.7%, 4.7% and 8.0% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, CI run of 2026-12-23).
 
-The pa and modes benches run this search at the test condition on the corner's own process and mismatch sample (benches/trim_search.inc), then read the corner's supplies and temperature with both codes held. The drive bench sweeps all eight duty codes at the test condition and at the corner, and reads the corner's sweep at the test condition's code. The trims are read once the squarer has settled, 300 ns after start.
+The pa and modes benches run this search at the test condition on the corner's own process and mismatch sample (benches/trim_search.inc), then read the corner's supplies and temperature with both codes held. The drive bench sweeps all eight duty codes at the test condition. At any other corner it finds the test condition's code in the deck and then holds, at the corner, only the codes from one below it to one above it and code 4, each at the time that the whole sweep would read it. The trims are read once the squarer has settled, 300 ns after start. Each bench settles with no limit on its time step and returns to its read step six periods before its first reading window.
 
 ## Benches
 
@@ -94,9 +96,9 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 
 | Bench | Prints |
 |---|---|
-| pa | pout_dbm, drain_efficiency_pct, turn_on_pct, vdrain_peak_v, supply_power_mw, pae_pct, trim_code, ctrim_code, duty_pct, shunt_pf |
-| drive | trim_code, duty_pct, duty_error_pts, duty_untrimmed_pts, skew_ps, trim_span_pts, trim_step_max_pts, half_step_pts |
-| modes | mode_peak_v, idle_drain_ma, return_power_db, loss_stretch_ps |
+| pa | pout_dbm, drain_efficiency_pct, turn_on_pct, vdrain_peak_v, supply_power_mw, pae_pct, trim_code, ctrim_code, duty_pct, shunt_pf, harmonic2_dbc, harmonic3_dbc, mim_peak_v, gate_source_peak_v |
+| drive | trim_code, duty_pct, duty_error_pts, duty_untrimmed_pts, skew_ps, gate_rise_ps, gate_fall_ps, trim_span_pts, trim_step_max_pts, half_step_pts |
+| modes | mode_peak_v, idle_drain_ma, return_power_db, loss_stretch_ps, mim_peak_v, gate_source_peak_v |
 | rest | gate_rest_v, loss_stretch_ps, run_fall_ns |
 | detect | run_rise_ns, run_low_v, run_fall_ns, run_back_ns, detect_supply_ua |
 | startup | settle_us |
@@ -106,7 +108,7 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 | noise | floor_dbc_hz, jitter_density_s2_hz |
 | switch (signoff/output_stage.toml) | ron_ohm |
 
-Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. The reference loop bench steps 200 nA into the reference's loop node once the squarer on the same quiet rail has settled, averages the carrier ripple over each period, and gives the phase margin of the two-pole loop with the same overshoot. The squarer's slow wander on the rail counts as overshoot, so the margin is a lower bound. ngspice can't open that loop inside the cell without an ideal probe.
+Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. harmonic2_dbc and harmonic3_dbc are the second and third harmonics in the 50 ohm load against the carrier, over the same 20 periods. mim_peak_v is the largest voltage across any MIM of the core over the whole transient (both halves of every shunt pair, the neutralizing MIMs, the squarer's and rf_detect's coupling MIMs, the quiet rail and the decoupling), and gate_source_peak_v the largest gate-source voltage of any output stage device, with vdrv itself standing for the chain's gates. gate_rise_ps and gate_fall_ps are the worst gate's 10% to 90% edge times at the test condition's code, read at the corner. The drive bench's span and largest step come from its test-condition sweep on the corner's process. The reference loop bench steps 200 nA into the reference's loop node once the squarer on the same quiet rail has settled, averages the carrier ripple over each period, and gives the phase margin of the two-pole loop with the same overshoot. The squarer's slow wander on the rail counts as overshoot, so the margin is a lower bound. ngspice can't open that loop inside the cell without an ideal probe.
 
 The noise bench holds the whole drive chain, the duty trim's starved ramp included, at its switching thresholds with two noiseless DC servos, one into the squarer's bias that holds the trim's input buffer at vdd/2 and one into the starved ramp that holds the finger driver outputs at vdd/2, and reads .noise at the mean of the four finger driver outputs. The output stage is left out, because its switch would conduct at threshold and the kit gives a fully-on nfet_g5v0d10v5 negative noise, so each finger driver carries a 0.56 pF capacitor for its last stage instead. The deck refuses to print a figure when a servo leaves its node more than 20 mV from vdd/2 or the ramp leaves the middle half of the supply. The floor and the gate-edge jitter density (s^2/Hz) are estimates from .noise.
 
@@ -139,8 +141,10 @@ The output stage's decks run at the corner and at the test condition on the corn
 
 ## Layout
 
-layout/output_stage.tcl draws the output stage in Magic from the kit's device generators (`make layout` writes build/layout/output_stage.gds). The four switch groups stand in two rows of ABCD DCBA segments, each row the mirror of the other about the gate channel, so the four groups share one centroid. The four last stages feed their gate lines from both sides of the array over feeds of equal length (11.87 to 11.88 um), and the drain rises from each stripe through a short via stack to metal3 and metal4 plates. The seven ctrim units and the fixed MIM stand in a row above the switch, and one neutralizing MIM sits beside each last stage.
+layout/output_stage.tcl draws the output stage in Magic from the kit's device generators (`make layout` writes build/layout/output_stage.gds). The four switch groups stand in two rows of ABCD DCBA segments, each row the mirror of the other about the gate channel, so the four groups share one centroid. The four last stages feed their gate lines from both sides of the array over feeds of equal length (11.87 to 11.88 um), and the drain rises from each stripe through a short via stack to metal3 and metal4 plates. The seven ctrim units and the fixed MIM stand in a row above the switch, each a series pair of MIMs with a res_high_po bleed across each half under it, so that each half carries about half of the drain. One neutralizing MIM sits beside each last stage. vdrv comes in on a pin at each side and vss on three pins along the lower source bus, and every strap and plate carries a comment with its current and the kit's current-density figure at 90 C (sky130_fd_sc_hd technology LEF). The cell is 136 x 84 um.
 
 ![Output stage layout](doc/output_stage_layout.png)
 
-signoff/output_stage.toml checks the cell alone: DRC in the kit's KLayout deck and in Magic, LVS against circuits/output_stage.spice, and the switch's on-resistance on the extracted cell at every corner. Its planted fault (tests/faults/layout_gate_contact.patch) leaves one group's gate contacts out of the script. The extraction is of capacitance only, so wiring resistance is in no figure (see signoff/pending).
+signoff/output_stage.toml checks the cell alone: DRC in the kit's KLayout deck and in Magic, LVS against circuits/output_stage.spice, and the switch's on-resistance on the extracted cell at every corner. Its planted fault (tests/faults/layout_gate_contact.patch) leaves one group's gate contacts out of the script.
+
+The benches of signoff/dufclassedrive.toml simulate the cell through its `extracted` key, a capacitance extraction by Magic in which the fingers that share all four nets are merged into one instance (`make merged`, layout/extract_merged.tcl and classe/extraction.py). Each merged instance carries m and an equal mult, because the kit scales a device's mismatch by its own size and mult, and it keeps the junction areas of its fingers on the sides where they sit. The 288 devices of the drawn cell become 55. signoff checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance. Wiring resistance is read outside CI by `make rc` (doc/wiring_resistance.md).
