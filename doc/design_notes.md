@@ -34,7 +34,7 @@ Failures met while building the core, each with its cause and the fix. Figures n
 
 **A metal2 drain plate over the source stripes added about 53 fF.** The first drawing, with that plate and a wide metal3 spine under the trim units, had 158 fF from drain to vss. The drain now rises through one short via stack per stripe to narrow metal3 and metal4 plates, which gives 105 fF.
 
-**Wiring resistance is not extracted.** The configurations extract capacitance only. In a scratch copy with `parasitics = "rc"` the on-resistance read 4.88 ohm at tt and 6.19 ohm at ss_hot against 3.60 and 4.89 ohm with capacitance only, with about 11 mV of the 17 mV at 13 mA on vss inside the rows. This is listed in signoff/pending.
+**Wiring resistance is not extracted.** The configurations extract capacitance only. In a scratch copy with `parasitics = "rc"` the on-resistance read 4.88 ohm at tt and 6.19 ohm at ss_hot against 3.60 and 4.89 ohm with capacitance only, with about 11 mV of the 17 mV at 13 mA on vss inside the rows. `make rc` now repeats that reading and adds the drive bench. On the same drawing it read the skew at 19.5 ps at tt and 19.2 ps at ss_hot against 0.42 and 0.54 ps with capacitance only, because gates 2 and 3 rise about 17 to 19 ps late on the long vdrv strap (doc/wiring_resistance.md). This is listed in signoff/pending.
 
 **DRC and LVS faults met while drawing.** Via1 on the kit's 0.23 um stripes failed the one-direction enclosure rule, so the metal1 is widened to 0.26 um at each via stack. A 3.5 um source bus 0.21 um from a guard ring's metal1 broke the wide-metal spacing rule (met1.3b), so the buses now cover those strips. Metal3 within 1.34 um of a MIM in another cell broke capm.11 even where it was connected, and the gaps were widened. LVS once found the drain shorted to vss because the fixed MIM had been placed mirrored, which put its bottom-plate metal4 against the drain link.
 
