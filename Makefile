@@ -54,13 +54,13 @@ rc: venv layout
 # each block's shortest bench once at the crossings of the ranges, outside CI (doc/corner_crossings.md)
 CROSSINGS := ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low,sf,fs,ff_passives_high,ss_passives_low
 .PHONY: crossings
-crossings: venv layout
+crossings: venv merged
 	signoff sim benches/crossings.toml startup loop reference_startup reference_loop detect rest drive modes pa \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
-# the pa bench at tt on the drawn output stage; the exit status is signoff sim's, and the last line
+# the pa bench at tt on the drawn and extracted output stage; the exit status is signoff sim's, and the last line
 # counts the rows that missed or gave no value
-sim: venv layout
+sim: venv merged
 	@mkdir -p build/sim; rm -f build/sim/pa.status
 	@{ signoff sim signoff/dufclassedrive.toml pa --corner tt -j $(JOBS) --out build/sim/pa; echo $$? > build/sim/pa.status; } 2>&1 | tee build/sim/pa.log
 	@status=$$(cat build/sim/pa.status); \
@@ -78,7 +78,7 @@ sim: venv layout
 
 # model sweeps at tt, outside CI; every run, failed or not, is recorded in doc/sweeps/runs.md
 .PHONY: sweeps
-sweeps: venv layout
+sweeps: venv merged
 	@mkdir -p doc/sweeps; rm -rf build/sweeps; status=0; \
 	signoff sim benches/sweeps.toml sweeps --corner tt --samples 0 -j 1 --out build/sweeps || status=$$?; \
 	if [ $$status -eq 0 ]; then cp build/sweeps/spec/sweeps/tt/vdrain.csv build/sweeps/spec/sweeps/tt/duty.csv build/sweeps/spec/sweeps/tt/shunt.csv doc/sweeps/ || status=$$?; fi; \

@@ -35,7 +35,7 @@ vsense drain load_in 0
 .control
 save drain out source rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3 i(vdrain) i(vsupply) i(vsense)
 .include stress_save.inc
-* 10 ps largest step here and in the search: 20 ps moved the turn-on reading by 0.3% of vdrain at tt
+* 10 ps largest step in the read: 20 ps moved the turn-on reading by 0.3% of vdrain at tt
 tran 5p 350n 0 10p
 let gate0 = v(xcore.gate0)
 let gate1 = v(xcore.gate1)

@@ -57,7 +57,7 @@ The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws the output stage, runs the pa bench at tt at the corner's own drain supply and at 1.35 and 1.65 V, prints its figures and says where the waveforms are (build/sim/pa/spec/pa/tt) |
+| `make sim` | draws and extracts the output stage, runs the pa bench at tt at the corner's own drain supply and at 1.35 and 1.65 V, prints its figures and says where the waveforms are (build/sim/pa/spec/pa/tt) |
 | `make layout` | draws the output stage in Magic into build/layout/output_stage.gds |
 | `make merged` | extracts the drawn output stage with its parallel fingers merged into build/merged/output_stage.spice, the netlist that the benches simulate |
 | `make rc` | the switch and drive benches at tt and ss_hot on the output stage extracted with wiring resistance, against capacitance only, outside CI (doc/wiring_resistance.md) |
