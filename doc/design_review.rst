@@ -253,8 +253,11 @@ stands in signoff/pending under its own key.
      - vdrv and vss reach the last stages from both sides, and the straps and drain plates are
        sized to the kit's current-density figures at 90 C, each stated beside its strap in
        layout/output_stage.tcl. An RC extraction outside CI reads the switch's on-resistance and
-       the gates' skew and edge times with wiring resistance.
-     - make rc (doc/rc_extraction.md); switch_on_resistance in signoff/output_stage.toml
+       the gates' skew and edge times with wiring resistance. Measured from the pa deck, a last
+       stage draws 0.58 mA average at tt, so the old straps were within the metal figures after all
+       (the met2 tie at 4.8 mA/um rms against 6.1), but with no margin for one unbonded pin.
+     - make rc (doc/wiring_resistance.md); switch_on_resistance in signoff/output_stage.toml;
+       the current and figure beside each strap in the script
    * - R15
      - The fixed shunt MIM and every switched-in trim unit carried the whole drain, 5.63 V at tt and
        6.32 V at ff_hot with vdrain at 1.65 V, above the 5.0 V range of the kit's MiM model.
