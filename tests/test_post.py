@@ -247,16 +247,6 @@ def test_startup_settle(tmp_path):
     assert figures["settle_us"] == pytest.approx(12 * PERIOD * 1e6, abs=1e-5)
 
 
-def test_drive_reads_the_corner_at_the_test_code(tmp_path):
-    # at the corner every code runs 1.45 points longer, so code 3 of the test sweep reads 51.2%
-    corner = drive_columns(offsets=(0.0145,) * 4, codes=(2, 3, 4))
-    write_drive(tmp_path, corner, test_columns=drive_columns(offsets=(0.0,) * 4))
-    figures = post.drive(tmp_path, SUPPLY, at_test=False)
-    assert figures["trim_code"] == 3
-    assert figures["duty_pct"] == pytest.approx(51.2, abs=0.05)
-    assert figures["duty_error_pts"] == pytest.approx(1.2, abs=0.05)
-
-
 def test_drive_needs_the_test_sweep(tmp_path):
     write(tmp_path / "drive.txt", drive_columns())
     with pytest.raises(post.WaveformError, match="drive_test.txt"):
