@@ -147,6 +147,10 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 
 **The detect bench read run low while RF was present at ss_cold.** Its window for the lowest run level opened 20 ns after RF, but at ss_cold run rises 24 ns after RF (detect run at ss_cold, 2026-12-23), so the window caught the rise. The window now opens 5 ns after run has risen.
 
+**make sim failed on a fresh clone.** The README's first command ran the pa bench before anything had drawn the output stage, so every row gave no value ("there is no file build/layout/output_stage.gds"), and the target then blamed a missed row. `make sim` now draws and extracts the cell first, and its last line counts the rows that missed and those that gave no value, from signoff's own lines above it. tests/test_make.py reads `make -n sim` for that order.
+
+**The idle drain current rose from 0.06 uA to 29 uA.** The shunt pairs' bleeds carry DC from the drain, about 4.4 uA at 1.65 V for the fixed pair and for each trim unit that is switched on, so the modes bench's current with RF absent is now 17.7 uA at tt and 29.2 uA at ff_hot (CI run of 6c49459), still under the 0.1 mA row.
+
 ## CI time
 
 KLU gave the default solver's figures to the printed digits in the pa, drive, modes and rest benches, with the pa bench's shunt reading 2 fF higher. Its time saving was within the scatter between runs on a loaded machine (pa at tt 1209 and 1035 s of CPU against 1324 s; drive at tt 69 s against 85 s; rest none), because the linear solve is only about a fifth of each run. The pa, drive, modes and model_pa decks keep it. A 20 ps largest step in the whole pa run moved the turn-on reading by 0.7 to 1.05% of vdrain at tt and ff_hot, and a 5 ps run showed that 10 ps reads within 0.25%, so the pa run keeps 10 ps. A 20 ps step in the trim search alone kept every code and figure at tt and ff_hot and took about 30% off a pa run (runs of 2026-12-23), and it was taken once the ss corners had been checked on the merged netlist (below).
@@ -209,6 +213,8 @@ Rest runs at ss_hot (runs of 2026-12-23):
 | Settle with no step limit | 10582 | 45, 43, 45 | 10.039, 8.676, 11.773 mV | -102.3, -122.7, -64.3 |
 
 The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (nominal die) and run_fall_ns by at most 0.008 ns. At ff_hot the nominal die read 1.447 mV, -231.0 ps and 5.354 ns against 1.449 mV, -231.6 ps and 5.352 ns, in 13168 transient points and 52 s of CPU against 25799 points and 96 s (rest at ff_hot, runs of 2026-12-23). Both benches now take about 55% fewer transient points at ss_hot. If the other corners gain alike, the drive bench's 81 runs take about 70 CPU-minutes instead of 143 and the rest bench's 40 about 30 instead of 69, which the next clean-clone CI has to confirm.
+
+**The clean-clone CI fits the budget with all of it.** With the merged output stage, the 20 ps search step, the drive bench's shorter corner run and the settle with no step limit in the drive and rest benches, .ci/run on a clean clone of 6c49459 took 1099 s of wall time on 8 cores and 99.3 CPU-minutes (2026-12-24), against 2885 s and 335 CPU-minutes for 6707db5. The CPU time is what the shell that runs make reports for its children, so it counts the installs, pytest, Magic and KLayout as well as every simulation. A `make rc` run held two cores for the whole of it. ngspice's own analysis times in that run's logs add up to 43 minutes for the 141 drive transients and 16 minutes for the 40 rest transients. The mismatch rows ran on the merged netlist there for the first time: the worst skew read 2.46 ps at ss_hot against 1.65 ps on signoff's own extraction, and the worst duty error 1.25 points at ss_cold against 1.23 points, with the pairs and the redrawn straps in place as well.
 
 ## Class-E model
 
