@@ -92,7 +92,7 @@ RF must be present before en rises. The squarer's bias then climbs from vss thro
 
 ## Trim procedure
 
-Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, a nominal tt die reads 49.2% and 50.9% at duty codes 4 and 5 (drive bench at tt, run of 2026-12-23) and takes code 4. At capacitance code 3 it then reads 3.75 times vdrain and 2.2%, 0.5% and 0.7% of turn-on voltage at duty codes 4, 3 and 5, against 4.7%, 4.7% and 8.0% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, CI run of 2026-12-23).
+Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, a nominal tt die reads 49.2% and 50.9% at duty codes 4 and 5 and takes code 4 (drive bench at tt, CI run of 6c49459). At capacitance code 3 it then reads 3.73 times vdrain and 1.7%, 0.7% and 1.1% of turn-on voltage at duty codes 4, 3 and 5, against 4.3%, 3.9% and 7.2% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, same run).
 
 The pa and modes benches run this search at the test condition on the corner's own process and mismatch sample (benches/trim_search.inc), then read the corner's supplies and temperature with both codes held. The drive bench sweeps all eight duty codes at the test condition. At any other corner it finds the test condition's code in the deck and then holds, at the corner, only the codes from one below it to one above it and code 4, each at the time that the whole sweep would read it. The trims are read once the squarer has settled, 300 ns after start. Each bench settles with no limit on its time step and returns to its read step six periods before its first reading window.
 

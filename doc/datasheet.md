@@ -1,8 +1,8 @@
 # dufclassedrive datasheet
 
-dufclassedrive is a class-E power-amplifier core for a 433.92 MHz transmitter on SKY130. It takes a 0 dBm sine from a 50 ohm source, squares it, trims it to 50% duty and switches a 600 um 5 V NMOS into a parallel-circuit class-E load network (q = 1.412, 50% duty). With the board network described below it delivers about 7 mW (8.6 dBm) into 50 ohm from a 1.5 V drain supply at 68% drain efficiency. Two static 3-bit codes set the gate duty and the shunt capacitance at test. The feed coil, the series resonator and the L-match are board parts.
+dufclassedrive is a class-E power-amplifier core for a 433.92 MHz transmitter on SKY130. It takes a 0 dBm sine from a 50 ohm source, squares it, trims it to 50% duty and switches a 600 um 5 V NMOS into a parallel-circuit class-E load network (q = 1.412, 50% duty). With the board network described below it delivers about 7 mW (8.6 dBm) into 50 ohm from a 1.5 V drain supply at 67.5% drain efficiency. Two static 3-bit codes set the gate duty and the shunt capacitance at test. The feed coil, the series resonator and the L-match are board parts.
 
-Unless stated otherwise, a figure below comes from the signoff run of the CI run of 6fa652c (2026-12-23), in which every block but the output stage is simulated as its schematic with estimated wire loads and the output stage as extracted from its layout (capacitance only). The source of each figure is given as schematic, extracted (the whole core with the extracted output stage) or model.
+Unless stated otherwise, a figure below comes from the signoff run of the CI run of 6c49459 (2026-12-24), in which every block but the output stage is simulated as its schematic with estimated wire loads and the output stage as extracted from its layout (capacitance only, parallel fingers merged). The source of each figure is given as schematic, extracted (the whole core with the extracted output stage) or model.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ The squarer is an AC-coupled inverter chain self-biased through a res_high_po fe
 | ctrim[2:0] | input | static shunt-capacitance code in the vdrv domain, reset value 4; a higher code gives more capacitance |
 | en | input | vdrv-domain enable; low holds the switch off and the squarer's bias at vss |
 | drain | output | switch drain, to the off-core feed coil and resonator |
-| vdrv | supply | 3.0 to 3.6 V, through 1 nH and 0.2 ohm of bond wire, decoupled on the core |
+| vdrv | supply | 3.0 to 3.6 V, through 1 nH and 0.2 ohm of bond wire, decoupled on the core; the output stage's two vdrv pins must both be bonded |
 | vss | ground | common ground |
 
 ## Operating conditions
@@ -63,7 +63,7 @@ Both codes are found once at test, at vdrv 3.3 V, vdrain 1.5 V and 27 C, and the
 1. Step the duty code from 0 to 7 with ctrim at 4 and read the mean duty of the four switch gates at half of vdrv. Take the code nearest 50%.
 2. At that duty code, step ctrim from 0 to 7. Reject every code whose drain peak passes 3.85 times vdrain. Of the rest, take the code with the least turn-on voltage (the drain voltage when a gate rises through 0.8 V), worst of the duty code, one duty code shorter and one longer. If every code is rejected, take the code with the least peak.
 
-For example, a nominal tt die reads 49.2% at duty code 4 and 50.9% at code 5, so it takes code 4. At capacitance code 3 it then reads 3.75 times vdrain and 2.2%, 0.5% and 0.7% of turn-on voltage at duty codes 4, 3 and 5, against 4.7%, 4.7% and 8.0% at code 4, so it takes code 3 (extracted, pa bench at tt). Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot, and capacitance code 3 at tt, 2 on ss and 4 at ff_hot.
+For example, a nominal tt die reads 49.2% at duty code 4 and 50.9% at code 5, so it takes code 4. At capacitance code 3 it then reads 3.73 times vdrain and 1.7%, 0.7% and 1.1% of turn-on voltage at duty codes 4, 3 and 5, against 4.3%, 3.9% and 7.2% at code 4, so it takes code 3 (extracted, pa bench at tt). Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot, and capacitance code 3 at tt, 1 on ss and 5 at ff_hot.
 
 ![Duty against the trim code](datasheet_duty_trim.png)
 
@@ -75,30 +75,39 @@ At the trimmed codes. Min and max are over the four corners (and over 20 mismatc
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output power into 50 ohm | each corner's own supplies | 7.49 | 8.60 | 9.47 | dBm | extracted |
-| Output power into 50 ohm | vdrain 1.35 V | 7.49 | 7.68 | 7.73 | dBm | extracted |
-| Drain efficiency | each corner's own supplies | 66.4 | 67.9 | 68.3 | % | extracted |
-| Power-added efficiency | tt only | | 19.8 | | % | extracted |
+| Output power into 50 ohm | each corner's own supplies | 7.55 | 8.58 | 9.40 | dBm | extracted |
+| Output power into 50 ohm | vdrain 1.35 V | 7.55 | 7.66 | 7.73 | dBm | extracted |
+| Drain efficiency | each corner's own supplies | 66.2 | 67.5 | 68.1 | % | extracted |
+| Power-added efficiency | tt only | | 19.7 | | % | extracted |
 | Total supply power, vdrain plus vdrv | tt only | | 36.6 | | mW | extracted |
-| Turn-on voltage, share of vdrain | worst of the four gates | | 1.9 | 5.3 | % | extracted |
-| Peak drain voltage | vdrain 1.65 V | 6.00 | 6.19 | 6.32 | V | extracted |
-| Peak drain voltage over mode changes | vdrain 1.65 V | 6.00 | 6.20 | 6.33 | V | extracted |
-| vdrain current with RF absent, en high | vdrain 1.65 V | | 0.02 | 0.06 | uA | extracted |
-| Gate skew between the four groups | 20 samples each corner | 0.44 | 1.13 | 1.65 | ps | extracted last stages, schematic chain |
-| Duty error after trim | 20 samples each corner | | 0.82 | 1.23 | points | extracted last stages, schematic chain |
-| Duty error at reset code 4 | 20 samples each corner | | 1.84 | 2.31 | points | extracted last stages, schematic chain |
-| Duty trim span, code 0 to code 7 | tt only | | 13.7 | | points | extracted last stages, schematic chain |
-| Shunt capacitance at the chosen code | small-signal at vdrain | 0.76 | 0.79 | 0.82 | pF | extracted |
+| Turn-on voltage, share of vdrain | worst of the four gates | | 0.9 | 6.9 | % | extracted |
+| Peak drain voltage | vdrain 1.65 V | 6.09 | 6.16 | 6.20 | V | extracted |
+| Peak drain voltage over mode changes | vdrain 1.65 V | 6.09 | 6.17 | 6.20 | V | extracted |
+| Second harmonic in the 50 ohm load | each corner's own supplies | -35.8 | -35.7 | -35.6 | dBc | extracted |
+| Third harmonic in the 50 ohm load | each corner's own supplies | -59.2 | -59.1 | -58.7 | dBc | extracted |
+| Largest voltage across any MIM | vdrain 1.65 V, from rest to settled | 3.43 | 3.55 | 4.00 | V | extracted |
+| Largest voltage across any MIM over mode changes | vdrain 1.65 V | 3.64 | 4.03 | 4.25 | V | extracted |
+| Largest gate-source voltage of a 5 V device | vdrain 1.65 V, over mode changes | 3.17 | 3.48 | 3.81 | V | extracted |
+| vdrain current with RF absent, en high | vdrain 1.65 V, the shunt bleeds' DC | 7.8 | 17.7 | 29.2 | uA | extracted |
+| Gate skew between the four groups | 20 samples each corner | 0.31 | 1.63 | 2.46 | ps | extracted last stages, schematic chain |
+| Gate edge, 10% to 90%, worst gate, rising | 20 samples each corner | 128 | 141 | 169 | ps | extracted last stages, schematic chain |
+| Gate edge, 10% to 90%, worst gate, falling | 20 samples each corner | 109 | 122 | 152 | ps | extracted last stages, schematic chain |
+| Duty error after trim | 20 samples each corner | | 0.85 | 1.25 | points | extracted last stages, schematic chain |
+| Duty error at reset code 4 | 20 samples each corner | | 1.83 | 2.29 | points | extracted last stages, schematic chain |
+| Duty trim span, code 0 to code 7 | tt only | | 13.8 | | points | extracted last stages, schematic chain |
+| Shunt capacitance at the chosen code | small-signal at vdrain | 0.77 | 0.79 | 0.79 | pF | extracted |
 | Switch on-resistance at 13 mA | gates at vdrv | 3.19 | 3.60 | 4.89 | ohm | extracted |
 | Squarer start-up from zero bias | | 0.24 | 0.27 | 0.33 | us | schematic |
 | Squarer self-bias loop phase margin | | 115 | 120 | 124 | deg | schematic |
 | Trim reference start-up | | 0.23 | 0.24 | 0.27 | us | schematic |
 | Trim reference phase margin, from the step overshoot | a lower bound | 68.2 | 71.6 | | deg | schematic |
 | Gate level after RF loss | 20 samples at ss_hot and ff_hot | | | 0.012 | V | extracted |
-| Pulse in progress at RF loss beyond a settled pulse | 20 samples at ss_hot and ff_hot | | | -62 | ps | extracted |
+| Pulse in progress at RF loss beyond a settled pulse | 20 samples at ss_hot and ff_hot | | | -61 | ps | extracted |
 | run falling after RF loss | | 5.2 | 6.1 | 7.4 | ns | schematic |
 | rf_detect supply current | | 13.9 | 20.0 | 28.3 | uA | schematic |
 | Far-out phase-noise floor at 10 MHz offset | an estimate from .noise | | -161.6 | | dBc/Hz | schematic |
+
+The harmonics are taken over the last 20 carrier periods of the pa bench, after the resonator and the L-match, so a harmonic filter on the board starts from about -36 dBc at the second harmonic and -59 dBc at the third. The MIM figure covers both halves of every shunt pair, the neutralizing MIMs, the coupling MIMs, the quiet rail and the decoupling, against the 5.0 V range of the kit's MiM model. The gate-source figure covers every output stage device, and vdrv itself for the chain, against the 5.5 V rating of the 5 V devices.
 
 ![Drain and gate waveforms at tt](datasheet_waveforms.png)
 
@@ -108,28 +117,30 @@ The Python model (classe/model.py) reproduces the analytical design sets and run
 
 | Corner | Duty and capacitance codes | Model | Extracted | Difference |
 |---|---|---|---|---|
-| tt | 4 and 3 | 8.55 dBm | 8.60 dBm | 0.045 dB |
-| ss_cold | 4 and 1 | 7.74 dBm | 7.81 dBm | 0.076 dB |
-| ss_hot | 4 and 1 | 7.56 dBm | 7.62 dBm | 0.060 dB |
-| ff_hot | 5 and 5 | 9.35 dBm | 9.38 dBm | 0.026 dB |
+| tt | 4 and 3 | 8.56 dBm | 8.58 dBm | 0.020 dB |
+| ss_cold | 4 and 1 | 7.67 dBm | 7.73 dBm | 0.053 dB |
+| ss_hot | 4 and 1 | 7.51 dBm | 7.54 dBm | 0.031 dB |
+| ff_hot | 5 and 5 | 9.40 dBm | 9.40 dBm | 0.001 dB |
 
-The corner figures come from the model bench run at each corner on 2026-12-23 (signoff sim, model bench), with the transistors held at the codes that the model chose. The model picks its capacitance code with the same rule as the pa bench's search, but it lands one code below the transistors' choice on ss dies and one above at ff_hot. It does not hold the switch's gate-drain coupling or the neutralizing capacitors' charge at turn-on, so its turn-on voltage is not a prediction of the transistors': at ss_cold it read 3.8% where the transistors read 9.8% at the same codes.
+The corner figures come from the model bench in the CI run of 6c49459, with the transistors held at the codes that the model chose. The model picks its capacitance code with the same rule as the pa bench's search, and on this drawing it lands on the transistors' own codes at all four corners. It does not hold the switch's gate-drain coupling or the neutralizing capacitors' charge at turn-on, so its turn-on voltage is not a prediction of the transistors': at ss_cold it read 0.6% where the transistors read 6.7% at the same codes.
 
-Over the drain supply the model follows the transistors within 0.1 dB from 0.975 to 1.65 V and reads 0.59 dB low at 0.3 V, where the transistors' drain efficiency rises to 73.2% while the model's stays near 68.9% (make sweeps at tt, 2026-12-23, doc/sweeps/vdrain.csv). The output power falls as the square of the supply, about 6 dB per halving, so the supply can modulate the amplitude over about 15 dB.
+Over the drain supply the model follows the transistors within 0.1 dB from 0.975 to 1.65 V and reads 0.59 dB low at 0.3 V, where the transistors' drain efficiency rises to 73.2% while the model's stays near 68.9% (make sweeps at tt, 2026-12-23, doc/sweeps/vdrain.csv). That sweep was run on the output stage before its shunt MIMs became series pairs and was not run again. The output power falls as the square of the supply, about 6 dB per halving, so the supply can modulate the amplitude over about 15 dB.
 
 ![Output power and efficiency against vdrain](datasheet_vdrain.png)
 
 ## Layout
 
-The output stage is drawn in Magic (layout/output_stage.tcl). The four switch groups stand in common-centroid order, with mirrored gate feeds of equal length, and the shunt-capacitance bank stands beside the switch.
+The output stage is drawn in Magic (layout/output_stage.tcl). The four switch groups stand in common-centroid order, with mirrored gate feeds of equal length, and the shunt-capacitance bank of series MIM pairs and their bleeds stands above the switch. vdrv enters on a pin at each side and vss on three pins along the lower source bus. The cell is 136 x 84 um.
 
 ![Output stage layout](output_stage_layout.png)
 
 ## Not met
 
-- Power-added efficiency is 19.8% at tt against the 40% stretch goal. The drive chain takes about 25 mW from vdrv, and the switch is not shrunk to gain PAE.
-- The output stage is extracted for capacitance only. An RC extraction in a scratch copy gave a switch resistance of 4.88 ohm at tt and 6.19 ohm at ss_hot against 3.60 and 4.89 ohm, so wiring resistance is in no figure above.
+- Power-added efficiency is 19.7% at tt against the 40% stretch goal. The drive chain takes about 25 mW from vdrv, and the switch is not shrunk to gain PAE.
+- The output stage is signed off on a capacitance-only extraction. `make rc` reads the wiring's resistance outside CI (doc/wiring_resistance.md), and on the first drawing it added 27 to 36% to the switch's on-resistance and about 19 ps to the skew, against 10% and 1 ps allowed.
+- The gate edges take 141 ps rising at tt and up to 169 ps at ss_hot, against 100 ps budgeted for the drawn output stage at tt.
 - Neither trim code can be found from the core's pins. The trim procedure reads the switch gates and the drain, which are inner nets.
 - At the corner crossings run outside CI, the trim reference's margin reads 52.8 deg at ff_cold_low and the trim span is 9.2 points at ss_passives_low (make crossings, 2026-12-23).
-- The half step of the duty trim at the codes where dies land is 0.78 to 1.35 points, above the 0.7 points of the duty budget. The duty error itself stays within 1.23 points.
+- The half step of the duty trim at the codes where dies land is 0.75 to 1.34 points, above the 0.7 points of the duty budget. The duty error itself stays within 1.25 points.
+- RF gaps shorter than rf_detect's timeout, power-up with en tied high and the input level range are not yet run, and the duty monitor and the capacitance reading at test are not built (signoff/pending).
 - At vdrain 0.3 V the model reads the output power 0.59 dB below the transistors.
