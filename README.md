@@ -141,7 +141,7 @@ The model bench (classe/model_bench.py, a command bench of signoff/dufclassedriv
 | noise | gate-edge jitter density and an rms edge jitter, an estimate from .noise | schematic chain |
 | model_pa | classe.post.pa's figures with both codes held, 350 ns from rest | whole core, extracted output stage |
 
-The output stage's decks run at the corner and at the test condition on the corner's process. The duty code is the drive sweep's code nearest 50% at the test condition. The capacitance code is chosen by the model with the pa bench's rule at the test condition, and model_pa then runs the transistors at the corner with both codes held. The bench prints pout_error_db, the magnitude of the model's output power less the transistors', for model_agreement, and next to it each figure with its source in its name (pout_model_dbm, pout_extracted_dbm, ron_extracted_ohm, gate_duty_schematic_pct, jitter_estimate_fs and so on). At tt the model read 8.55 dBm against 8.60 dBm on the transistors, and at ss_hot 7.56 against 7.62 dBm (model bench runs of 2026-12-23, codes 4 and 3 at tt, 4 and 1 at ss_hot).
+The output stage's decks run at the corner and at the test condition on the corner's process. The duty code is the drive sweep's code nearest 50% at the test condition. The capacitance code is chosen by the model with the pa bench's rule at the test condition, and model_pa then runs the transistors at the corner with both codes held. The bench prints pout_error_db, the magnitude of the model's output power less the transistors', for model_agreement, and next to it each figure with its source in its name (pout_model_dbm, pout_extracted_dbm, ron_extracted_ohm, gate_duty_schematic_pct, jitter_estimate_fs and so on). At tt the model read 8.56 dBm against 8.58 dBm on the transistors, and at ss_hot 7.51 against 7.54 dBm (model bench in the CI run of 6c49459, codes 4 and 3 at tt, 4 and 1 at ss_hot).
 
 `make sweeps` runs the same block simulations at tt, sweeps the model over the drain supply from 0.3 to 1.65 V (the supply-modulation curve, with held transistor runs at 0.3, 0.975 and 1.65 V beside it), over the gate duty from 45% to 55% and over the eight capacitance codes, and writes doc/sweeps/. doc/sweeps/runs.md records every run.
 
