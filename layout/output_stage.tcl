@@ -309,12 +309,14 @@ foreach {group side upper} {0 -1 0 1 -1 1 2 1 0 3 1 1} {
 # and 6.1 mA/um, so both pins must be bonded.
 rect m2 $ends(-1) [expr {$bus0 - 2 * $rail - 0.5}] $ends(1) [expr {$bus0 - 2 * $rail - 1.5}]
 
-# vss: both source buses on metal1 and metal2, a wall beside the array on each side, and a vss
-# pin at each end and the middle of row 0's bus. The buses cover the guard rings' own metal
-# strips, which would otherwise sit too close to wide metal. A bus carries its row's source
+# vss: both source buses on metal1 to metal4, a wall beside the array on each side, and a vss
+# pin on metal4 at each end and the middle of row 0's bus. The buses cover the guard rings' own
+# metal strips, which would otherwise sit too close to wide metal. A bus carries its row's source
 # current, 3.9 mA average and at most 6.7 mA rms at ff_hot, and two last stages at 0.67 and 2.7
-# mA each: on 3.5 um of met1 and 2.2 um of met2 that is at most 0.92 and 2.1 mA/um against 2.8
-# and 6.1 mA/um.
+# mA each. Its 3.5 um of met1 and 2.2 um of met2 alone would run at 0.92 and 2.1 mA/um against
+# 2.8 and 6.1 mA/um, which also covers the gap in row 1's metal3 and metal4 at the drain strap.
+# Row 0's bus has 5.95 um each of met3 and met4 and row 1's 4.45 um, at most 0.59 and 1.4 mA/um
+# if those two layers took it all, against 6.8 and 14.9 mA/um.
 set bus1_top [expr {$bus1 + $bus + 1.0}]
 foreach {y1 y2} [list [expr {$bus0 + 0.45}] [expr {$bus0 - $bus}] [expr {$bus1 - 0.45}] $bus1_top] {
     set y [expr {($y1 + $y2) / 2.0}]
@@ -322,8 +324,22 @@ foreach {y1 y2} [list [expr {$bus0 + 0.45}] [expr {$bus0 - $bus}] [expr {$bus1 -
     rect m2 [expr {$stage_edge(-1) + 0.4}] [expr {$y - 1.1}] [expr {$stage_edge(1) - 0.4}] [expr {$y + 1.1}]
     rect via1 [expr {$stage_edge(-1) + 0.5}] [expr {$y - 1.0}] [expr {$stage_edge(1) - 0.5}] [expr {$y + 1.0}]
 }
+
+# Row 0's bus on metal3 and metal4, down over the vdrv tie
+set deck_low [expr {$bus0 - 2 * $rail - 1.5}]
+set deck_high [expr {$bus0 + 0.45}]
+set y [expr {$bus0 - $bus / 2.0 + 0.45 / 2.0}]
+rect m3 $stage_edge(-1) $deck_low $stage_edge(1) $deck_high
+rect m4 $stage_edge(-1) $deck_low $stage_edge(1) $deck_high
+rect via2 [expr {$stage_edge(-1) + 0.5}] [expr {$y - 1.0}] [expr {$stage_edge(1) - 0.5}] [expr {$y + 1.0}]
+rect via3 [expr {$stage_edge(-1) + 0.2}] [expr {$deck_low + 0.2}] [expr {$stage_edge(1) - 0.2}] [expr {$deck_high - 0.2}]
+
+# vss pins
+# The pins are on metal4 because Magic's resistance extraction joins a port to its net through
+# one resistor on the label's layer. A label on the bus's metal1 put 0.45 ohm of metal2 in series
+# with the switch.
 foreach x [list [expr {$stage_edge(-1) + 1.5}] [expr {$right / 2.0}] [expr {$stage_edge(1) - 1.5}]] {
-    tag vss m1 $x [expr {$bus0 - $bus / 2.0}]
+    tag vss m4 $x [expr {($deck_low + $deck_high) / 2.0}]
 }
 
 # Shunt capacitance above row 1
@@ -514,7 +530,8 @@ foreach side {-1 1} {
 # with every unit on (0.33 pF times the rms slope of the drain at ff_hot), so even one wall alone
 # stays at 2.2 mA/um on its 1.4 um of met1. The walls beside the array carry half of row 1's
 # source current each (2.0 mA average, at most 3.4 mA rms on 2 um of met1 and 2 um of met3), so
-# they are doubled on metal3, with no stacks where the feeds cross them on metal2.
+# they are doubled on metal3, with no stacks where the feeds cross them on metal2. Metal4 adds a
+# third layer above and below that band, where the neutralizing MIMs' drain strip crosses.
 rect m1 $row_left $trim_top $row_right [expr {$trim_top + $rail}]
 foreach index {2 6} {
     set x [expr {$first + $index * $column + 5.6}]
@@ -530,7 +547,19 @@ foreach x [list [expr {-($clearance + $line_pitch) / 2.0}] [expr {$right + $clea
     foreach {y1 y2} [list [expr {$bus0 - $bus}] $band_low $band_high $bus1_top] {
         rect via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
         rect via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+        rect m2 $x1 $y1 $x2 $y2
+        rect m4 $x1 $y1 $x2 $y2
+        rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     }
+}
+
+# Row 1's bus on metal3 and metal4, open where the drain strap to the shunt row passes
+set y [expr {$bus1 - 0.45 / 2.0 + ($bus + 1.0) / 2.0}]
+foreach {x1 x2} [list $stage_edge(-1) [expr {$drain_strap - 2.5}] [expr {$drain_strap + 2.5}] $stage_edge(1)] {
+    rect m3 $x1 [expr {$bus1 - 0.45}] $x2 $bus1_top
+    rect m4 $x1 [expr {$bus1 - 0.45}] $x2 $bus1_top
+    rect via2 [expr {$x1 + 0.5}] [expr {$y - 1.0}] [expr {$x2 - 0.5}] [expr {$y + 1.0}]
+    rect via3 [expr {$x1 + 0.2}] [expr {$bus1 - 0.25}] [expr {$x2 - 0.2}] [expr {$bus1_top - 0.2}]
 }
 
 select top cell
