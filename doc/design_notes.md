@@ -72,6 +72,19 @@ Before the pairs the CI run of 2026-12-23 read 8.60 dBm and 67.9% at tt, 7.49 dB
 
 **vdrv reached the right-hand last stages through one pin.** The single vdrv pin on the left fed the right-hand stages through a 1 um met2 tie about 180 um long. Each side now has its own vdrv pin and a 3 um met1 strap, and row 0's vss bus has a pin at each end and in the middle. The figures behind every strap are in the comments of layout/output_stage.tcl: a last stage draws 0.58 mA average and 2.4 mA rms from vdrv at tt and 0.67 and 2.7 mA at ff_hot, and the drain pin carries 7.9 mA average and 13.4 mA rms at ff_hot (scratch copies of the pa deck with a probe in the output stage's vdrv, tt and ff_hot with vdrain at 1.65 V). The old straps were within the kit's met1 and met2 figures too (2.8 mA/um average and 6.1 mA/um rms, sky130_fd_sc_hd technology LEF at Tj = 90 C), but the tie ran at 4.8 mA/um rms at tt. Wiring resistance is still not extracted, as noted above.
 
+**Most of the wiring resistance was in the vss return.** We split the 5.41 ohm that the switch read at tt with wiring resistance on the drawing of d67de93 with an operating point of the RC netlist of build/rc_switch_base at 13 mA, reading the terminals of every switch finger. The fingers' drains sat 0.43 ohm below the drain pin (0.32 to 0.54 ohm over the 96 fingers), the fingers took 3.61 ohm, and their sources sat 1.37 ohm above vss (0.99 to 1.80 ohm). The bench ties vss to one port node, which Magic's extraction puts at the right-hand vss pin. Its label was on the bus's metal1, and the extraction joined it to the net through a single 0.45 ohm resistor along the metal2, so about 6 mV of the 18 mV sat in that one piece. Row 0's bus lost about 6 mV more along the array, and row 1's current also crossed its own bus and the walls.
+
+Both buses now carry metal3 and metal4 over their whole length. Row 0's are 5.95 um wide and reach down over the vdrv tie. Row 1's are 4.45 um wide and open for 1 um on either side of the drain strap to the shunt row. The walls carry metal4 above and below the band of the gate feeds, and the three vss pins are on metal4. In the same reading of build/rc_switch the source side is now 0.75 ohm (0.51 to 1.15 ohm), after 1.20 ohm with the pins still on metal1. Row 0's bus stays within 3.2 mV of the pin at 13 mA, but its fingers' source terminals sit 8.4 to 10.2 mV above the pin. Most of that remainder is inside the devices as Magic extracts them, because each source terminal joins its metal1 stripe through about 173 ohm (one diffusion contact is 185 ohm in the tech file), and no routing reaches it. The drain side is unchanged at 0.43 ohm. The wiring still adds 33% at tt and 25% at ss_hot against the bound of 10%.
+
+| Drawing | Run folder | tt | ss_hot |
+|---|---|---|---|
+| d67de93, wiring resistance | build/rc_switch_base | 5.413 ohm | 6.724 ohm |
+| metal3 and metal4 on the buses and walls, pins on metal1, wiring resistance | build/rc_switch_a | 5.242 ohm | 6.552 ohm |
+| as drawn now, wiring resistance | build/rc_switch | 4.789 ohm | 6.094 ohm |
+| as drawn now, capacitance only | build/c_switch | 3.598 ohm | 4.891 ohm |
+
+Every row is `signoff sim benches/rc.toml switch --corner tt,ss_hot --samples 0`, with `-D parasitics=c` for capacitance only. The capacitance-only figures match the 3.60 and 4.89 ohm that `make rc` read on the previous drawing. The drain net gained 2.5 fF (196.8 to 199.2 fF, of which 109.1 to 111.8 fF to vss) in a scratch Magic extraction of both drawings with signoff's capacitance settings.
+
 ## Drive chain
 
 **A series-switched starved inverter lost its trim.** With the current pools switched in series with the ramp node, each idle pool charged to its rail and dumped that charge onto the ramp at the next edge, which swamped the starved part of the delay (the span moved from 7 to 46 points when the unit current was halved, scratch runs at tt). Each pool is now steered between the ramp and a dump node by a differential pair. The pools then draw current all the time, so the duty trim takes about 220 uA from vdrv at idle (scratch runs at the four corners).
