@@ -74,7 +74,7 @@ Before the pairs the CI run of 2026-12-23 read 8.60 dBm and 67.9% at tt, 7.49 dB
 
 **Most of the wiring resistance was in the vss return.** We split the 5.41 ohm that the switch read at tt with wiring resistance on the drawing of d67de93 with an operating point of the RC netlist of build/rc_switch_base at 13 mA, reading the terminals of every switch finger. The fingers' drains sat 0.43 ohm below the drain pin (0.32 to 0.54 ohm over the 96 fingers), the fingers took 3.61 ohm, and their sources sat 1.37 ohm above vss (0.99 to 1.80 ohm). The bench ties vss to one port node, which Magic's extraction puts at the right-hand vss pin. Its label was on the bus's metal1, and the extraction joined it to the net through a single 0.45 ohm resistor along the metal2, so about 6 mV of the 18 mV sat in that one piece. Row 0's bus lost about 6 mV more along the array, and row 1's current also crossed its own bus and the walls.
 
-Both buses now carry metal3 and metal4 over their whole length. Row 0's are 5.95 um wide and reach down over the vdrv tie. Row 1's are 4.45 um wide and open for 1 um on either side of the drain strap to the shunt row. The walls carry metal4 above and below the band of the gate feeds, and the three vss pins are on metal4. In the same reading of build/rc_switch the source side is now 0.75 ohm (0.51 to 1.15 ohm), after 1.20 ohm with the pins still on metal1. Row 0's bus stays within 3.2 mV of the pin at 13 mA, but its fingers' source terminals sit 8.4 to 10.2 mV above the pin. Most of that remainder is inside the devices as Magic extracts them, because each source terminal joins its metal1 stripe through about 173 ohm (one diffusion contact is 185 ohm in the tech file), and no routing reaches it. The drain side is unchanged at 0.43 ohm. The wiring still adds 33% at tt and 25% at ss_hot against the bound of 10%.
+Both buses now carry metal3 and metal4 over their whole length. Row 0's are 5.95 um wide and reach down over the vdrv tie. Row 1's are 4.45 um wide and open for 1 um on either side of the drain strap to the shunt row. The walls carry metal4 above and below the band of the gate feeds, and the three vss pins are on metal4. In the same reading of build/rc_switch the source side is now 0.75 ohm (0.51 to 1.15 ohm), after 1.20 ohm with the pins still on metal1. Row 0's bus stays within 3.2 mV of the pin at 13 mA, but its fingers' source terminals sit 8.4 to 10.2 mV above the pin. Most of that remainder is inside the devices as Magic extracts them. Each source terminal joins its metal1 stripe through about 173 ohm in the extracted netlist, close to the 185 ohm that the tech file gives one diffusion contact, and no routing reaches it. The drain side is unchanged at 0.43 ohm. The wiring still adds 33% at tt and 25% at ss_hot against the bound of 10%.
 
 | Drawing | Run folder | tt | ss_hot |
 |---|---|---|---|
