@@ -85,6 +85,13 @@ Both buses now carry metal3 and metal4 over their whole length. Row 0's are 5.95
 
 Every row is `signoff sim benches/rc.toml switch --corner tt,ss_hot --samples 0`, with `-D parasitics=c` for capacitance only. The capacitance-only figures match the 3.60 and 4.89 ohm that `make rc` read on the previous drawing. The drain net gained 2.5 fF (196.8 to 199.2 fF, of which 109.1 to 111.8 fF to vss) in a scratch Magic extraction of both drawings with signoff's capacitance settings.
 
+One pa run at tt on each drawing through the merged netlist (`make merged`, then `signoff sim signoff/dufclassedrive.toml pa --corner tt --samples 0 --at vdrain=1.5`) shows that the capacitance codes held.
+
+| Drawing | Run folder | pout_dbm | drain_efficiency_pct | turn_on_pct | ctrim_code | shunt_pf |
+|---|---|---|---|---|---|---|
+| d67de93 | build/pa_tt_base | 8.578 | 67.52 | 0.90 | 3 | 0.7872 |
+| as drawn now | build/pa_tt | 8.570 | 67.53 | 0.48 | 3 | 0.7896 |
+
 ## Drive chain
 
 **A series-switched starved inverter lost its trim.** With the current pools switched in series with the ramp node, each idle pool charged to its rail and dumped that charge onto the ramp at the next edge, which swamped the starved part of the delay (the span moved from 7 to 46 points when the unit current was halved, scratch runs at tt). Each pool is now steered between the ramp and a dump node by a differential pair. The pools then draw current all the time, so the duty trim takes about 220 uA from vdrv at idle (scratch runs at the four corners).
