@@ -124,7 +124,7 @@ The Python model (classe/model.py) reproduces the analytical design sets and run
 
 The corner figures come from the model bench in the CI run of 6c49459, with the transistors held at the codes that the model chose. The model picks its capacitance code with the same rule as the pa bench's search, and on this drawing it lands on the transistors' own codes at all four corners. It does not hold the switch's gate-drain coupling or the neutralizing capacitors' charge at turn-on, so its turn-on voltage is not a prediction of the transistors': at ss_cold it read 0.6% where the transistors read 6.7% at the same codes.
 
-Over the drain supply the model follows the transistors within 0.1 dB from 0.975 to 1.65 V and reads 0.59 dB low at 0.3 V, where the transistors' drain efficiency rises to 73.2% while the model's stays near 68.9% (make sweeps at tt, 2026-12-23, doc/sweeps/vdrain.csv). That sweep was run on the output stage before its shunt MIMs became series pairs and was not run again. The output power falls as the square of the supply, about 6 dB per halving, so the supply can modulate the amplitude over about 15 dB.
+Over the drain supply the model follows the transistors within 0.1 dB from 0.975 to 1.65 V and reads 0.58 dB low at 0.3 V, where the transistors' drain efficiency rises to 72.8% while the model's stays near 68.7% (make sweeps at tt on c916163, 2026-12-24, doc/sweeps/vdrain.csv). That run predates the wider vss buses of the last drawing, which moved the pa bench at tt by 0.01 dB. The output power falls as the square of the supply, about 6 dB per halving, so the supply can modulate the amplitude over about 15 dB.
 
 ![Output power and efficiency against vdrain](datasheet_vdrain.png)
 
@@ -143,4 +143,4 @@ The output stage is drawn in Magic (layout/output_stage.tcl). The four switch gr
 - At the corner crossings run outside CI, the trim reference's margin reads 52.8 deg at ff_cold_low and the trim span is 9.2 points at ss_passives_low (make crossings, 2026-12-23).
 - The half step of the duty trim at the codes where dies land is 0.75 to 1.34 points, above the 0.7 points of the duty budget. The duty error itself stays within 1.25 points.
 - RF gaps shorter than rf_detect's timeout, power-up with en tied high and the input level range are not yet run, and the duty monitor and the capacitance reading at test are not built (signoff/pending).
-- At vdrain 0.3 V the model reads the output power 0.59 dB below the transistors.
+- At vdrain 0.3 V the model reads the output power 0.58 dB below the transistors.

@@ -5,3 +5,4 @@
 | Date | Revision | Result |
 |---|---|---|
 | 2026-12-23 | 67ab590 with local changes | passed, CSV files renewed |
+| 2026-12-24 | c916163 | passed, CSV files renewed |
