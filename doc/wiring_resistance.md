@@ -9,9 +9,11 @@ The configuration is benches/rc.toml. It takes the limits file's corners and sig
 | `make rc` | both sets of runs into build/rc/rc and build/rc/c, then the comparison |
 | `python3 -m classe.wiring RC C` | the comparison alone, on two `signoff sim` folders |
 
-## Last run
+## Runs
 
-The last run was made on 2026-12-23 at commit 929c931, on the first drawing of the output stage (vdrv fed from the left only, 1 um straps), with nominal dies. The switch runs with wiring resistance come from `make rc`, whose first drive run at tt was stopped by the bench's earlier 30-minute limit. The two drive runs with wiring resistance were then made on their own (`signoff sim benches/rc.toml drive --corner tt` and `--corner ss_hot`) with the 120-minute limit, and the capacitance-only runs by `make rc`'s second command. classe.wiring read the four sets.
+### First drawing
+
+This run was made on 2026-12-23 at commit 929c931, on the first drawing of the output stage (vdrv fed from the left only, 1 um straps), with nominal dies. The switch runs with wiring resistance come from `make rc`, whose first drive run at tt was stopped by the bench's earlier 30-minute limit. The two drive runs with wiring resistance were then made on their own (`signoff sim benches/rc.toml drive --corner tt` and `--corner ss_hot`) with the 120-minute limit, and the capacitance-only runs by `make rc`'s second command. classe.wiring read the four sets.
 
 | Corner | Figure | With wiring resistance | Capacitance only | Added | Bound | Status |
 |---|---|---|---|---|---|---|
@@ -33,3 +35,16 @@ CPU time, as the user time of `signoff sim` under /usr/bin/time:
 | switch and drive at tt and ss_hot with capacitance only | 198 s |
 
 The switch runs with wiring resistance were not timed on their own.
+
+### Later drawings
+
+The second drawing (series MIM pairs, a vdrv pin and a 3 um strap on each side, 2.4 um drain plates) and the third (metal3 and metal4 on both vss buses and the walls, vss pins on metal4) were read with the switch bench in the same way, `signoff sim benches/rc.toml switch --corner tt,ss_hot --samples 0`, with `-D parasitics=c` for capacitance only (runs of 2026-12-24).
+
+| Drawing | tt, wiring resistance | ss_hot, wiring resistance | Added at tt | Added at ss_hot | Status |
+|---|---|---|---|---|---|
+| First (929c931) | 4.878 ohm | 6.187 ohm | +35.6% | +26.5% | missed |
+| Second (d67de93, `make rc`) | 5.413 ohm | 6.724 ohm | +50.4% | +37.5% | missed |
+| Third (c80b97b) | 4.789 ohm | 6.094 ohm | +33.1% | +24.6% | missed |
+| Capacitance only, every drawing | 3.598 ohm | 4.891 ohm | | | |
+
+An operating point of the second drawing's RC netlist at tt with 13 mA into the drain, reading every switch finger's terminals, put the fingers' drain terminals 0.43 ohm above the drain port, the fingers themselves at 3.61 ohm and their source terminals 1.37 ohm above the vss port. The third drawing takes the source side to 0.75 ohm. Part of that gain comes from the vss pins moving to metal4, since the extraction joins the bench's vss port to the rest of the net through one resistor from the pin's own layer. Most of what is left lies inside the devices as Magic extracts them, where each source terminal joins its metal1 stripe through about 173 ohm, so even ideal buses would leave about 4.5 ohm at tt. Lowering the drain side's 0.43 ohm would need a second via stack on every stripe, at a cost of several fF on the drain, and was not tried. The bound is not met after three drawings. The bench also joins vss at one pin of three, which a bonded part does not. The row stays in signoff/pending (output_stage_wiring).
