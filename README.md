@@ -153,4 +153,4 @@ layout/output_stage.tcl draws the output stage in Magic from the kit's device ge
 
 signoff/output_stage.toml checks the cell alone: DRC in the kit's KLayout deck and in Magic, LVS against circuits/output_stage.spice, and the switch's on-resistance on the extracted cell at every corner. Its planted fault (tests/faults/layout_gate_contact.patch) leaves one group's gate contacts out of the script.
 
-The benches of signoff/dufclassedrive.toml simulate the cell through its `extracted` key, a capacitance extraction by Magic in which the fingers that share all four nets are merged into one instance (`make merged`, layout/extract_merged.tcl and classe/extraction.py). Each merged instance carries m and an equal mult, because the kit scales a device's mismatch by its own size and mult, and it keeps the junction areas of its fingers on the sides where they sit. The 288 devices of the drawn cell become 55. signoff checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance. Wiring resistance is read outside CI by `make rc` (doc/wiring_resistance.md).
+The benches of signoff/dufclassedrive.toml simulate the cell through its `extracted` key, a capacitance extraction by Magic in which the fingers that share all four nets are merged into one instance (`make merged`, layout/extract_merged.tcl and classe/extraction.py). Each merged instance carries m and an equal mult, because the kit scales a device's mismatch by its own size and mult, and it keeps the junction areas of its fingers on the sides where they sit. The 288 devices of the drawn cell become 55. signoff checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance. Wiring resistance is read outside CI by `make rc` (doc/wiring_resistance.md). On the present drawing it adds 33% to the switch's on-resistance at tt and 25% at ss_hot, against the 10% allowed, which signoff/pending lists.
