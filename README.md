@@ -16,46 +16,46 @@ The squarer and the duty trim's starving reference run from a quiet rail, an RC 
 
 ## Results
 
-Figures come from the signoff run in .ci/run on a clean clone of 6c49459 (2026-12-24), with the output stage extracted from its layout (capacitance only, parallel fingers merged) and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, and the rest rows 20 at ss_hot and ff_hot, and give the worst sample.
+Figures come from the signoff run in .ci/run on a clean clone of 1c440ad (2026-12-24), with the output stage extracted from its layout (capacitance only, parallel fingers merged) and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, and the rest rows 20 at ss_hot and ff_hot, and give the worst sample.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Output power, nominal supplies (function_typical) | at least 7 dBm | 8.58 dBm | | met |
-| Output power, each corner's supplies (function_corners) | at least 7 dBm | 8.58 dBm | 7.55 dBm, ss_hot | met |
-| Output power at vdrain 1.35 V (pout_low_drain) | at least 7 dBm | 7.66 dBm | 7.55 dBm, ss_hot | met |
+| Output power, nominal supplies (function_typical) | at least 7 dBm | 8.57 dBm | | met |
+| Output power, each corner's supplies (function_corners) | at least 7 dBm | 8.57 dBm | 7.54 dBm, ss_hot | met |
+| Output power at vdrain 1.35 V (pout_low_drain) | at least 7 dBm | 7.66 dBm | 7.54 dBm, ss_hot | met |
 | Drain efficiency | at least 55% | 67.5% | 66.2%, ss_hot | met |
-| Turn-on voltage | at most 10% | 0.9% | 6.9%, ss_cold | met |
-| Peak drain voltage at vdrain 1.65 V | at most 6.6 V | 6.16 V | 6.20 V, ss_cold | met |
+| Turn-on voltage | at most 10% | 0.5% | 6.5%, ss_cold | met |
+| Peak drain voltage at vdrain 1.65 V | at most 6.6 V | 6.14 V | 6.31 V, ff_hot | met |
 | Total supply power (tt only) | at most 40 mW | 36.6 mW | | met |
-| Gate skew, 20 samples | at most 8 ps | 1.63 ps | 2.46 ps, ss_hot | met |
+| Gate skew, 20 samples | at most 8 ps | 1.66 ps | 2.50 ps, ss_hot | met |
 | Duty error after trim, 20 samples | at most 1.5 points | 0.85 points | 1.25 points, ss_cold | met |
 | Duty error at reset code 4, 20 samples (printed) | | 1.83 points | 2.29 points, ff_hot | |
-| Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 13.8 points | | met |
+| Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 13.7 points | | met |
 | Squarer start-up | at most 2 us | 0.27 us | 0.33 us, ss_hot | met |
 | Squarer self-bias loop phase margin | at least 60 deg | 120 deg | 115 deg, ff_hot | met |
 | Trim reference start-up | at most 2 us | 0.24 us | 0.27 us, ss_hot | met |
 | Trim reference phase margin, from the step overshoot (a lower bound) | at least 60 deg | 71.6 deg | 68.2 deg, ss_hot | met |
-| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 6.17 V | 6.20 V, ff_hot | met |
-| Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 6.17 V | 6.20 V, ff_hot | met |
-| vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 17.7 uA | 29.2 uA, ff_hot | met |
+| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 6.15 V | 6.32 V, ff_hot | met |
+| Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 6.15 V | 6.32 V, ff_hot | met |
+| vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 17.7 uA | 24.3 uA, ff_hot | met |
 | Switch gates after RF loss, 20 samples (ss_hot and ff_hot) | at most 0.3 V | | 12 mV, ss_hot | met |
 | Pulse in progress at RF loss beyond a settled pulse, 20 samples (ss_hot and ff_hot) | at most 50 ps | | -61 ps, ss_hot | met |
 | run falling after RF loss | at most 10 ns | 6.1 ns | 7.4 ns, ss_hot | met |
 | rf_detect supply current | at most 30 uA | 20.0 uA | 28.3 uA, ff_hot | met |
-| Largest voltage across any MIM, pa bench, vdrain 1.65 V | at most 5.0 V | 3.55 V | 4.00 V, ff_hot | met |
+| Largest voltage across any MIM, pa bench, vdrain 1.65 V | at most 5.0 V | 3.55 V | 4.03 V, ff_hot | met |
 | Largest voltage across any MIM over mode changes, vdrain 1.65 V | at most 5.0 V | 4.03 V | 4.25 V, ff_hot | met |
-| Largest gate-source voltage, pa bench, vdrain 1.65 V | at most 5.5 V | 3.48 V | 3.79 V, ff_hot | met |
+| Largest gate-source voltage, pa bench, vdrain 1.65 V | at most 5.5 V | 3.48 V | 3.80 V, ff_hot | met |
 | Largest gate-source voltage over mode changes, vdrain 1.65 V | at most 5.5 V | 3.48 V | 3.81 V, ff_hot | met |
-| Model output power against the extracted transistors | at most 0.5 dB | 0.020 dB | 0.053 dB, ss_cold | met |
-| PAE (stretch, tt only) | at least 40% | 19.7% | | missed |
+| Model output power against the extracted transistors | at most 0.5 dB | 0.020 dB | 0.054 dB, ss_cold | met |
+| PAE (stretch, tt only) | at least 40% | 19.6% | | missed |
 | Noise floor at 10 MHz, an estimate from .noise (stretch, tt only) | at most -140 dBc/Hz | -162 dBc/Hz | | met |
 | Switch on-resistance, output stage alone (signoff/output_stage.toml) | at most 5 ohm | 3.60 ohm | 4.89 ohm, ss_hot | met |
 
-The same run printed, with no row, the second and third harmonics in the 50 ohm load at -35.6 to -35.8 dBc and -58.7 to -59.2 dBc over the four corners, and the worst gate's 10% to 90% edge times at 141 ps rising and 122 ps falling at tt and up to 169 ps and 152 ps at ss_hot over the samples. These edges are slower than the 100 ps that the architecture budgets for the drawn output stage, which is listed in signoff/pending.
+The same run printed, with no row, the second and third harmonics in the 50 ohm load at -35.4 to -35.8 dBc and -58.2 to -59.3 dBc over the four corners, and the worst gate's 10% to 90% edge times at 141 ps rising and 122 ps falling at tt and up to 169 ps and 153 ps at ss_hot over the samples. These edges are slower than the 100 ps that the architecture budgets for the drawn output stage, which is listed in signoff/pending.
 
-Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot. Over the mismatch samples, 4 and 5 are the only codes taken. The capacitance code is 3 at tt (0.79 pF in all), 1 on ss (0.79 pF) and 5 at ff_hot (0.77 pF). The half step at the chosen code is 0.75 to 1.34 points over the samples, above the 0.7 points of the duty budget, because the squarer's rest offset, which keeps the gates low when RF is lost, moved the dies off the trim law's finest steps (doc/design_notes.md, Whole core). The duty error row holds all the same, at 1.25 points at worst. A negative stretch means that the pulse in progress ends early. The vdrain current with RF absent is now the DC current of the shunt pairs' bleeds, about 4.4 uA for the fixed pair and for each switched-in trim unit at 1.65 V, against 0.06 uA before the pairs. The open items are in signoff/pending.
+Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot. Over the mismatch samples, 4 and 5 are the only codes taken. The capacitance code is 3 at tt (0.79 pF in all), 1 on ss (0.79 to 0.80 pF) and 4 at ff_hot (0.75 pF). The half step at the chosen code is 0.76 to 1.33 points over the samples, above the 0.7 points of the duty budget, because the squarer's rest offset, which keeps the gates low when RF is lost, moved the dies off the trim law's finest steps (doc/design_notes.md, Whole core). The duty error row holds all the same, at 1.25 points at worst. A negative stretch means that the pulse in progress ends early. The vdrain current with RF absent is now the DC current of the shunt pairs' bleeds, about 4.4 uA at 1.65 V for the fixed pair and for each switched-in trim unit, against 0.06 uA before the pairs. The open items are in signoff/pending.
 
-The whole of CI (.ci/run on a clean clone of 6c49459, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF PASS for dufclassedrive (26 of 26 rows, 2 of 2 faults) and SIGNOFF PASS for output_stage. It took 1099 s (18 min) of wall time on 8 cores and 99.3 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. A `make rc` run shared two of the eight cores during it. At 99 CPU-minutes a 2-core machine would need about 50 minutes, inside CI's 120-minute window.
+The whole of CI (.ci/run on a clean clone of 1c440ad, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF PASS for dufclassedrive (26 of 26 rows, 2 of 2 faults) and SIGNOFF PASS for output_stage, with 186 tests passed. It took 1229 s (20 min) of wall time on 8 cores and 113.1 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. Two RC drive runs of `make rc` held two of the eight cores throughout. The clean-clone run of 6c49459 before it, on the previous drawing of the vss buses, took 1099 s and 99.3 CPU-minutes with the same two runs beside it. At 113 CPU-minutes a 2-core machine would need about an hour, inside CI's 120-minute window.
 
 ## Getting started
 
@@ -92,7 +92,7 @@ RF must be present before en rises. The squarer's bias then climbs from vss thro
 
 ## Trim procedure
 
-Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, a nominal tt die reads 49.2% and 50.9% at duty codes 4 and 5 and takes code 4 (drive bench at tt, CI run of 6c49459). At capacitance code 3 it then reads 3.73 times vdrain and 1.7%, 0.7% and 1.1% of turn-on voltage at duty codes 4, 3 and 5, against 4.3%, 3.9% and 7.2% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, same run).
+Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, a nominal tt die reads 49.2% and 50.9% at duty codes 4 and 5 and takes code 4 (drive bench at tt, CI run of 1c440ad). At capacitance code 3 it then reads 3.72 times vdrain and 1.2%, 1.0% and 1.7% of turn-on voltage at duty codes 4, 3 and 5, against 4.6%, 4.5% and 7.9% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, same run).
 
 The pa and modes benches run this search at the test condition on the corner's own process and mismatch sample (benches/trim_search.inc), then read the corner's supplies and temperature with both codes held. The drive bench sweeps all eight duty codes at the test condition. At any other corner it finds the test condition's code in the deck and then holds, at the corner, only the codes from one below it to one above it and code 4, each at the time that the whole sweep would read it. The trims are read once the squarer has settled, 300 ns after start. Each bench settles with no limit on its time step and returns to its read step six periods before its first reading window.
 
@@ -141,7 +141,7 @@ The model bench (classe/model_bench.py, a command bench of signoff/dufclassedriv
 | noise | gate-edge jitter density and an rms edge jitter, an estimate from .noise | schematic chain |
 | model_pa | classe.post.pa's figures with both codes held, 350 ns from rest | whole core, extracted output stage |
 
-The output stage's decks run at the corner and at the test condition on the corner's process. The duty code is the drive sweep's code nearest 50% at the test condition. The capacitance code is chosen by the model with the pa bench's rule at the test condition, and model_pa then runs the transistors at the corner with both codes held. The bench prints pout_error_db, the magnitude of the model's output power less the transistors', for model_agreement, and next to it each figure with its source in its name (pout_model_dbm, pout_extracted_dbm, ron_extracted_ohm, gate_duty_schematic_pct, jitter_estimate_fs and so on). At tt the model read 8.56 dBm against 8.58 dBm on the transistors, and at ss_hot 7.51 against 7.54 dBm (model bench in the CI run of 6c49459, codes 4 and 3 at tt, 4 and 1 at ss_hot).
+The output stage's decks run at the corner and at the test condition on the corner's process. The duty code is the drive sweep's code nearest 50% at the test condition. The capacitance code is chosen by the model with the pa bench's rule at the test condition, and model_pa then runs the transistors at the corner with both codes held. The bench prints pout_error_db, the magnitude of the model's output power less the transistors', for model_agreement, and next to it each figure with its source in its name (pout_model_dbm, pout_extracted_dbm, ron_extracted_ohm, gate_duty_schematic_pct, jitter_estimate_fs and so on). At tt the model read 8.55 dBm against 8.57 dBm on the transistors, and at ss_hot 7.51 against 7.54 dBm (model bench in the CI run of 1c440ad, codes 4 and 3 at tt, 4 and 1 at ss_hot).
 
 `make sweeps` runs the same block simulations at tt, sweeps the model over the drain supply from 0.3 to 1.65 V (the supply-modulation curve, with held transistor runs at 0.3, 0.975 and 1.65 V beside it), over the gate duty from 45% to 55% and over the eight capacitance codes, and writes doc/sweeps/. doc/sweeps/runs.md records every run.
 

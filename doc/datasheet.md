@@ -2,7 +2,7 @@
 
 dufclassedrive is a class-E power-amplifier core for a 433.92 MHz transmitter on SKY130. It takes a 0 dBm sine from a 50 ohm source, squares it, trims it to 50% duty and switches a 600 um 5 V NMOS into a parallel-circuit class-E load network (q = 1.412, 50% duty). With the board network described below it delivers about 7 mW (8.6 dBm) into 50 ohm from a 1.5 V drain supply at 67.5% drain efficiency. Two static 3-bit codes set the gate duty and the shunt capacitance at test. The feed coil, the series resonator and the L-match are board parts.
 
-Unless stated otherwise, a figure below comes from the signoff run of the CI run of 6c49459 (2026-12-24), in which every block but the output stage is simulated as its schematic with estimated wire loads and the output stage as extracted from its layout (capacitance only, parallel fingers merged). The source of each figure is given as schematic, extracted (the whole core with the extracted output stage) or model.
+Unless stated otherwise, a figure below comes from the signoff run of the CI run of 1c440ad (2026-12-24), in which every block but the output stage is simulated as its schematic with estimated wire loads and the output stage as extracted from its layout (capacitance only, parallel fingers merged). The source of each figure is given as schematic, extracted (the whole core with the extracted output stage) or model.
 
 ## Block diagram
 
@@ -63,7 +63,7 @@ Both codes are found once at test, at vdrv 3.3 V, vdrain 1.5 V and 27 C, and the
 1. Step the duty code from 0 to 7 with ctrim at 4 and read the mean duty of the four switch gates at half of vdrv. Take the code nearest 50%.
 2. At that duty code, step ctrim from 0 to 7. Reject every code whose drain peak passes 3.85 times vdrain. Of the rest, take the code with the least turn-on voltage (the drain voltage when a gate rises through 0.8 V), worst of the duty code, one duty code shorter and one longer. If every code is rejected, take the code with the least peak.
 
-For example, a nominal tt die reads 49.2% at duty code 4 and 50.9% at code 5, so it takes code 4. At capacitance code 3 it then reads 3.73 times vdrain and 1.7%, 0.7% and 1.1% of turn-on voltage at duty codes 4, 3 and 5, against 4.3%, 3.9% and 7.2% at code 4, so it takes code 3 (extracted, pa bench at tt). Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot, and capacitance code 3 at tt, 1 on ss and 5 at ff_hot.
+For example, a nominal tt die reads 49.2% at duty code 4 and 50.9% at code 5, so it takes code 4. At capacitance code 3 it then reads 3.72 times vdrain and 1.2%, 1.0% and 1.7% of turn-on voltage at duty codes 4, 3 and 5, against 4.6%, 4.5% and 7.9% at code 4, so it takes code 3 (extracted, pa bench at tt). Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot, and capacitance code 3 at tt, 1 on ss and 4 at ff_hot.
 
 ![Duty against the trim code](datasheet_duty_trim.png)
 
@@ -75,27 +75,27 @@ At the trimmed codes. Min and max are over the four corners (and over 20 mismatc
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output power into 50 ohm | each corner's own supplies | 7.55 | 8.58 | 9.40 | dBm | extracted |
-| Output power into 50 ohm | vdrain 1.35 V | 7.55 | 7.66 | 7.73 | dBm | extracted |
+| Output power into 50 ohm | each corner's own supplies | 7.54 | 8.57 | 9.46 | dBm | extracted |
+| Output power into 50 ohm | vdrain 1.35 V | 7.54 | 7.66 | 7.72 | dBm | extracted |
 | Drain efficiency | each corner's own supplies | 66.2 | 67.5 | 68.1 | % | extracted |
-| Power-added efficiency | tt only | | 19.7 | | % | extracted |
+| Power-added efficiency | tt only | | 19.6 | | % | extracted |
 | Total supply power, vdrain plus vdrv | tt only | | 36.6 | | mW | extracted |
-| Turn-on voltage, share of vdrain | worst of the four gates | | 0.9 | 6.9 | % | extracted |
-| Peak drain voltage | vdrain 1.65 V | 6.09 | 6.16 | 6.20 | V | extracted |
-| Peak drain voltage over mode changes | vdrain 1.65 V | 6.09 | 6.17 | 6.20 | V | extracted |
-| Second harmonic in the 50 ohm load | each corner's own supplies | -35.8 | -35.7 | -35.6 | dBc | extracted |
-| Third harmonic in the 50 ohm load | each corner's own supplies | -59.2 | -59.1 | -58.7 | dBc | extracted |
-| Largest voltage across any MIM | vdrain 1.65 V, from rest to settled | 3.43 | 3.55 | 4.00 | V | extracted |
+| Turn-on voltage, share of vdrain | worst of the four gates | | 0.5 | 6.5 | % | extracted |
+| Peak drain voltage | vdrain 1.65 V | 6.08 | 6.14 | 6.31 | V | extracted |
+| Peak drain voltage over mode changes | vdrain 1.65 V | 6.08 | 6.15 | 6.32 | V | extracted |
+| Second harmonic in the 50 ohm load | each corner's own supplies | -35.8 | -35.8 | -35.4 | dBc | extracted |
+| Third harmonic in the 50 ohm load | each corner's own supplies | -59.3 | -59.2 | -58.2 | dBc | extracted |
+| Largest voltage across any MIM | vdrain 1.65 V, from rest to settled | 3.42 | 3.55 | 4.03 | V | extracted |
 | Largest voltage across any MIM over mode changes | vdrain 1.65 V | 3.64 | 4.03 | 4.25 | V | extracted |
 | Largest gate-source voltage of a 5 V device | vdrain 1.65 V, over mode changes | 3.17 | 3.48 | 3.81 | V | extracted |
-| vdrain current with RF absent, en high | vdrain 1.65 V, the shunt bleeds' DC | 7.8 | 17.7 | 29.2 | uA | extracted |
-| Gate skew between the four groups | 20 samples each corner | 0.31 | 1.63 | 2.46 | ps | extracted last stages, schematic chain |
+| vdrain current with RF absent, en high | vdrain 1.65 V, the shunt bleeds' DC | 7.8 | 17.7 | 24.3 | uA | extracted |
+| Gate skew between the four groups | 20 samples each corner | 0.28 | 1.66 | 2.50 | ps | extracted last stages, schematic chain |
 | Gate edge, 10% to 90%, worst gate, rising | 20 samples each corner | 128 | 141 | 169 | ps | extracted last stages, schematic chain |
-| Gate edge, 10% to 90%, worst gate, falling | 20 samples each corner | 109 | 122 | 152 | ps | extracted last stages, schematic chain |
+| Gate edge, 10% to 90%, worst gate, falling | 20 samples each corner | 110 | 122 | 153 | ps | extracted last stages, schematic chain |
 | Duty error after trim | 20 samples each corner | | 0.85 | 1.25 | points | extracted last stages, schematic chain |
 | Duty error at reset code 4 | 20 samples each corner | | 1.83 | 2.29 | points | extracted last stages, schematic chain |
-| Duty trim span, code 0 to code 7 | tt only | | 13.8 | | points | extracted last stages, schematic chain |
-| Shunt capacitance at the chosen code | small-signal at vdrain | 0.77 | 0.79 | 0.79 | pF | extracted |
+| Duty trim span, code 0 to code 7 | tt only | | 13.7 | | points | extracted last stages, schematic chain |
+| Shunt capacitance at the chosen code | small-signal at vdrain | 0.75 | 0.79 | 0.80 | pF | extracted |
 | Switch on-resistance at 13 mA | gates at vdrv | 3.19 | 3.60 | 4.89 | ohm | extracted |
 | Squarer start-up from zero bias | | 0.24 | 0.27 | 0.33 | us | schematic |
 | Squarer self-bias loop phase margin | | 115 | 120 | 124 | deg | schematic |
@@ -107,7 +107,7 @@ At the trimmed codes. Min and max are over the four corners (and over 20 mismatc
 | rf_detect supply current | | 13.9 | 20.0 | 28.3 | uA | schematic |
 | Far-out phase-noise floor at 10 MHz offset | an estimate from .noise | | -161.6 | | dBc/Hz | schematic |
 
-The harmonics are taken over the last 20 carrier periods of the pa bench, after the resonator and the L-match, so a harmonic filter on the board starts from about -36 dBc at the second harmonic and -59 dBc at the third. The MIM figure covers both halves of every shunt pair, the neutralizing MIMs, the coupling MIMs, the quiet rail and the decoupling, against the 5.0 V range of the kit's MiM model. The gate-source figure covers every output stage device, and vdrv itself for the chain, against the 5.5 V rating of the 5 V devices.
+The harmonics are taken over the last 20 carrier periods of the pa bench, after the resonator and the L-match, so a harmonic filter on the board starts from about -35 dBc at the second harmonic and -58 dBc at the third. The MIM figure covers both halves of every shunt pair, the neutralizing MIMs, the coupling MIMs, the quiet rail and the decoupling, against the 5.0 V range of the kit's MiM model. The gate-source figure covers every output stage device, and vdrv itself for the chain, against the 5.5 V rating of the 5 V devices.
 
 ![Drain and gate waveforms at tt](datasheet_waveforms.png)
 
@@ -117,14 +117,14 @@ The Python model (classe/model.py) reproduces the analytical design sets and run
 
 | Corner | Duty and capacitance codes | Model | Extracted | Difference |
 |---|---|---|---|---|
-| tt | 4 and 3 | 8.56 dBm | 8.58 dBm | 0.020 dB |
-| ss_cold | 4 and 1 | 7.67 dBm | 7.73 dBm | 0.053 dB |
+| tt | 4 and 3 | 8.55 dBm | 8.57 dBm | 0.020 dB |
+| ss_cold | 4 and 1 | 7.66 dBm | 7.72 dBm | 0.054 dB |
 | ss_hot | 4 and 1 | 7.51 dBm | 7.54 dBm | 0.031 dB |
-| ff_hot | 5 and 5 | 9.40 dBm | 9.40 dBm | 0.001 dB |
+| ff_hot | 5 and 5 | 9.39 dBm | 9.39 dBm | 0.001 dB |
 
-The corner figures come from the model bench in the CI run of 6c49459, with the transistors held at the codes that the model chose. The model picks its capacitance code with the same rule as the pa bench's search, and on this drawing it lands on the transistors' own codes at all four corners. It does not hold the switch's gate-drain coupling or the neutralizing capacitors' charge at turn-on, so its turn-on voltage is not a prediction of the transistors': at ss_cold it read 0.6% where the transistors read 6.7% at the same codes.
+The corner figures come from the model bench in the CI run of 1c440ad, with the transistors held at the codes that the model chose. The model picks its capacitance code with the same rule as the pa bench's search. It lands on the transistors' own code at tt and on ss, and one code above it at ff_hot (5 against 4). It does not hold the switch's gate-drain coupling or the neutralizing capacitors' charge at turn-on, so its turn-on voltage is not a prediction of the transistors': at ss_cold it read 0.1% where the transistors read 6.3% at the same codes.
 
-Over the drain supply the model follows the transistors within 0.1 dB from 0.975 to 1.65 V and reads 0.58 dB low at 0.3 V, where the transistors' drain efficiency rises to 72.8% while the model's stays near 68.7% (make sweeps at tt on c916163, 2026-12-24, doc/sweeps/vdrain.csv). That run predates the wider vss buses of the last drawing, which moved the pa bench at tt by 0.01 dB. The output power falls as the square of the supply, about 6 dB per halving, so the supply can modulate the amplitude over about 15 dB.
+Over the drain supply the model follows the transistors within 0.1 dB from 0.975 to 1.65 V and reads 0.58 dB low at 0.3 V, where the transistors' drain efficiency rises to 72.8% while the model's stays near 68.7% (make sweeps at tt on c916163, 2026-12-24, doc/sweeps/vdrain.csv). That run predates the wider vss buses of the last drawing, which moved the pa bench at tt by 0.01 dB (8.578 against 8.570 dBm, pa runs at tt of 2026-12-24 on each drawing). The output power falls as the square of the supply, about 6 dB per halving, so the supply can modulate the amplitude over about 15 dB.
 
 ![Output power and efficiency against vdrain](datasheet_vdrain.png)
 
