@@ -167,7 +167,7 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 
 **The detect bench read run low while RF was present at ss_cold.** Its window for the lowest run level opened 20 ns after RF, but at ss_cold run rises 24 ns after RF (detect run at ss_cold, 2026-12-23), so the window caught the rise. The window now opens 5 ns after run has risen.
 
-**make sim failed on a fresh clone.** The README's first command ran the pa bench before anything had drawn the output stage, so every row gave no value ("there is no file build/layout/output_stage.gds"), and the target then blamed a missed row. `make sim` now draws and extracts the cell first, and its last line counts the rows that missed and those that gave no value, from signoff's own lines above it. tests/test_make.py reads `make -n sim` for that order.
+**make sim failed on a fresh clone.** The README's first command ran the pa bench before anything had drawn the output stage, so every row gave no value ("there is no file build/layout/output_stage.gds"), and the target then blamed a missed row. `make sim` now draws and extracts the cell first, and its last line counts the rows that missed and those that gave no value, from signoff's own lines above it. tests/test_make.py reads `make -n sim` for that order. On a fresh clone of 1cbbc61 with an empty HOME, `make sim` installed the packages, drew and extracted the cell and ran the three pa runs at tt in 107 s, and exited 0 (2026-12-24).
 
 **The idle drain current rose from 0.06 uA to 29 uA.** The shunt pairs' bleeds carry DC from the drain, about 4.4 uA at 1.65 V for the fixed pair and for each trim unit that is switched on, so the modes bench's current with RF absent is now 17.7 uA at tt and 29.2 uA at ff_hot (CI run of 6c49459), still under the 0.1 mA row.
 
