@@ -48,3 +48,5 @@ The second drawing (series MIM pairs, a vdrv pin and a 3 um strap on each side, 
 | Capacitance only, every drawing | 3.598 ohm | 4.891 ohm | | | |
 
 An operating point of the second drawing's RC netlist at tt with 13 mA into the drain, reading every switch finger's terminals, put the fingers' drain terminals 0.43 ohm above the drain port, the fingers themselves at 3.61 ohm and their source terminals 1.37 ohm above the vss port. The third drawing takes the source side to 0.75 ohm. Part of that gain comes from the vss pins moving to metal4, since the extraction joins the bench's vss port to the rest of the net through one resistor from the pin's own layer. Most of what is left lies inside the devices as Magic extracts them, where each source terminal joins its metal1 stripe through about 173 ohm, so even ideal buses would leave about 4.5 ohm at tt. Lowering the drain side's 0.43 ohm would need a second via stack on every stripe, at a cost of several fF on the drain, and was not tried. The bound is not met after three drawings. The bench also joins vss at one pin of three, which a bonded part does not. The row stays in signoff/pending (output_stage_wiring).
+
+The skew with wiring resistance is not read on the later drawings. In `make rc` on the second drawing (d67de93, 2026-12-24) both drive runs with wiring resistance were stopped by the bench's 120-minute limit, while two clean-clone CI runs and other simulations shared the machine, so classe.wiring failed on the missing skew and the make target exited non-zero. The capacitance-only drive runs of the same `make rc` read 0.42 ps of skew and 140 and 122 ps edges at tt, and 0.53 ps and 167 and 152 ps at ss_hot.
