@@ -88,31 +88,27 @@ let fine_from = search + hold - 8 * period
 
 * The code is found once at the test condition (3.3 V, 1.5 V, 27 C) and then held, so the corner
 * is read at the test condition's code. Mismatch stays the same across reset.
-if at_test
-  set nostepsizelimit
-  stop when time = $&fine_from
-  tran 20p $&sweep_stop
-  unset nostepsizelimit
-  resume
-  delete all
-  rusage time tranpoints traniter trancuts
-else
+if at_test eq 0
   alterparam vdd=3.3
   alterparam vdrain=1.5
   reset
   option temp=27
-  set nostepsizelimit
-  stop when time = $&fine_from
-  tran 20p $&sweep_stop
-  unset nostepsizelimit
-  resume
-  delete all
-  rusage time tranpoints traniter trancuts
-  let gate0 = v(xcore.gate0)
-  let gate1 = v(xcore.gate1)
-  let gate2 = v(xcore.gate2)
-  let gate3 = v(xcore.gate3)
-  wrdata drive_test.txt trim0 trim1 trim2 gate0 gate1 gate2 gate3
+end
+set nostepsizelimit
+stop when time = $&fine_from
+tran 20p $&sweep_stop
+unset nostepsizelimit
+resume
+delete all
+rusage time tranpoints traniter trancuts
+let gate0 = v(xcore.gate0)
+let gate1 = v(xcore.gate1)
+let gate2 = v(xcore.gate2)
+let gate3 = v(xcore.gate3)
+wrdata drive_test.txt trim0 trim1 trim2 gate0 gate1 gate2 gate3
+
+* At the test condition the sweep is the corner's own, and drive.txt is the same record.
+if at_test eq 0
 
   * test code: mean gate duty nearest 50%, each code read over one period in its last two, as
   * classe.post reads it
@@ -177,13 +173,10 @@ else
   resume
   delete all
   rusage time tranpoints traniter trancuts
+  let gate0 = v(xcore.gate0)
+  let gate1 = v(xcore.gate1)
+  let gate2 = v(xcore.gate2)
+  let gate3 = v(xcore.gate3)
 end
-let gate0 = v(xcore.gate0)
-let gate1 = v(xcore.gate1)
-let gate2 = v(xcore.gate2)
-let gate3 = v(xcore.gate3)
 wrdata drive.txt trim0 trim1 trim2 gate0 gate1 gate2 gate3
-if at_test
-  wrdata drive_test.txt trim0 trim1 trim2 gate0 gate1 gate2 gate3
-end
 .endc
