@@ -55,7 +55,7 @@ The same run printed, with no row, the second and third harmonics in the 50 ohm 
 
 Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot. Over the mismatch samples, 4 and 5 are the only codes taken. The capacitance code is 3 at tt (0.79 pF in all), 1 on ss (0.79 to 0.80 pF) and 4 at ff_hot (0.75 pF). The half step at the chosen code is 0.76 to 1.33 points over the samples, above the 0.7 points of the duty budget, because the squarer's rest offset, which keeps the gates low when RF is lost, moved the dies off the trim law's finest steps (doc/design_notes.md, Whole core). The duty error row holds all the same, at 1.25 points at worst. A negative stretch means that the pulse in progress ends early. The vdrain current with RF absent is now the DC current of the shunt pairs' bleeds, about 4.4 uA at 1.65 V for the fixed pair and for each switched-in trim unit, against 0.06 uA before the pairs. The open items are in signoff/pending.
 
-The whole of CI (.ci/run on a clean clone of 1c440ad, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF PASS for dufclassedrive (26 of 26 rows, 2 of 2 faults) and SIGNOFF PASS for output_stage, with 186 tests passed. It took 1229 s (20 min) of wall time on 8 cores and 113.1 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. Two RC drive runs of `make rc` held two of the eight cores throughout. The clean-clone run of 6c49459 before it, on the previous drawing of the vss buses, took 1099 s and 99.3 CPU-minutes with the same two runs beside it. At 113 CPU-minutes a 2-core machine would need about an hour, inside CI's 120-minute window.
+The whole of CI (.ci/run on a clean clone of 1c440ad, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF PASS for dufclassedrive (26 of 26 rows, 2 of 2 faults) and SIGNOFF PASS for output_stage, with 186 tests passed. It took 1229 s (20 min) of wall time on 8 cores and 113.1 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. Two RC drive runs of `make rc` held two of the eight cores throughout. The clean-clone run of 6c49459 before it, on the previous drawing of the vss buses, took 1099 s and 99.3 CPU-minutes with the same two runs beside it. The last clean-clone run, of 7ef0cc1, in which the drive deck runs its test-condition sweep in one place, ended SIGNOFF PASS for both with every figure in the table above unchanged to the digits given, and took 1028 s and 113.3 CPU-minutes on a machine with nothing else running. At 113 CPU-minutes a 2-core machine would need about an hour, inside CI's 120-minute window.
 
 ## Getting started
 

@@ -234,7 +234,7 @@ Rest runs at ss_hot (runs of 2026-12-23):
 
 The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (nominal die) and run_fall_ns by at most 0.008 ns. At ff_hot the nominal die read 1.447 mV, -231.0 ps and 5.354 ns against 1.449 mV, -231.6 ps and 5.352 ns, in 13168 transient points and 52 s of CPU against 25799 points and 96 s (rest at ff_hot, runs of 2026-12-23). Both benches now take about 55% fewer transient points at ss_hot. If the other corners gain alike, the drive bench's 81 runs take about 70 CPU-minutes instead of 143 and the rest bench's 40 about 30 instead of 69, which the next clean-clone CI has to confirm.
 
-**The clean-clone CI fits the budget with all of it.** With the merged output stage, the 20 ps search step, the drive bench's shorter corner run and the settle with no step limit in the drive and rest benches, .ci/run on a clean clone of 6c49459 took 1099 s of wall time on 8 cores and 99.3 CPU-minutes (2026-12-24), against 2885 s and 335 CPU-minutes for 6707db5. The CPU time is what the shell that runs make reports for its children, so it counts the installs, pytest, Magic and KLayout as well as every simulation. A `make rc` run held two cores for the whole of it. ngspice's own analysis times in that run's logs add up to 43 minutes for the 141 drive transients and 16 minutes for the 40 rest transients. The mismatch rows ran on the merged netlist there for the first time: the worst skew read 2.46 ps at ss_hot against 1.65 ps on signoff's own extraction, and the worst duty error 1.25 points at ss_cold against 1.23 points, with the pairs and the redrawn straps in place as well. The clean-clone run of 1c440ad, with the wider vss buses, took 1229 s and 113.1 CPU-minutes with the same two `make rc` runs beside it.
+**The clean-clone CI fits the budget with all of it.** With the merged output stage, the 20 ps search step, the drive bench's shorter corner run and the settle with no step limit in the drive and rest benches, .ci/run on a clean clone of 6c49459 took 1099 s of wall time on 8 cores and 99.3 CPU-minutes (2026-12-24), against 2885 s and 335 CPU-minutes for 6707db5. The CPU time is what the shell that runs make reports for its children, so it counts the installs, pytest, Magic and KLayout as well as every simulation. A `make rc` run held two cores for the whole of it. ngspice's own analysis times in that run's logs add up to 43 minutes for the 141 drive transients and 16 minutes for the 40 rest transients. The mismatch rows ran on the merged netlist there for the first time: the worst skew read 2.46 ps at ss_hot against 1.65 ps on signoff's own extraction, and the worst duty error 1.25 points at ss_cold against 1.23 points, with the pairs and the redrawn straps in place as well. The clean-clone run of 1c440ad, with the wider vss buses, took 1229 s and 113.1 CPU-minutes with the same two `make rc` runs beside it. The run of 7ef0cc1, alone on the machine, took 1028 s and 113.3 CPU-minutes.
 
 ## Class-E model
 
