@@ -1,4 +1,4 @@
-* mode changes of a trimmed die: supply ramp, RF on, enable, RF lost and back twice, disable and enable
+* mode changes of a trimmed die: supply ramp, RF on, enable, RF lost and back twice, disable and enable, then power-up with en tied to vdrv
 .include ../circuits/pa_core.spice
 .include load_network.spice
 
@@ -18,6 +18,12 @@
 .param disable_at=1370n
 .param enable_again=1400n
 .param stop=1570n
+* power-up with en tied to the drive supply: RF arriving 150 ns after the ramp, or present from the start
+.param tied=0
+.param rf_from_start=0
+.param absent_rf_on=250n
+.param absent_stop=450n
+.param present_stop=300n
 
 * drive supply ramped in 100 ns through the bond wire, drain supply present from the start.
 * While the trims are searched the supply, RF and en are simply on.
@@ -28,14 +34,17 @@ vdrain vdrain 0 {vdrain}
 
 * 0 dBm available from 50 ohm, switched by an envelope
 vcarrier carrier 0 sin(0 0.632 433.92meg)
-venvelope envelope 0 pwl(0 {searching} {rf_on} {searching} {rf_on+1n} 1
+venvelope envelope 0 pwl(0 {max(searching, rf_from_start)} {rf_on} {max(searching, rf_from_start)} {rf_on+1n} 1
 + {loss_high} 1 {loss_high+200p} {searching} {back_high} {searching} {back_high+1n} 1
 + {loss_low} 1 {loss_low+200p} {searching} {back_low} {searching} {back_low+1n} 1)
 brf source 0 v=v(carrier)*v(envelope)
 rsource source rf_in 50
 
-ven en_source 0 pwl(0 {searching*vdd} {enable_at} {searching*vdd} {enable_at+100p} {vdd}
-+ {disable_at} {vdd} {disable_at+100p} {searching*vdd} {enable_again} {searching*vdd} {enable_again+100p} {vdd})
+* en follows its own sequence, or with tied at 1 the drive supply ahead of the bond wire
+.param en_level={(1-tied)*vdd}
+ven en_sequence 0 pwl(0 {searching*en_level} {enable_at} {searching*en_level} {enable_at+100p} {en_level}
++ {disable_at} {en_level} {disable_at+100p} {searching*en_level} {enable_again} {searching*en_level} {enable_again+100p} {en_level})
+etie en_source en_sequence supply 0 {tied}
 ren en_source en 1k
 
 xcore rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 en drain vdrv 0 pa_core
@@ -45,6 +54,9 @@ rload out 0 50
 .csparam loss_high={loss_high}
 .csparam loss_low={loss_low}
 .csparam run_stop={stop}
+.csparam absent_rf_on={absent_rf_on}
+.csparam absent_stop={absent_stop}
+.csparam present_stop={present_stop}
 
 .include trim_search.inc
 
@@ -91,4 +103,33 @@ let high_stretch = high_fall - high_rise - settled_width
 let low_stretch = low_fall - low_rise - settled_width
 let loss_stretch_ps = 5e11 * (high_stretch + low_stretch + abs(high_stretch - low_stretch))
 print loss_stretch_ps
+
+* power-up with en tied high, RF absent through the ramp and arriving 150 ns after it
+alterparam tied=1
+alterparam rf_on=$&absent_rf_on
+reset
+option temp=$corner_temp
+delete all
+save envelope xcore.run
+.include stress_save.inc
+tran 5p $&absent_stop 0 20p
+set stress_record = stress_absent.txt
+.include stress_write.inc
+let envelope = v(envelope)
+let run = v(xcore.run)
+wrdata powerup_absent.txt envelope run vdrv drain gate0 gate1 gate2 gate3
+
+* power-up with en tied high and RF present from the start
+alterparam rf_from_start=1
+reset
+option temp=$corner_temp
+delete all
+save envelope xcore.run
+.include stress_save.inc
+tran 5p $&present_stop 0 20p
+set stress_record = stress_present.txt
+.include stress_write.inc
+let envelope = v(envelope)
+let run = v(xcore.run)
+wrdata powerup_present.txt envelope run vdrv drain gate0 gate1 gate2 gate3
 .endc

@@ -1,4 +1,7 @@
-* stress nets under plain names
+* stress nets under plain names, written to stress.txt unless the deck names its own record
+if $?stress_record = 0
+  set stress_record = stress.txt
+end
 let fixed_mid = v(xcore.xoutput.fixed_mid)
 let mid0 = v(xcore.xoutput.mid0)
 let mid1a = v(xcore.xoutput.mid1a)
@@ -26,4 +29,4 @@ let quiet = v(xcore.quiet)
 let bias = v(xcore.xsquarer.bias)
 let sense = v(xcore.xdetect.sense)
 let damp = v(xcore.xdecap.damp)
-wrdata stress.txt drain vdrv rf_in fixed_mid mid0 mid1a mid1b mid2a mid2b mid2c mid2d slice0 slice1a slice1b slice2a slice2b slice2c slice2d in0 in1 in2 in3 gate0 gate1 gate2 gate3 quiet bias sense damp
+wrdata $stress_record drain vdrv rf_in fixed_mid mid0 mid1a mid1b mid2a mid2b mid2c mid2d slice0 slice1a slice1b slice2a slice2b slice2c slice2d in0 in1 in2 in3 gate0 gate1 gate2 gate3 quiet bias sense damp

@@ -21,6 +21,21 @@ def crossings(time, values, level, edge):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def high_stretches(time, values, level):
+    """(start, stop) of every stretch over which values lie above level, linearly interpolated.
+
+    A stretch that is open at either end of the record runs to that end, so a signal parked above
+    level is read as one long stretch.
+    """
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    if values[0] > level:
+        rises = np.concatenate(([time[0]], rises))
+    if values[-1] > level:
+        falls = np.concatenate((falls, [time[-1]]))
+    return list(zip(rises.tolist(), falls.tolist()))
+
+
 def periods(time, values, level, count):
     """The rising crossings that open each of the last count whole periods."""
     rises = crossings(time, values, level, "rise")

@@ -198,11 +198,61 @@ def largest_across(wave, pairs):
     return max(float(np.max(np.abs(wave[top] - (0 if bottom == "vss" else wave[bottom])))) for top, bottom in pairs)
 
 
-def stress(folder):
-    """The largest voltage across any MIM and across any gate oxide in the core over the whole run."""
+def stress(folder, records=("stress.txt",)):
+    """The largest voltage across any MIM and across any gate oxide in the core over every record."""
     nets = sorted({net for pair in MIMS + OXIDES for net in pair if net != "vss"})
-    wave = load(folder / "stress.txt", nets)
-    return {"mim_peak_v": largest_across(wave, MIMS), "gate_source_peak_v": largest_across(wave, OXIDES)}
+    waves = [load(folder / record, nets) for record in records]
+    return {
+        "mim_peak_v": max(largest_across(wave, MIMS) for wave in waves),
+        "gate_source_peak_v": max(largest_across(wave, OXIDES) for wave in waves),
+    }
+
+
+# modes: the mode sequence, then power-up with en tied to vdrv, RF arriving after the ramp or present
+# from the start
+MODE_RECORDS = ("stress.txt", "stress_absent.txt", "stress_present.txt")
+POWERUP_RECORDS = ("powerup_absent.txt", "powerup_present.txt")
+LEAST_SETTLED_PULSES = 100
+
+
+def settled_pulse(wave, level):
+    """Median width of the gate pulses that lie wholly inside the record."""
+    widths = [stop - start for gate in GATES for start, stop in measure.high_stretches(wave.time, wave[gate], level)
+              if start > wave.time[0] and stop < wave.time[-1]]
+    if len(widths) < LEAST_SETTLED_PULSES:
+        raise MeasureError(f"{wave.path}: {len(widths)} whole gate pulses, {LEAST_SETTLED_PULSES} needed")
+    return float(np.median(widths))
+
+
+def powerup_record(wave, level):
+    """Highest gate level until run rises once RF is there, longest stretch of any gate above level, drain peak."""
+    present = np.nonzero(wave["envelope"] > 0.5)[0]
+    if len(present) == 0:
+        raise MeasureError(f"{wave.path}: RF never arrives")
+    arrival = wave.time[present[0]]
+    rises = measure.crossings(wave.time, wave["run"], level, "rise")
+    rises = rises[rises >= arrival]
+    if len(rises) == 0:
+        raise MeasureError(f"{wave.path}: run never rises through {level:g} V once RF is there")
+    before = wave.time <= rises[0]
+    idle = max(float(np.max(wave[gate][before])) for gate in GATES)
+    stretches = [stop - start for gate in GATES for start, stop in measure.high_stretches(wave.time, wave[gate], level)]
+    if not stretches:
+        raise MeasureError(f"{wave.path}: no gate rises through {level:g} V")
+    return idle, max(stretches), float(np.max(wave["drain"]))
+
+
+def powerup(folder, supply):
+    """Worst of the power-up records: gate level before run, longest gate pulse beyond a settled one, drain peak."""
+    level = supply / 2
+    settled = settled_pulse(load(folder / "stress.txt", GATES), level)
+    readings = [powerup_record(load(folder / record, ("envelope", "run", "drain", *GATES)), level)
+                for record in POWERUP_RECORDS]
+    return {
+        "powerup_gate_v": max(idle for idle, _, _ in readings),
+        "powerup_stretch_ps": 1e12 * (max(longest for _, longest, _ in readings) - settled),
+        "powerup_peak_v": max(peak for _, _, peak in readings),
+    }
 
 
 def startup(folder, supply):
@@ -254,7 +304,7 @@ def at_test_condition():
 BENCHES = {
     "drive": lambda folder: drive(folder, parameter("vdd"), at_test_condition()),
     "pa": lambda folder: {**pa(folder, parameter("vdd"), parameter("vdrain")), **stress(folder)},
-    "modes": stress,
+    "modes": lambda folder: {**stress(folder, MODE_RECORDS), **powerup(folder, parameter("vdd"))},
     "startup": lambda folder: startup(folder, parameter("vdd")),
     "reference_startup": reference_startup,
     "reference_loop": reference_loop,
