@@ -215,38 +215,44 @@ POWERUP_RECORDS = ("powerup_absent.txt", "powerup_present.txt")
 LEAST_SETTLED_PULSES = 100
 
 
-def settled_pulse(wave, level):
+def gate_stretches(wave):
+    """(start, stop) of every stretch of any gate above half of vdrv, or above the switch threshold while
+    vdrv is under twice that, so that a gate left high early in a ramp counts too."""
+    level = np.maximum(wave["vdrv"] / 2, SWITCH_THRESHOLD)
+    return [stretch for gate in GATES for stretch in measure.high_stretches(wave.time, wave[gate] - level, 0.0)]
+
+
+def settled_pulse(wave):
     """Median width of the gate pulses that lie wholly inside the record."""
-    widths = [stop - start for gate in GATES for start, stop in measure.high_stretches(wave.time, wave[gate], level)
-              if start > wave.time[0] and stop < wave.time[-1]]
+    widths = [stop - start for start, stop in gate_stretches(wave) if start > wave.time[0] and stop < wave.time[-1]]
     if len(widths) < LEAST_SETTLED_PULSES:
         raise MeasureError(f"{wave.path}: {len(widths)} whole gate pulses, {LEAST_SETTLED_PULSES} needed")
     return float(np.median(widths))
 
 
-def powerup_record(wave, level):
-    """Highest gate level until run rises once RF is there, longest stretch of any gate above level, drain peak."""
+def powerup_record(wave, run_level):
+    """Highest gate level until run rises once RF is there, longest gate stretch, drain peak."""
     present = np.nonzero(wave["envelope"] > 0.5)[0]
     if len(present) == 0:
         raise MeasureError(f"{wave.path}: RF never arrives")
     arrival = wave.time[present[0]]
-    rises = measure.crossings(wave.time, wave["run"], level, "rise")
+    rises = measure.crossings(wave.time, wave["run"], run_level, "rise")
     rises = rises[rises >= arrival]
     if len(rises) == 0:
-        raise MeasureError(f"{wave.path}: run never rises through {level:g} V once RF is there")
+        raise MeasureError(f"{wave.path}: run never rises through {run_level:g} V once RF is there")
     before = wave.time <= rises[0]
     idle = max(float(np.max(wave[gate][before])) for gate in GATES)
-    stretches = [stop - start for gate in GATES for start, stop in measure.high_stretches(wave.time, wave[gate], level)]
+    stretches = gate_stretches(wave)
     if not stretches:
-        raise MeasureError(f"{wave.path}: no gate rises through {level:g} V")
-    return idle, max(stretches), float(np.max(wave["drain"]))
+        raise MeasureError(f"{wave.path}: no gate rises above half of vdrv")
+    return idle, max(stop - start for start, stop in stretches), float(np.max(wave["drain"]))
 
 
 def powerup(folder, supply):
     """Worst of the power-up records: gate level before run, longest gate pulse beyond a settled one, drain peak."""
-    level = supply / 2
-    settled = settled_pulse(load(folder / "stress.txt", GATES), level)
-    readings = [powerup_record(load(folder / record, ("envelope", "run", "drain", *GATES)), level)
+    needed = ("vdrv", *GATES)
+    settled = settled_pulse(load(folder / "stress.txt", needed))
+    readings = [powerup_record(load(folder / record, ("envelope", "run", "drain", *needed)), supply / 2)
                 for record in POWERUP_RECORDS]
     return {
         "powerup_gate_v": max(idle for idle, _, _ in readings),

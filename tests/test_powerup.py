@@ -44,7 +44,7 @@ def powerup_columns(stop, rf_at, run_at, bump_at, bump_height, drain_peak, parke
 def settled_columns():
     """The mode sequence's gates: 40 periods of pulses half a period wide."""
     time = np.arange(0, 40 * PERIOD, 2e-12)
-    return {"time": time, **{gate: clock(time, 0.5) for gate in post.GATES}}
+    return {"time": time, "vdrv": np.full_like(time, SUPPLY), **{gate: clock(time, 0.5) for gate in post.GATES}}
 
 
 def write_folder(folder, absent, present):
@@ -58,13 +58,13 @@ def clean_absent():
 
 
 def clean_present():
-    return powerup_columns(250e-9, rf_at=0.0, run_at=60e-9, bump_at=30e-9, bump_height=0.12, drain_peak=5.8)
+    return powerup_columns(250e-9, rf_at=0.0, run_at=110e-9, bump_at=30e-9, bump_height=0.12, drain_peak=5.8)
 
 
 def test_settled_pulse_is_half_a_period(tmp_path):
     write(tmp_path / "stress.txt", settled_columns())
-    wave = post.load(tmp_path / "stress.txt", post.GATES)
-    assert post.settled_pulse(wave, SUPPLY / 2) == pytest.approx(0.5 * PERIOD, abs=1e-12)
+    wave = post.load(tmp_path / "stress.txt", ("vdrv", *post.GATES))
+    assert post.settled_pulse(wave) == pytest.approx(0.5 * PERIOD, abs=1e-12)
 
 
 def test_clean_powerup(tmp_path):
@@ -91,13 +91,35 @@ def test_worst_of_either_record(tmp_path, order):
 
 
 def test_gate_rising_before_run_counts(tmp_path):
-    # a gate that parks high 10 ns before run rises, with RF absent, is read at its full level
+    # a gate that parks high 40 ns before run rises, with RF absent, is read at its full level
     absent = powerup_columns(300e-9, rf_at=150e-9, run_at=160e-9, bump_at=50e-9, bump_height=0.2, drain_peak=5.0,
-                             parked=(60e-9, 70e-9), parked_gate="gate1")
+                             parked=(110e-9, 120e-9), parked_gate="gate1")
     write_folder(tmp_path, absent, clean_present())
     figures = post.powerup(tmp_path, SUPPLY)
     assert figures["powerup_gate_v"] == pytest.approx(SUPPLY, abs=1e-3)
     assert figures["powerup_stretch_ps"] == pytest.approx((10e-9 - 0.5 * PERIOD) * 1e12, abs=1.0)
+
+
+def test_gate_above_the_switch_threshold_early_in_the_ramp_counts(tmp_path):
+    # 1.2 V from 30 to 35 ns is under half of the corner's 3.3 V but over the 0.8 V threshold, with vdrv
+    # at 1.0 to 1.15 V
+    absent = clean_absent()
+    time = absent["time"]
+    absent["gate0"] = np.where((time > 25e-9) & (time < 40e-9), trapezoid(time, 30e-9, 35e-9, high=1.2), absent["gate0"])
+    write_folder(tmp_path, absent, clean_present())
+    stretch = post.powerup(tmp_path, SUPPLY)["powerup_stretch_ps"]
+    # the trapezoid crosses 0.8 V a third of an edge inside its half-height points
+    assert stretch == pytest.approx((5e-9 - EDGE / 3 - 0.5 * PERIOD) * 1e12, abs=1.0)
+
+
+def test_gate_under_the_switch_threshold_early_in_the_ramp_does_not_count(tmp_path):
+    absent = clean_absent()
+    time = absent["time"]
+    absent["gate0"] = np.where((time > 15e-9) & (time < 40e-9), trapezoid(time, 20e-9, 35e-9, high=0.7), absent["gate0"])
+    write_folder(tmp_path, absent, clean_present())
+    figures = post.powerup(tmp_path, SUPPLY)
+    assert figures["powerup_gate_v"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["powerup_stretch_ps"] == pytest.approx(-0.05 * PERIOD * 1e12, abs=1.0)
 
 
 def test_gate_parked_at_the_end_runs_to_the_end(tmp_path):
@@ -142,7 +164,7 @@ def test_gates_that_never_pulse_fail(tmp_path):
     for gate in post.GATES:
         present[gate] = np.zeros_like(present["time"])
     write_folder(tmp_path, clean_absent(), present)
-    with pytest.raises(post.MeasureError, match="no gate rises"):
+    with pytest.raises(post.MeasureError, match="no gate rises above half"):
         post.powerup(tmp_path, SUPPLY)
 
 
