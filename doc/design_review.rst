@@ -275,10 +275,16 @@ stands in signoff/pending under its own key.
      - none yet (signoff/pending, input_range)
    * - R17
      - Power-up with en tied high is never run, and while the trim's unit current is low the ramp can
-       park high with the gates high and DC in the feed coil.
+       park high with the gates high and DC in the feed coil. The case held: run follows vdrv for
+       about 13 ns during the ramp, the ramp crosses while the pull-down pool is nearly off, and the
+       drain rang to 15.0 V at tt with vdrain at 1.65 V.
      - medium
-     - Not built yet. vdrv ramped with en high, with RF present and absent, at every corner.
-     - none yet (signoff/pending, power_up_en_high)
+     - The modes bench ramps vdrv with en tied to it, with RF arriving 150 ns after the ramp and with
+       RF present from the start. The circuit is not changed yet. A hold of the ramp until the
+       trim's unit current passes about 5 uA brought the drain to 6.05 to 6.33 V in a scratch copy at
+       all four corners (doc/design_notes.md, Whole core).
+     - modes bench: powerup_peak_drain, powerup_gate, powerup_pulse, mode_mim_voltage and
+       mode_gate_oxide at every corner (signoff/pending, power_up_en_high)
    * - R18
      - No single capacitance target lands tt, ss and ff on their best codes (an overlap of about
        8 fF), and drain efficiency is flat over the bank, so neither can pick the code at test.

@@ -55,6 +55,18 @@ The same run printed, with no row, the second and third harmonics in the 50 ohm 
 
 Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot. Over the mismatch samples, 4 and 5 are the only codes taken. The capacitance code is 3 at tt (0.79 pF in all), 1 on ss (0.79 to 0.80 pF) and 4 at ff_hot (0.75 pF). The half step at the chosen code is 0.76 to 1.33 points over the samples, above the 0.7 points of the duty budget, because the squarer's rest offset, which keeps the gates low when RF is lost, moved the dies off the trim law's finest steps (doc/design_notes.md, Whole core). The duty error row holds all the same, at 1.25 points at worst. A negative stretch means that the pulse in progress ends early. The vdrain current with RF absent is now the DC current of the shunt pairs' bleeds, about 4.4 uA at 1.65 V for the fixed pair and for each switched-in trim unit, against 0.06 uA before the pairs. The open items are in signoff/pending.
 
+The power-up rows came after that run, and the two rows of the modes bench's stress now cover its power-ups too, so the table's figures for them are from the mode sequence alone. The modes bench at tt and ss_cold with vdrain at 1.65 V (signoff sim with nominal samples, runs build/powerup_tt_2 and build/powerup_ss_cold_2) read:
+
+| Row | Limit | tt | ss_cold | Status |
+|---|---|---|---|---|
+| Peak drain voltage over power-up with en tied to vdrv (powerup_peak_drain) | at most 6.6 V | 15.0 V | 6.17 V | missed at tt |
+| Highest gate level before run over power-up (powerup_gate) | at most 0.3 V | 1.85 V | 0.67 V | missed |
+| Longest gate pulse over power-up beyond a settled one (powerup_pulse) | at most 50 ps | 2252 ps | -21 ps | missed at tt |
+| Largest voltage across any MIM, mode changes and power-up (mode_mim_voltage) | at most 5.0 V | 13.2 V | 3.83 V | missed at tt |
+| Largest gate-source voltage, mode changes and power-up (mode_gate_oxide) | at most 5.5 V | 3.48 V | 3.17 V | met |
+
+ss_hot and ff_hot were not run on the bench. Tying en to vdrv is not safe with the present circuits. run follows vdrv for about 13 ns during the ramp while the duty trim's pull-down pool is still nearly off, the gates rise for 2 to 3 ns, and the feed coil's current rings the drain far above the switch's 10.5 V rating. doc/design_notes.md (Whole core) gives the cause and a proposed fix that is not built yet.
+
 The whole of CI (.ci/run on a clean clone of 1c440ad, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF PASS for dufclassedrive (26 of 26 rows, 2 of 2 faults) and SIGNOFF PASS for output_stage, with 186 tests passed. It took 1229 s (20 min) of wall time on 8 cores and 113.1 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. Two RC drive runs of `make rc` held two of the eight cores throughout. The clean-clone run of 6c49459 before it, on the previous drawing of the vss buses, took 1099 s and 99.3 CPU-minutes with the same two runs beside it. The last clean-clone run, of 7ef0cc1, in which the drive deck runs its test-condition sweep in one place, ended SIGNOFF PASS for both with every figure in the table above unchanged to the digits given, and took 1028 s and 113.3 CPU-minutes on a machine with nothing else running. At 113 CPU-minutes a 2-core machine would need about an hour, inside CI's 120-minute window.
 
 ## Getting started
@@ -104,7 +116,7 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 |---|---|
 | pa | pout_dbm, drain_efficiency_pct, turn_on_pct, vdrain_peak_v, supply_power_mw, pae_pct, trim_code, ctrim_code, duty_pct, shunt_pf, harmonic2_dbc, harmonic3_dbc, mim_peak_v, gate_source_peak_v |
 | drive | trim_code, duty_pct, duty_error_pts, duty_untrimmed_pts, skew_ps, gate_rise_ps, gate_fall_ps, trim_span_pts, trim_step_max_pts, half_step_pts |
-| modes | mode_peak_v, idle_drain_ma, return_power_db, loss_stretch_ps, mim_peak_v, gate_source_peak_v |
+| modes | mode_peak_v, idle_drain_ma, return_power_db, loss_stretch_ps, powerup_gate_v, powerup_stretch_ps, powerup_peak_v, mim_peak_v, gate_source_peak_v |
 | rest | gate_rest_v, loss_stretch_ps, run_fall_ns |
 | detect | run_rise_ns, run_low_v, run_fall_ns, run_back_ns, detect_supply_ua |
 | startup | settle_us |
@@ -115,6 +127,8 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 | switch (signoff/output_stage.toml) | ron_ohm |
 
 Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. harmonic2_dbc and harmonic3_dbc are the second and third harmonics in the 50 ohm load against the carrier, over the same 20 periods. mim_peak_v is the largest voltage across any MIM of the core over the whole transient (both halves of every shunt pair, the neutralizing MIMs, the squarer's and rf_detect's coupling MIMs, the quiet rail and the decoupling), and gate_source_peak_v the largest gate-source voltage of any output stage device, with vdrv itself standing for the chain's gates. gate_rise_ps and gate_fall_ps are the worst gate's 10% to 90% edge times at the test condition's code, read at the corner. The drive bench's span and largest step come from its test-condition sweep on the corner's process. The reference loop bench steps 200 nA into the reference's loop node once the squarer on the same quiet rail has settled, averages the carrier ripple over each period, and gives the phase margin of the two-pole loop with the same overshoot. The squarer's slow wander on the rail counts as overshoot, so the margin is a lower bound. ngspice can't open that loop inside the cell without an ideal probe.
+
+After its mode sequence the modes bench powers the core up twice more with both codes held and en tied to vdrv through 1 kohm, as an integrator may wire it. vdrv ramps from zero in 100 ns through the bond wire, and RF either arrives 150 ns after the ramp or is present from the start. powerup_gate_v is the highest switch gate level until run rises once RF is there. powerup_stretch_ps is the longest time any gate stays above half of vdrv (above the switch's 0.8 V threshold while vdrv is under 1.6 V), less the median gate pulse of the mode sequence, so a gate parked high reads as one long pulse. powerup_peak_v is the drain's peak over both power-ups, and mim_peak_v and gate_source_peak_v cover both as well.
 
 The noise bench holds the whole drive chain, the duty trim's starved ramp included, at its switching thresholds with two noiseless DC servos, one into the squarer's bias that holds the trim's input buffer at vdd/2 and one into the starved ramp that holds the finger driver outputs at vdd/2, and reads .noise at the mean of the four finger driver outputs. The output stage is left out, because its switch would conduct at threshold and the kit gives a fully-on nfet_g5v0d10v5 negative noise, so each finger driver carries a 0.56 pF capacitor for its last stage instead. The deck refuses to print a figure when a servo leaves its node more than 20 mV from vdd/2 or the ramp leaves the middle half of the supply. The floor and the gate-edge jitter density (s^2/Hz) are estimates from .noise.
 

@@ -159,6 +159,19 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 
 **The lossy zero-voltage optimum put the peak over 6.6 V at 1.65 V (first cut).** At the capacitance code with the least turn-on voltage the drain peaked at 4.1 to 4.7 times vdrain, 6.76 to 7.79 V at 1.65 V over the corners (pa bench, signoff run of 2026-12-22). With neutralization, the finer bank and the peak bound in the search, the peak at 1.65 V is 6.00 to 6.32 V at the four corners and the turn-on voltage 1.7% to 5.9% (pa bench, nominal samples, extracted output stage, run of 2026-12-23).
 
+**Power-up with en tied to vdrv rang the drain to 15 V (open).** The modes bench now ramps vdrv from zero in 100 ns with en following it through 1 kohm, once with RF arriving 150 ns after the ramp and once with RF present from the start. At tt with vdrain at 1.65 V the drain peaked at 15.0 V with RF absent and 14.3 V with RF present, and the largest voltage across a MIM was 13.2 V (modes run build/powerup_tt_1). Two things meet during the ramp. rf_detect's det node has no capacitor and its pull-up conducts only once vdrv is past about 1.2 V, so det stays low and run follows vdrv from 37 to 50 ns at tt, with or without RF. At the same time the quiet rail lags vdrv by about 0.6 V, so the squarer's output reads low at the trim's input buffer and the pull-up pool charges the ramp, while the unit bias (vbn at 0.43 V) leaves the pull-down pool nearly off. The ramp crosses its threshold, the gates rise to 1.7 V for 2.4 to 2.8 ns, the feed coil takes about 1.65 V x 2.7 ns / 82.5 nH = 54 mA, and the turn-off breaks that current. At ss_cold run fell again before the ramp crossed, so the gates reached only 0.67 V and the drain 6.17 V (build/powerup_ss_cold_1).
+
+The circuits are not changed yet. A scratch copy of the two power-ups (build/scratch_powerup, codes held as the CI run found them, trim pins driven without their 1 kohm) tried holding the ramp low until the trim's unit current is up. One pull-down unit on vbn works against 330 kohm of res_high_po from vdrv, an inverter gives ready once the unit carries about 5 uA (a sixth of its 32 uA), and en_b becomes not (en and ready) in place of the inverter on en. It costs about 10 uA from vdrv and six devices, and leaves the ramp node as it is.
+
+| Corner, codes | Drain peak, now / held ramp | Highest gate before run | Longest gate stretch |
+|---|---|---|---|
+| tt, 4 and 3 | 14.88 V / 6.14 V | 1.85 V / 0.33 V | 3.31 ns / 1.11 ns |
+| ss_cold, 4 and 1 | 6.17 V / 6.17 V | 0.67 V / 0.39 V | 1.10 ns / 1.10 ns |
+| ss_hot, 4 and 1 | 14.31 V / 6.05 V | 1.80 V / 0.33 V | 5.29 ns / 1.09 ns |
+| ff_hot, 5 and 4 | 15.20 V / 6.33 V | 1.71 V / 0.28 V | 4.72 ns / 1.16 ns |
+
+The ss_cold figures for the present circuit come from the modes run, the others from the scratch copy. A settled gate pulse is about 1.13 ns. With the held ramp the gates still reach 0.28 to 0.39 V while vdrv passes 1.2 to 1.4 V, with the ramp already at 0 V, because the taper and the finger drivers are not yet defined at that supply. That is over the 0.3 V of the powerup_gate row. run still rises for about 13 ns during the ramp with RF absent, which now only releases the squarer's bias for that time.
+
 ## Benches
 
 **ngspice evaluates .csparam again on reset.** The pa bench first copied the corner's supplies with .csparam, then moved to the test condition with alterparam and reset, and so read the test condition back as the corner's. Every at-row ran at 1.5 V. The control block now copies the values into vectors before the first reset.
