@@ -18,7 +18,8 @@
 .param disable_at=1370n
 .param enable_again=1400n
 .param stop=1570n
-* power-up with en tied to the drive supply: RF arriving 150 ns after the ramp, or present from the start
+* power-up with en tied to the drive supply: RF arriving 150 ns after the ramp, or present from the start.
+* The trim pins hold their codes from t=0, as in the mode sequence.
 .param tied=0
 .param rf_from_start=0
 .param absent_rf_on=250n
