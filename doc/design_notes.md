@@ -170,7 +170,7 @@ The circuits are not changed yet. A scratch copy of the two power-ups (build/scr
 | ss_hot, 4 and 1 | 14.31 V / 6.05 V | 1.80 V / 0.33 V | 5.29 ns / 1.09 ns |
 | ff_hot, 5 and 4 | 15.20 V / 6.33 V | 1.71 V / 0.28 V | 4.72 ns / 1.16 ns |
 
-The ss_cold figures for the present circuit come from the modes run, the others from the scratch copy. A settled gate pulse is about 1.13 ns. With the held ramp the gates still reach 0.28 to 0.39 V while vdrv passes 1.2 to 1.4 V, with the ramp already at 0 V, because the taper and the finger drivers are not yet defined at that supply. That is over the 0.3 V of the powerup_gate row. run still rises for about 13 ns during the ramp with RF absent, which now only releases the squarer's bias for that time.
+The ss_cold figures for the present circuit come from the modes run, the others from the scratch copy. A settled gate pulse is about 1.13 ns. With the held ramp the gates still reach 0.28 to 0.39 V while vdrv passes 1.2 to 1.4 V, with the ramp already at 0 V, because the taper and the finger drivers are not yet defined at that supply. That is over the 0.3 V of the powerup_gate row, although the vdrain current from 30 to 45 ns averaged 11.6 uA at tt, under the 17.7 uA that the bleeds take at rest. run still rises for about 13 ns during the ramp with RF absent, which now only releases the squarer's bias for that time. Over both power-ups the held ramp left at most 3.85 V across any MIM and 3.47 V of gate-source voltage at tt, and 4.14 V and 3.78 V at ff_hot (scratch copies with the stress nets saved).
 
 ## Benches
 
