@@ -161,7 +161,7 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 
 **Power-up with en tied to vdrv rang the drain to 15 V (open).** The modes bench now ramps vdrv from zero in 100 ns with en following it through 1 kohm, once with RF arriving 150 ns after the ramp and once with RF present from the start. At tt with vdrain at 1.65 V the drain peaked at 15.0 V with RF absent and 14.3 V with RF present, and the largest voltage across a MIM was 13.2 V (modes run build/powerup_tt_1). Two things meet during the ramp. rf_detect's det node has no capacitor and its pull-up conducts only once vdrv is past about 1.2 V, so det stays low and run follows vdrv from 37 to 50 ns at tt, with or without RF. At the same time the quiet rail lags vdrv by about 0.6 V, so the squarer's output reads low at the trim's input buffer and the pull-up pool charges the ramp, while the unit bias (vbn at 0.43 V) leaves the pull-down pool nearly off. The ramp crosses its threshold, the gates rise to 1.7 V for 2.4 to 2.8 ns, the feed coil takes about 1.65 V x 2.7 ns / 82.5 nH = 54 mA, and the turn-off breaks that current. At ss_cold run fell again before the ramp crossed, so the gates reached only 0.67 V and the drain 6.17 V (build/powerup_ss_cold_1).
 
-The circuits are not changed yet. A scratch copy of the two power-ups (build/scratch_powerup, codes held as the CI run found them, trim pins driven without their 1 kohm) tried holding the ramp low until the trim's unit current is up. One pull-down unit on vbn works against 330 kohm of res_high_po from vdrv, an inverter gives ready once the unit carries about 5 uA (a sixth of its 32 uA), and en_b becomes not (en and ready) in place of the inverter on en. It costs about 10 uA from vdrv and six devices, and leaves the ramp node as it is.
+The circuits are not changed yet. A scratch copy of the two power-ups (build/scratch_powerup, codes held as the CI run found them, trim pins driven without their 1 kohm) tried holding the ramp low until the trim's unit current is up. One pull-down unit on vbn works against 330 kohm of res_high_po from vdrv, an inverter gives ready once the unit carries about 5 uA (a sixth of its 32 uA), and en_b becomes not (en and ready) in place of the inverter on en. It costs about 10 uA from vdrv and six devices, and leaves the ramp node as it is. The rest, drive and pa benches were not run with it.
 
 | Corner, codes | Drain peak, now / held ramp | Highest gate before run | Longest gate stretch |
 |---|---|---|---|
