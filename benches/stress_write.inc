@@ -28,5 +28,6 @@ let gate3 = v(xcore.gate3)
 let quiet = v(xcore.quiet)
 let bias = v(xcore.xsquarer.bias)
 let sense = v(xcore.xdetect.sense)
+let sense_n = v(xcore.xdetect.sense_n)
 let damp = v(xcore.xdecap.damp)
-wrdata $stress_record drain vdrv rf_in fixed_mid mid0 mid1a mid1b mid2a mid2b mid2c mid2d slice0 slice1a slice1b slice2a slice2b slice2c slice2d in0 in1 in2 in3 gate0 gate1 gate2 gate3 quiet bias sense damp
+wrdata $stress_record drain vdrv rf_in fixed_mid mid0 mid1a mid1b mid2a mid2b mid2c mid2d slice0 slice1a slice1b slice2a slice2b slice2c slice2d in0 in1 in2 in3 gate0 gate1 gate2 gate3 quiet bias sense sense_n damp

@@ -131,10 +131,21 @@ xmdd vdrv in_b pool_dn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 a
 * wire estimate
 cw_ramp ramp vss 2f
 
+* Unit current ready
+* ready rises once one pool unit sinks more than the resistor passes, about 5 uA or a sixth of its
+* 32 uA. While vdrv ramps with en tied to it, the pull-down pool is nearly off when run first rises,
+* the pull-up pool then parked the ramp high, and the gates sat near 1.7 V for up to 5 ns.
+xrready vdrv starved vss sky130_fd_pr__res_high_po w=0.35 l=330
+xmstarved starved vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrdn ready starved vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrdp ready starved vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * Enable
-* en low holds the ramp low, so out rests high and the switch gates rest low.
-xmen en_b en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* en_b = not (en and ready). en low holds the ramp low, so out rests high and the switch gates rest low.
+xmen en_b en en_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmenr en_mid ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmep en_b en vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmepr en_b ready vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 3 um: sinks the whole pull-up pool at code 7 with the ramp under 0.5 V
 xmhold ramp en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

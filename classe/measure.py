@@ -241,3 +241,25 @@ def phase_margin_from_overshoot(share):
         damping = min(damping, 1.0)
     margin = np.arctan(2 * damping / np.sqrt(np.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2))
     return float(np.degrees(margin))
+
+
+def low_stretches(time, values, level):
+    """(start, stop) of every stretch over which values lie below level, open ends running to the record's ends."""
+    return high_stretches(time, -np.asarray(values, dtype=float), -level)
+
+
+def return_time(time, power, settled, start, stop, tolerance_db):
+    """Time from start after which power stays within tolerance_db of settled up to stop, or None
+    if it is still outside at stop. power is a running mean over one period, sampled at time."""
+    if not settled > 0:
+        raise MeasureError(f"a settled power of {settled:g} W")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
+    window_time, window_power = time[inside], power[inside]
+    with np.errstate(divide="ignore"):
+        off = np.abs(10 * np.log10(np.maximum(window_power, 0) / settled)) > tolerance_db
+    if off[-1]:
+        return None
+    outside = np.nonzero(off)[0]
+    return 0.0 if len(outside) == 0 else float(window_time[outside[-1] + 1] - start)

@@ -183,7 +183,7 @@ MIMS = (
     ("drain", "fixed_mid"), ("fixed_mid", "vss"),
     *[pair for unit in TRIM_UNITS for pair in (("drain", f"mid{unit}"), (f"mid{unit}", f"slice{unit}"))],
     *[("drain", f"in{group}") for group in range(4)],
-    ("quiet", "vss"), ("bias", "rf_in"), ("sense", "rf_in"), ("damp", "vss"),
+    ("quiet", "vss"), ("bias", "rf_in"), ("sense", "rf_in"), ("sense_n", "rf_in"), ("damp", "vss"),
 )
 OXIDES = (
     *[(gate, "vss") for gate in GATES],
@@ -307,10 +307,60 @@ def at_test_condition():
     return all(abs(corner[name] - value) < 1e-9 for name, value in TEST_CONDITION.items())
 
 
+# gaps: RF gaps of one to four periods on a trimmed die, each followed by room for the power to return
+GAP_RECORD = "gaps.txt"
+GAP_TABLE = "gaps_table.txt"
+SETTLED_PERIODS = 20
+RETURN_TOLERANCE_DB = 0.5
+
+
+def gap_readings(wave):
+    """(start, periods, drain peak, return periods) for each gap of the envelope. The drain peak is
+    taken from the gap's start to the next one's, and the return is counted from the end of the gap
+    until the power in the load stays within the tolerance of the settled power. A gap whose power
+    is not back by the next gap reads the whole room it had."""
+    gaps = [(start, stop) for start, stop in measure.low_stretches(wave.time, wave["envelope"], 0.5)
+            if start > wave.time[0] and stop < wave.time[-1]]
+    if not gaps:
+        raise MeasureError(f"{wave.path}: the envelope shows no gap")
+    power_time, power = measure.period_average(wave.time, wave["out"] ** 2 / LOAD_OHMS, PERIOD)
+    first = gaps[0][0]
+    settled_window = (power_time > first - SETTLED_PERIODS * PERIOD) & (power_time <= first)
+    if power_time[0] > first - SETTLED_PERIODS * PERIOD:
+        raise MeasureError(f"{wave.path}: fewer than {SETTLED_PERIODS} periods before the first gap")
+    settled = float(np.mean(power[settled_window]))
+    readings = []
+    for index, (start, stop) in enumerate(gaps):
+        following = gaps[index + 1][0] if index + 1 < len(gaps) else wave.time[-1]
+        during = (wave.time >= start) & (wave.time < following)
+        peak = float(np.max(wave["drain"][during]))
+        back = measure.return_time(power_time, power, settled, stop, following, RETURN_TOLERANCE_DB)
+        room = following - stop
+        readings.append((start, (stop - start) / PERIOD, peak, (room if back is None else back) / PERIOD,
+                         back is None))
+    return readings
+
+
+def gaps(folder):
+    """Drain peak over every gap and the slowest return of the output power, with a table of each gap."""
+    readings = gap_readings(load(folder / GAP_RECORD, ("envelope", "drain", "out")))
+    lines = ["start_ns length_periods phase drain_peak_v return_periods"]
+    for start, length, peak, back, missing in readings:
+        phase = "positive" if (start / PERIOD) % 1 < 0.5 else "negative"
+        lines.append(f"{start * 1e9:.3f} {length:.2f} {phase} {peak:.4f} {back:.1f}{' not_back' if missing else ''}")
+    (folder / GAP_TABLE).write_text("\n".join(lines) + "\n")
+    return {
+        "gap_peak_v": max(peak for _, _, peak, _, _ in readings),
+        "gap_return_periods": max(back for _, _, _, back, _ in readings),
+        "gap_count": len(readings),
+    }
+
+
 BENCHES = {
     "drive": lambda folder: drive(folder, parameter("vdd"), at_test_condition()),
     "pa": lambda folder: {**pa(folder, parameter("vdd"), parameter("vdrain")), **stress(folder)},
     "modes": lambda folder: {**stress(folder, MODE_RECORDS), **powerup(folder, parameter("vdd"))},
+    "gaps": lambda folder: {**gaps(folder), **stress(folder)},
     "startup": lambda folder: startup(folder, parameter("vdd")),
     "reference_startup": reference_startup,
     "reference_loop": reference_loop,
