@@ -108,6 +108,46 @@ def drive(folder, supply, at_test):
     return figures
 
 
+INPUT_LEVELS = {"low": -2.0, "high": 2.0}
+
+
+def available_dbm(amplitude):
+    """Power available from the 50 ohm source whose open-circuit sine has this peak, in dBm."""
+    return measure.dbm(amplitude ** 2 / (8 * SOURCE_OHMS))
+
+
+def level(folder, supply):
+    """Duty error and run at each input level, with the code found at 0 dBm at the test condition."""
+    test_code = nearest_half(duty_sweep(folder / "drive_test.txt", TEST_SUPPLY))
+    figures = {"trim_code": test_code}
+    run_lows = []
+    for name, dbm in INPUT_LEVELS.items():
+        path = folder / f"level_{name}.txt"
+        wave = load(path, ("source", "trim0", "trim1", "trim2", "run_out", *GATES))
+        held = {code for code, _, _ in code_segments(wave, ("trim0", "trim1", "trim2"), supply)}
+        if held != {test_code}:
+            raise MeasureError(f"{path}: holds codes {sorted(held)}, not the test code {test_code}")
+        window = last_periods(wave, wave.time[-1], 2)
+        source = measure.carrier_amplitude(window.time, window["source"], CARRIER)
+        if abs(available_dbm(source) - dbm) > 0.05:
+            raise MeasureError(f"{path}: the source gives {available_dbm(source):.2f} dBm, not {dbm:g} dBm")
+        duties = gate_duties(window, supply)
+
+        # run from 5 ns after its first rise to the end of the reading window
+        rises = measure.crossings(wave.time, wave["run_out"], supply / 2, "rise")
+        if len(rises) == 0:
+            raise MeasureError(f"{path}: run never rises at {dbm:g} dBm")
+        held_run = wave.window(rises[0] + 5e-9, wave.time[-1])
+        run_lows.append(100 * float(np.min(held_run["run_out"])) / supply)
+
+        figures[f"input_{name}_dbm"] = available_dbm(source)
+        figures[f"duty_{name}_pct"] = float(np.mean(duties)) * 100
+        figures[f"duty_error_{name}_pts"] = max(abs(share - 0.5) for share in duties) * 100
+        figures[f"run_low_{name}_pct"] = run_lows[-1]
+    figures["run_low_pct"] = min(run_lows)
+    return figures
+
+
 def shunt_capacitance(path):
     """Shunt capacitance of the core's drain node, in farads, from the bench's small-signal reading.
 
@@ -253,6 +293,7 @@ def at_test_condition():
 
 BENCHES = {
     "drive": lambda folder: drive(folder, parameter("vdd"), at_test_condition()),
+    "level": lambda folder: level(folder, parameter("vdd")),
     "pa": lambda folder: {**pa(folder, parameter("vdd"), parameter("vdrain")), **stress(folder)},
     "modes": stress,
     "startup": lambda folder: startup(folder, parameter("vdd")),

@@ -320,3 +320,88 @@ def test_half_step_takes_the_larger_neighbour_in_either_order():
     assert post.half_step(duties, 7) == pytest.approx(1.5)
     with pytest.raises(post.MeasureError):
         post.half_step([0.5], 0)
+
+
+# level: drive_columns' whole sweep finds code 3 (49.75% on average); each level holds it for 12
+# periods with every gate moved by the level's shift
+LEVEL_SPAN = 12 * PERIOD
+RUN_RISE = 5e-9
+
+
+def level_columns(shift, dbm, code=3, offsets=(0.0, 0.002, -0.003, 0.001), dip=3.3, run_rise=RUN_RISE):
+    time = np.arange(0, LEVEL_SPAN, 1e-12)
+    columns = {"time": time, **bits(time, lambda moment: code, ("trim0", "trim1", "trim2"))}
+    columns["source"] = 0.632 * 10 ** (dbm / 20) * np.sin(2 * np.pi * time / PERIOD)
+    duty = 0.454 + 0.0145 * code + shift
+    for index, offset in enumerate(offsets):
+        columns[f"gate{index}"] = pulses(time, duty + offset, GATE_PHASE, 40e-12, 40e-12)
+    run = SUPPLY * np.clip((time - run_rise) / 100e-12 + 0.5, 0, 1)
+    # a 1 ns dip to the given level 8 periods in
+    columns["run_out"] = np.where(np.abs(time - 8 * PERIOD) < 0.5e-9, np.minimum(run, dip), run)
+    return columns
+
+
+def write_level(folder, low, high):
+    write(folder / "drive_test.txt", drive_columns())
+    write(folder / "level_low.txt", low)
+    write(folder / "level_high.txt", high)
+
+
+def test_level_figures(tmp_path):
+    write_level(tmp_path, level_columns(-0.009, -2, dip=3.0), level_columns(0.008, 2, dip=3.2))
+    figures = post.level(tmp_path, SUPPLY)
+    assert figures["trim_code"] == 3
+    assert figures["input_low_dbm"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["input_high_dbm"] == pytest.approx(2.0, abs=0.01)
+    assert figures["duty_low_pct"] == pytest.approx(49.75 - 0.9, abs=0.05)
+    assert figures["duty_high_pct"] == pytest.approx(49.75 + 0.8, abs=0.05)
+    # gate 2 is the shortest, gate 1 the longest
+    assert figures["duty_error_low_pts"] == pytest.approx(0.25 + 0.3 + 0.9, abs=0.05)
+    assert figures["duty_error_high_pts"] == pytest.approx(-0.25 + 0.2 + 0.8, abs=0.05)
+    assert figures["run_low_low_pct"] == pytest.approx(100 * 3.0 / 3.3, abs=0.01)
+    assert figures["run_low_high_pct"] == pytest.approx(100 * 3.2 / 3.3, abs=0.01)
+    assert figures["run_low_pct"] == pytest.approx(100 * 3.0 / 3.3, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_level_takes_the_worst_gate_and_the_lower_run_in_either_order(tmp_path, order):
+    offsets = (0.0, 0.006, -0.002, 0.001)[::order]
+    low, high = level_columns(-0.004, -2, offsets=offsets, dip=3.1), level_columns(0.004, 2, offsets=offsets, dip=2.9)
+    write_level(tmp_path, low, high)
+    figures = post.level(tmp_path, SUPPLY)
+    assert figures["duty_error_low_pts"] == pytest.approx(0.25 + 0.2 + 0.4, abs=0.05)
+    assert figures["duty_error_high_pts"] == pytest.approx(-0.25 + 0.6 + 0.4, abs=0.05)
+    assert figures["run_low_pct"] == pytest.approx(100 * 2.9 / 3.3, abs=0.01)
+
+
+def test_level_refuses_another_code(tmp_path):
+    write_level(tmp_path, level_columns(0.0, -2), level_columns(0.0, 2, code=4))
+    with pytest.raises(post.MeasureError, match="not the test code 3"):
+        post.level(tmp_path, SUPPLY)
+
+
+def test_level_refuses_the_wrong_input_level(tmp_path):
+    # the low record driven at 0 dBm, as if the deck had not changed the source
+    write_level(tmp_path, level_columns(0.0, 0), level_columns(0.0, 2))
+    with pytest.raises(post.MeasureError, match="not -2 dBm"):
+        post.level(tmp_path, SUPPLY)
+
+
+def test_level_fails_when_run_never_rises(tmp_path):
+    write_level(tmp_path, level_columns(0.0, -2, run_rise=2 * LEVEL_SPAN), level_columns(0.0, 2))
+    with pytest.raises(post.MeasureError, match="run never rises at -2 dBm"):
+        post.level(tmp_path, SUPPLY)
+
+
+def test_level_needs_both_records(tmp_path):
+    write_level(tmp_path, level_columns(0.0, -2), level_columns(0.0, 2))
+    (tmp_path / "level_high.txt").unlink()
+    with pytest.raises(post.WaveformError, match="level_high.txt"):
+        post.level(tmp_path, SUPPLY)
+
+
+def test_level_refuses_a_garbled_record(tmp_path):
+    write_level(tmp_path, level_columns(0.0, -2), level_columns(0.0, 2))
+    (tmp_path / "level_low.txt").write_text((Path(__file__).parent / "cases" / "garbled_row.txt").read_text())
+    with pytest.raises(post.WaveformError, match="not all numbers"):
+        post.level(tmp_path, SUPPLY)
