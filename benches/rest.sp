@@ -4,9 +4,9 @@
 .param vdd=3.3 vdrain=1.5
 * RF stops at the input's positive peak (206.25 periods), in the half-period that drives the gates
 * high. The bias is released when run rises, 3 to 25 ns after RF starts, and needs about 450 ns to
-* settle on its driven level, which is where its rest margin is least. The gates are read from 4 ns
-* after the stop, past the normal end of the pulse in progress at every corner, to 20 ns after it,
-* past the fall of run.
+* settle on its driven level, which is where its rest margin is least. The chain takes about one
+* period, so the pulse in progress reaches the gates after the stop. classe.post reads the gates from
+* the foot of that pulse to 20 ns after the stop, past the fall of run.
 .param loss=475.32n
 .param stop=495.32n
 .param period=2.30457n
@@ -49,12 +49,13 @@ cload load 0 20p
 
 .csparam loss={loss}
 .csparam rest_stop={stop}
-.csparam supply={vdd}
 .csparam period={period}
 
 .control
 set num_threads=1
-save xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3 xcore.run
+set wr_singlescale
+set wr_vecnames
+save envelope xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3 xcore.run
 
 * The settle runs with no step limit, so only the truncation error sets the step there. ngspice
 * takes the step limit again on resume, and the 20 ps limit holds from 6 periods before the
@@ -68,38 +69,30 @@ resume
 delete all
 rusage time tranpoints traniter trancuts
 
-* highest gate level from 4 ns after the stop, as a magnitude
-let window_from = loss + 4n
-let gate_rest_v = 0
-foreach gate xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3
-  let gate_magnitude = abs(v($gate))
-  meas tran gate_high max gate_magnitude from=$&window_from to=$&rest_stop
-  if gate_high > gate_rest_v
-    let gate_rest_v = gate_high
-  end
-end
-print gate_rest_v
-
-* the pulse in progress at the stop against a settled one, worst gate
-let gate_level = supply / 2
-let loss_stretch_ps = -1e6
-foreach gate xcore.gate0 xcore.gate1 xcore.gate2 xcore.gate3
-  let window_from = loss - 6 * period
-  meas tran settled_rise when v($gate)=$&gate_level rise=1 from=$&window_from
-  meas tran settled_fall when v($gate)=$&gate_level fall=1 from=$&settled_rise
-  let window_from = loss - period
-  meas tran last_fall when v($gate)=$&gate_level fall=last from=$&window_from to=$&rest_stop
-  meas tran last_rise when v($gate)=$&gate_level rise=last from=$&window_from to=$&last_fall
-  let stretch_ps = (last_fall - last_rise - settled_fall + settled_rise) * 1e12
-  if stretch_ps > loss_stretch_ps
-    let loss_stretch_ps = stretch_ps
-  end
-end
-print loss_stretch_ps
-
-* run falls once RF has been absent for about three periods
-let run_level = supply / 2
-meas tran run_fall when v(xcore.run)=$&run_level fall=1 from=$&loss
-let run_fall_ns = (run_fall - loss - 200p) * 1e9
-print run_fall_ns
+* The record starts 8 periods before RF stops, which holds the settled pulse read 6 periods before
+* the stop. A start time on the tran line would do the same, but ngspice then does not take the
+* 20 ps limit again on resume.
+let record_from = loss - 8 * period
+let before = time lt record_from
+let first = floor(mean(before) * length(before) + 0.5)
+let last = length(time) - 1
+let record_time = time[first,last]
+let record_envelope = v(envelope)[first,last]
+let record_gate0 = v(xcore.gate0)[first,last]
+let record_gate1 = v(xcore.gate1)[first,last]
+let record_gate2 = v(xcore.gate2)[first,last]
+let record_gate3 = v(xcore.gate3)[first,last]
+let record_run = v(xcore.run)[first,last]
+set transient = $curplot
+setplot new
+let time = {$transient}.record_time
+settype time time
+setscale time
+let envelope = {$transient}.record_envelope
+let gate0 = {$transient}.record_gate0
+let gate1 = {$transient}.record_gate1
+let gate2 = {$transient}.record_gate2
+let gate3 = {$transient}.record_gate3
+let run_out = {$transient}.record_run
+wrdata rest.txt envelope gate0 gate1 gate2 gate3 run_out
 .endc

@@ -245,6 +245,75 @@ def stress(folder):
     return {"mim_peak_v": largest_across(wave, MIMS), "gate_source_peak_v": largest_across(wave, OXIDES)}
 
 
+ENVELOPE_EDGE = 200e-12
+SETTLED_BEFORE_LOSS = 6
+
+
+def first_after(times, moment):
+    later = times[times > moment]
+    return None if len(later) == 0 else float(later[0])
+
+
+def loss_pulses(time, gate, loss, level):
+    """Settled pulse, pulse in progress at the loss and what follows it, for one gate.
+
+    The chain takes about one carrier period from rf_in to the gates, so the pulse of the half-period
+    in progress when RF stops is the first one that rises after the loss. Its end is the first sample
+    after its fall through level that is no lower than the one before it. Returns the stretch of that
+    pulse beyond a settled one (s), the highest |gate| from its end onward, and the count of rising
+    crossings of level after it.
+    """
+    rises = measure.crossings(time, gate, level, "rise")
+    falls = measure.crossings(time, gate, level, "fall")
+    settled_rise = first_after(rises, loss - SETTLED_BEFORE_LOSS * PERIOD)
+    settled_fall = None if settled_rise is None else first_after(falls, settled_rise)
+    if settled_fall is None or settled_fall > loss:
+        raise MeasureError(f"no whole pulse crossing {level:g} V in the {SETTLED_BEFORE_LOSS} periods before the loss")
+    start = first_after(rises, loss)
+    if start is None:
+        raise MeasureError(f"no pulse rises through {level:g} V after the loss")
+    end = first_after(falls, start)
+    if end is None:
+        raise MeasureError(f"the pulse in progress does not fall through {level:g} V")
+    stretch = (end - start) - (settled_fall - settled_rise)
+
+    after = np.nonzero(time > end)[0]
+    rising = np.nonzero(np.diff(gate[after]) >= 0)[0]
+    if len(rising) == 0:
+        raise MeasureError("the gate is still falling at the end of the record")
+    foot = after[rising[0]]
+    highest = float(np.max(np.abs(gate[foot:])))
+    return stretch, highest, int(np.count_nonzero(rises > end))
+
+
+def rest(folder, supply):
+    wave = load(folder / "rest.txt", ("envelope", "run_out", *GATES))
+    # the envelope falls linearly from 1 to 0 over ENVELOPE_EDGE
+    middle = measure.crossings(wave.time, wave["envelope"], 0.5, "fall")
+    if len(middle) != 1:
+        raise MeasureError(f"the RF envelope falls {len(middle)} times, once expected")
+    loss = middle[0] - ENVELOPE_EDGE / 2
+    level = supply / 2
+    stretches, rests, counts = [], [], []
+    for gate in GATES:
+        try:
+            stretch, rest_level, count = loss_pulses(wave.time, wave[gate], loss, level)
+        except MeasureError as error:
+            raise MeasureError(f"{gate}: {error}") from None
+        stretches.append(stretch)
+        rests.append(rest_level)
+        counts.append(count)
+    run_fall = first_after(measure.crossings(wave.time, wave["run_out"], level, "fall"), loss)
+    if run_fall is None:
+        raise MeasureError(f"run does not fall through {level:g} V after the loss")
+    return {
+        "gate_rest_v": max(rests),
+        "loss_stretch_ps": max(stretches) * 1e12,
+        "pulses_after_loss": max(counts),
+        "run_fall_ns": (run_fall - loss - ENVELOPE_EDGE) * 1e9,
+    }
+
+
 def startup(folder, supply):
     wave = load(folder / "startup.txt", ("out",))
     return {"settle_us": measure.settle_time(wave.time, wave["out"], supply / 2) * 1e6}
@@ -296,6 +365,7 @@ BENCHES = {
     "level": lambda folder: level(folder, parameter("vdd")),
     "pa": lambda folder: {**pa(folder, parameter("vdd"), parameter("vdrain")), **stress(folder)},
     "modes": stress,
+    "rest": lambda folder: rest(folder, parameter("vdd")),
     "startup": lambda folder: startup(folder, parameter("vdd")),
     "reference_startup": reference_startup,
     "reference_loop": reference_loop,

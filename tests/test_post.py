@@ -405,3 +405,125 @@ def test_level_refuses_a_garbled_record(tmp_path):
     (tmp_path / "level_low.txt").write_text((Path(__file__).parent / "cases" / "garbled_row.txt").read_text())
     with pytest.raises(post.WaveformError, match="not all numbers"):
         post.level(tmp_path, SUPPLY)
+
+
+# rest: RF stops at 8.25 periods; the chain's latency is about one period, so the pulse in progress
+# rises at 9.1 periods, and the record runs to 20 periods
+LOSS = 8.25 * PERIOD
+IN_PROGRESS = 9.1 * PERIOD
+REST_SPAN = 20 * PERIOD
+RUN_FALL = 6e-9
+
+
+def gate_pulse(time, start, width, height=SUPPLY, edge=40e-12):
+    """A trapezoid whose half-height crossings are start and start + width."""
+    rise = (time - start) / edge + 0.5
+    fall = (start + width - time) / edge + 0.5
+    return height * np.clip(np.minimum(rise, fall), 0, 1)
+
+
+def rest_columns(stretches=(0.0,) * 4, bumps=(0.0,) * 4, runt=None):
+    """The rest record; runt = (gate, delay after the pulse in progress ends, height)."""
+    time = np.arange(0, REST_SPAN, 1e-12)
+    columns = {"time": time, "envelope": np.clip(1 - (time - LOSS) / 200e-12, 0, 1)}
+    for index, (stretch, bump) in enumerate(zip(stretches, bumps)):
+        gate = sum(gate_pulse(time, (count + 0.1) * PERIOD, PERIOD / 2) for count in range(9))
+        gate = gate + gate_pulse(time, IN_PROGRESS, PERIOD / 2 + stretch)
+        # a small kick 5 ns after the loss
+        gate = gate + bump * np.exp(-(((time - LOSS - 5e-9) / 0.3e-9) ** 2))
+        if runt is not None and runt[0] == index:
+            gate = gate + gate_pulse(time, IN_PROGRESS + PERIOD / 2 + stretch + runt[1], 0.4e-9, runt[2], 100e-12)
+        columns[f"gate{index}"] = gate
+    columns["run_out"] = SUPPLY * np.clip((LOSS + 200e-12 + RUN_FALL - time) / 100e-12 + 0.5, 0, 1)
+    return columns
+
+
+STRETCHES = (-60e-12, -20e-12, -90e-12, -40e-12)
+BUMPS = (0.004, 0.012, 0.007, 0.009)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rest_figures_take_the_worst_gate_in_either_order(tmp_path, order):
+    write(tmp_path / "rest.txt", rest_columns(STRETCHES[::order], BUMPS[::order]))
+    figures = post.rest(tmp_path, SUPPLY)
+    assert figures["loss_stretch_ps"] == pytest.approx(-20, abs=0.5)
+    assert figures["gate_rest_v"] == pytest.approx(0.012, abs=1e-4)
+    assert figures["pulses_after_loss"] == 0
+    assert figures["run_fall_ns"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_rest_reads_a_long_pulse_in_progress(tmp_path):
+    write(tmp_path / "rest.txt", rest_columns((0.0, 0.0, 120e-12, 0.0)))
+    assert post.rest(tmp_path, SUPPLY)["loss_stretch_ps"] == pytest.approx(120, abs=0.5)
+
+
+@pytest.mark.parametrize("delay", [1e-9, 2e-9, 3e-9])
+@pytest.mark.parametrize("height", [1.0, 2.5])
+def test_rest_catches_a_runt_after_the_pulse_in_progress(tmp_path, delay, height):
+    write(tmp_path / "rest.txt", rest_columns(STRETCHES, BUMPS, runt=(2, delay, height)))
+    figures = post.rest(tmp_path, SUPPLY)
+    assert figures["gate_rest_v"] == pytest.approx(height, abs=0.01)
+    assert figures["pulses_after_loss"] == (1 if height > SUPPLY / 2 else 0)
+    # the pulse in progress is still gate 1's, not the runt
+    assert figures["loss_stretch_ps"] == pytest.approx(-20, abs=0.5)
+
+
+def test_rest_catches_a_pulse_in_progress_that_rises_again(tmp_path):
+    # gate 3 falls through half height, stops at 0.6 V and climbs back to 1.2 V before it rests
+    columns = rest_columns(STRETCHES, BUMPS)
+    time = columns["time"]
+    end = IN_PROGRESS + PERIOD / 2 - 40e-12
+    shelf = np.where((time > end) & (time < end + 1e-9), 0.6 + 0.6 * np.clip((time - end - 0.2e-9) / 0.2e-9, 0, 1), 0)
+    columns["gate3"] = np.maximum(columns["gate3"], shelf)
+    write(tmp_path / "rest.txt", columns)
+    assert post.rest(tmp_path, SUPPLY)["gate_rest_v"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_rest_fails_without_a_pulse_after_the_loss(tmp_path):
+    columns = rest_columns()
+    columns["gate1"] = np.where(columns["time"] > LOSS, 0.0, columns["gate1"])
+    write(tmp_path / "rest.txt", columns)
+    with pytest.raises(post.MeasureError, match="gate1: no pulse rises"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_fails_when_run_stays_high(tmp_path):
+    columns = rest_columns()
+    columns["run_out"] = np.full_like(columns["time"], SUPPLY)
+    write(tmp_path / "rest.txt", columns)
+    with pytest.raises(post.MeasureError, match="run does not fall"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_fails_when_rf_never_stops(tmp_path):
+    columns = rest_columns()
+    columns["envelope"] = np.ones_like(columns["time"])
+    write(tmp_path / "rest.txt", columns)
+    with pytest.raises(post.MeasureError, match="envelope falls 0 times"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_needs_its_record(tmp_path):
+    with pytest.raises(post.WaveformError, match="rest.txt: no such waveform file"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_refuses_a_garbled_record(tmp_path):
+    (tmp_path / "rest.txt").write_text((Path(__file__).parent / "cases" / "garbled_row.txt").read_text())
+    with pytest.raises(post.WaveformError, match="not all numbers"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_needs_run_in_its_record(tmp_path):
+    columns = rest_columns()
+    del columns["run_out"]
+    write(tmp_path / "rest.txt", columns)
+    with pytest.raises(post.WaveformError, match="no column run_out"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_post_and_deck_share_the_envelope_edge():
+    deck = (Path(__file__).parent.parent / "benches" / "rest.sp").read_text()
+    found = re.search(r"^venvelope envelope 0 pwl\(0 1 \{loss\} 1 \{loss\+(\d+)p\} 0\)", deck, re.M)
+    assert found, "rest.sp has no envelope edge from {loss}"
+    assert float(found.group(1)) * 1e-12 == pytest.approx(post.ENVELOPE_EDGE)
