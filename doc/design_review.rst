@@ -270,9 +270,14 @@ stands in signoff/pending under its own key.
      - The squarer's rest offset shortens the duty by about offset / (pi A), so -3 dBm moves a tt die
        trimmed at 0 dBm by about 1 point, and every bench drives exactly 0 dBm.
      - medium
-     - Not built yet. Drive runs at -2 and +2 dBm, with the codes found at 0 dBm, and a stated input
-       range in the datasheet.
-     - none yet (signoff/pending, input_range)
+     - A level bench finds the duty code at 0 dBm at the test condition with the drive bench's own
+       sweep, then holds it at the corner with -2 and +2 dBm available. The datasheet states the
+       input range from its runs. On the nominal die at tt, -2 dBm shortens the duty by 0.49 points
+       and +2 dBm lengthens it by 0.42 points, and the rows hold at every corner. The case held
+       under mismatch: at -2 dBm four samples of 20 at ss_cold and two at ff_hot pass 1.5 points
+       (1.78 at worst), so the datasheet states -1 to +2 dBm.
+     - level bench: input_low_duty_error, input_high_duty_error and input_range_run at every
+       corner, nominal die; under mismatch outside CI only (signoff/pending, input_range)
    * - R17
      - Power-up with en tied high is never run, and while the trim's unit current is low the ramp can
        park high with the gates high and DC in the feed coil.
@@ -302,3 +307,10 @@ stands in signoff/pending under its own key.
        built yet, and its benches are to take the settled value from the four gates' mean.
      - CI wall time and CPU-minutes in the README; the monitor error not built yet
        (signoff/pending, duty_monitor)
+
+One lesser finding of the reading that gave R13 to R17 was that the rest bench read the last gate
+pulse before run fell and the gates' rest level only from 4 ns after RF stopped, so a runt within
+4 ns of the loss would have passed both rest rows. classe now reads the rest bench's record: the
+pulse in progress is the first one to rise at the gates after RF stops (the chain takes about one
+period), and the rest level is read from the foot of that pulse onward. Covered by: rest bench,
+gate_rest and loss_stretch, with pulses_after_loss printed, and the runt cases of tests/test_post.py.

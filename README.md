@@ -104,8 +104,9 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 |---|---|
 | pa | pout_dbm, drain_efficiency_pct, turn_on_pct, vdrain_peak_v, supply_power_mw, pae_pct, trim_code, ctrim_code, duty_pct, shunt_pf, harmonic2_dbc, harmonic3_dbc, mim_peak_v, gate_source_peak_v |
 | drive | trim_code, duty_pct, duty_error_pts, duty_untrimmed_pts, skew_ps, gate_rise_ps, gate_fall_ps, trim_span_pts, trim_step_max_pts, half_step_pts |
+| level | trim_code, input_low_dbm, input_high_dbm, duty_low_pct, duty_high_pct, duty_error_low_pts, duty_error_high_pts, run_low_low_pct, run_low_high_pct, run_low_pct |
 | modes | mode_peak_v, idle_drain_ma, return_power_db, loss_stretch_ps, mim_peak_v, gate_source_peak_v |
-| rest | gate_rest_v, loss_stretch_ps, run_fall_ns |
+| rest | gate_rest_v, loss_stretch_ps, pulses_after_loss, run_fall_ns |
 | detect | run_rise_ns, run_low_v, run_fall_ns, run_back_ns, detect_supply_ua |
 | startup | settle_us |
 | loop | phase_margin_deg, unity_gain_hz |
@@ -115,6 +116,10 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 | switch (signoff/output_stage.toml) | ron_ohm |
 
 Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. harmonic2_dbc and harmonic3_dbc are the second and third harmonics in the 50 ohm load against the carrier, over the same 20 periods. mim_peak_v is the largest voltage across any MIM of the core over the whole transient (both halves of every shunt pair, the neutralizing MIMs, the squarer's and rf_detect's coupling MIMs, the quiet rail and the decoupling), and gate_source_peak_v the largest gate-source voltage of any output stage device, with vdrv itself standing for the chain's gates. gate_rise_ps and gate_fall_ps are the worst gate's 10% to 90% edge times at the test condition's code, read at the corner. The drive bench's span and largest step come from its test-condition sweep on the corner's process. The reference loop bench steps 200 nA into the reference's loop node once the squarer on the same quiet rail has settled, averages the carrier ripple over each period, and gives the phase margin of the two-pole loop with the same overshoot. The squarer's slow wander on the rail counts as overshoot, so the margin is a lower bound. ngspice can't open that loop inside the cell without an ideal probe.
+
+The level bench runs the drive bench's test-condition sweep (benches/drive_sweep.inc), takes the code nearest 50% at 0 dBm, and then holds that code at the corner with the source at -2 and at +2 dBm available. Each level is read over the same two periods at which the drive bench reads that code at the corner, and the post script checks the source's level in the record. run_low_pct is run's lowest level, as a share of vdrv, from 5 ns after it rises to the end of the reading, the lower of the two levels.
+
+The rest bench stops RF at the input's positive peak. The chain takes about one carrier period, so the pulse of that half-period is the first one to rise at the gates after the stop. loss_stretch_ps is that pulse's width less a settled pulse's, gate_rest_v the highest gate magnitude from the foot of that pulse (where the gate stops falling) to 20 ns after the stop, and pulses_after_loss counts the pulses that cross half of vdrv after it. A runt after the pulse in progress therefore shows in gate_rest_v whether or not it crosses half of vdrv.
 
 The noise bench holds the whole drive chain, the duty trim's starved ramp included, at its switching thresholds with two noiseless DC servos, one into the squarer's bias that holds the trim's input buffer at vdd/2 and one into the starved ramp that holds the finger driver outputs at vdd/2, and reads .noise at the mean of the four finger driver outputs. The output stage is left out, because its switch would conduct at threshold and the kit gives a fully-on nfet_g5v0d10v5 negative noise, so each finger driver carries a 0.56 pF capacitor for its last stage instead. The deck refuses to print a figure when a servo leaves its node more than 20 mV from vdd/2 or the ramp leaves the middle half of the supply. The floor and the gate-edge jitter density (s^2/Hz) are estimates from .noise.
 

@@ -39,9 +39,20 @@ The squarer is an AC-coupled inverter chain self-biased through a res_high_po fe
 | Drain supply vdrain, supply modulation (model, see below) | 0.3 | | 1.65 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Carrier frequency | | 433.92 | | MHz |
-| RF input, available from 50 ohm | | 0 | | dBm |
+| RF input, available from 50 ohm, codes found at 0 dBm | -1 | 0 | 2 | dBm |
 
 The characterized corners are tt (3.3 V, 1.5 V, 27 C), ss_cold (ss, 3.0 V, 1.35 V, -40 C, passives high), ss_hot (ss, 3.0 V, 1.35 V, 85 C, passives high) and ff_hot (ff, 3.6 V, 1.65 V, 85 C, passives low). Rows that need a drain supply other than the corner's own are run at that supply too.
+
+The codes are found at 0 dBm, and the duty then moves with the input level, because the squarer's rest offset shortens the duty by about offset / (pi A) for a carrier of amplitude A. At tt the nominal die reads 49.19% at 0 dBm, 48.70% at -2 dBm and 49.61% at +2 dBm. rf_detect holds run high from -2 to +2 dBm at every corner, and the duty error after trim stays within its 1.5 points from -2 to +2 dBm on the nominal die at every corner. Under 20 mismatch samples it holds from -1 to +2 dBm: at -2 dBm four samples at ss_cold and two at ff_hot read more than 1.5 points, and at -1 dBm the worst of them reads 1.49 points (ss_cold, sample 7).
+
+| Corner | Duty code | Duty error at -2 dBm, nominal, worst of 20 samples | Duty error at +2 dBm, nominal, worst of 20 samples | run's lowest level, share of vdrv |
+|---|---|---|---|---|
+| tt | 4 | 1.30, 1.23 points | 0.39, 1.24 points | 95.9% |
+| ss_cold | 4 | 1.22, 1.78 points | 0.17, 0.78 points | 96.3% |
+| ss_hot | 4 | 0.45, 1.02 points | 0.44, 1.44 points | 96.9% |
+| ff_hot | 5 | 0.46, 1.51 points | 0.94, 1.47 points | 95.1% |
+
+The nominal figures come from the level bench at each corner (signoff sim of 2026-12-24, deck of 760e771), which is what CI runs. The samples come from the same bench run with 20 samples at every corner outside CI, and the -1 dBm figures from a copy of the bench at -1 dBm on samples 1 to 13 at ss_cold and ff_hot, which hold every sample that failed at -2 dBm. The duty code column is the nominal die's, and under mismatch the dies take codes 4 and 5. run's lowest level is read from 5 ns after it rises to the end of the duty reading, lowest of both levels and all samples.
 
 The board network is the one that every bench uses (benches/load_network.spice). Every coil has a Q of 30, modelled as a series resistance.
 
@@ -142,5 +153,6 @@ The output stage is drawn in Magic (layout/output_stage.tcl). The four switch gr
 - Neither trim code can be found from the core's pins. The trim procedure reads the switch gates and the drain, which are inner nets.
 - At the corner crossings run outside CI, the trim reference's margin reads 52.8 deg at ff_cold_low and the trim span is 9.2 points at ss_passives_low (make crossings, 2026-12-23).
 - The half step of the duty trim at the codes where dies land is 0.75 to 1.34 points, above the 0.7 points of the duty budget. The duty error itself stays within 1.25 points.
-- RF gaps shorter than rf_detect's timeout, power-up with en tied high and the input level range are not yet run, and the duty monitor and the capacitance reading at test are not built (signoff/pending).
+- RF gaps shorter than rf_detect's timeout and power-up with en tied high are not yet run, and the duty monitor and the capacitance reading at test are not built (signoff/pending).
+- Under mismatch, with the codes found at 0 dBm, the duty error after trim passes 1.5 points at -2 dBm at ss_cold and ff_hot, so the stated input range starts at -1 dBm. CI runs the input levels on the nominal die only.
 - At vdrain 0.3 V the model reads the output power 0.58 dB below the transistors.

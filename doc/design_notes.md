@@ -155,6 +155,8 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 
 **The rest offset costs output duty.** Any static offset that sets the rest state also moves the sliced duty with RF present, by about offset / (pi A) for a carrier of amplitude A on bias. With the third attempt's squarer the output duty was about 2.5 points short, and the dies moved from code 4 to codes 5 and 6, where the steps are larger (drive runs at the four corners, 2026-12-23). One always-on unit moved from the pull-down pool to the pull-up pool, so code k has 5+k units up and 10-k down, and the span at tt is about 44% to 58%. With the fourth attempt the nominal dies land on code 4 (code 5 at ff_hot) at 49.2% to 50.3% (drive runs of 2026-12-23). The landing steps are about 1.6 points, against 1.1 to 1.3 points before, because the trim law is no longer centred where the dies land, and the top steps grow to about 4 points, where no die lands. The duty error under mismatch is in the README.
 
+**-2 dBm puts the duty error over 1.5 points under mismatch.** The rest offset shortens the duty by about offset / (pi A), about 0.25 points a dB near 0 dBm, so a die that sits 1.2 to 1.3 points from 50% at 0 dBm with the code found there passes 1.5 points at -2 dBm. The level bench holds on the nominal die at every corner (1.30 points at worst, tt), but with 20 samples at every corner -2 dBm read up to 1.78 points at ss_cold (samples 3, 5, 7 and 11) and 1.51 points at ff_hot (samples 1 and 13), and +2 dBm up to 1.47 points at ff_hot (level bench with samples outside CI, build/level_level_mismatch and build/level_level_mismatch_hot). At -1 dBm those samples read 1.49 points at worst (ss_cold, sample 7, copy of the level bench at -1 dBm, build/level_minus1_run). The circuit is unchanged, since a smaller rest offset is what the rest state cannot give up (U3 of the design review), and the datasheet states -1 to +2 dBm.
+
 **The squarer's current grew.** The gain stages took the squarer from 131 uA to 262 uA at tt at rest (DC run of the third attempt), and the fourth attempt's shorter first stage doubles that stage's current again, so the quiet rail drops more with RF present. Both reference benches now load the rail with the squarer driven by RF.
 
 **The lossy zero-voltage optimum put the peak over 6.6 V at 1.65 V (first cut).** At the capacitance code with the least turn-on voltage the drain peaked at 4.1 to 4.7 times vdrain, 6.76 to 7.79 V at 1.65 V over the corners (pa bench, signoff run of 2026-12-22). With neutralization, the finer bank and the peak bound in the search, the peak at 1.65 V is 6.00 to 6.32 V at the four corners and the turn-on voltage 1.7% to 5.9% (pa bench, nominal samples, extracted output stage, run of 2026-12-23).
@@ -170,6 +172,17 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 **make sim failed on a fresh clone.** The README's first command ran the pa bench before anything had drawn the output stage, so every row gave no value ("there is no file build/layout/output_stage.gds"), and the target then blamed a missed row. `make sim` now draws and extracts the cell first, and its last line counts the rows that missed and those that gave no value, from signoff's own lines above it. tests/test_make.py reads `make -n sim` for that order. On a fresh clone of 1cbbc61 with an empty HOME, `make sim` installed the packages, drew and extracted the cell and ran the three pa runs at tt in 107 s, and exited 0 (2026-12-24).
 
 **The idle drain current rose from 0.06 uA to 29 uA.** The shunt pairs' bleeds carry DC from the drain, about 4.4 uA at 1.65 V for the fixed pair and for each trim unit that is switched on, so the modes bench's current with RF absent is now 17.7 uA at tt and 29.2 uA at ff_hot (CI run of 6c49459), still under the 0.1 mA row.
+
+**The rest bench could not see a runt after the pulse in progress.** It read the last gate pulse before run fell, and the gates' level only from 4 ns after RF stopped, so a runt within 4 ns of the loss would have been read as the pulse in progress or not at all. The deck now writes a short record of the four gates and run (from 8 periods before the stop to 20 ns after it, about 250 kB), and classe reads it. A first version took the pulse in progress to be the first pulse that ends after the loss. That was the pulse before it, because the chain takes about one carrier period from rf_in to the gates (the pulse in progress rises 1.9 ns after the loss at ss_hot), so the real pulse in progress was read as a runt, 3.1 V with one pulse after it (rest at ss_hot, samples 1 and 2). The pulse in progress is now the first one to rise after the stop, and the rest level is read from its foot, where the gate stops falling. The stretch and run's fall read exactly as before, and the rest level now takes in the undershoot at the foot:
+
+| Deck | Run folder | gate_rest_v, samples 1 and 2 | loss_stretch_ps | run_fall_ns | pulses_after_loss |
+|---|---|---|---|---|---|
+| Before | build/level_rest_ss_hot_base | 8.58, 11.68 mV | -122.9, -64.7 | 8.682, 8.705 | |
+| Read in classe from the foot | build/level_rest_ss_hot | 16.51, 17.85 mV | -122.9, -64.7 | 8.682, 8.705 | 0, 0 |
+
+Both rows are `signoff sim signoff/dufclassedrive.toml rest --corner ss_hot --samples 2` on the same transients (10541 and 10379 points). signoff takes no single sample, so two were run. On sample 2 the new figure is the undershoot, -17.8 mV about 0.8 ns after the gates cross half of vdrv, and the highest positive level is 11.6 mV, as before.
+
+**A start time on the tran line undid the 20 ps step.** With a start time given, ngspice does not take the 20 ps limit again on resume, and the first short record stepped about 100 ps through the reading (392 points in its last 38 ns). The rest deck keeps the whole transient and cuts its vectors by index into a new plot before it writes them.
 
 ## CI time
 
@@ -235,6 +248,8 @@ Rest runs at ss_hot (runs of 2026-12-23):
 The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (nominal die) and run_fall_ns by at most 0.008 ns. At ff_hot the nominal die read 1.447 mV, -231.0 ps and 5.354 ns against 1.449 mV, -231.6 ps and 5.352 ns, in 13168 transient points and 52 s of CPU against 25799 points and 96 s (rest at ff_hot, runs of 2026-12-23). Both benches now take about 55% fewer transient points at ss_hot. If the other corners gain alike, the drive bench's 81 runs take about 70 CPU-minutes instead of 143 and the rest bench's 40 about 30 instead of 69, which the next clean-clone CI has to confirm.
 
 **The clean-clone CI fits the budget with all of it.** With the merged output stage, the 20 ps search step, the drive bench's shorter corner run and the settle with no step limit in the drive and rest benches, .ci/run on a clean clone of 6c49459 took 1099 s of wall time on 8 cores and 99.3 CPU-minutes (2026-12-24), against 2885 s and 335 CPU-minutes for 6707db5. The CPU time is what the shell that runs make reports for its children, so it counts the installs, pytest, Magic and KLayout as well as every simulation. A `make rc` run held two cores for the whole of it. ngspice's own analysis times in that run's logs add up to 43 minutes for the 141 drive transients and 16 minutes for the 40 rest transients. The mismatch rows ran on the merged netlist there for the first time: the worst skew read 2.46 ps at ss_hot against 1.65 ps on signoff's own extraction, and the worst duty error 1.25 points at ss_cold against 1.23 points, with the pairs and the redrawn straps in place as well. The clean-clone run of 1c440ad, with the wider vss buses, took 1229 s and 113.1 CPU-minutes with the same two `make rc` runs beside it. The run of 7ef0cc1, alone on the machine, took 1028 s and 113.3 CPU-minutes.
+
+**The level bench adds about 3 CPU-minutes.** Its four runs on the nominal die took 45, 48, 40 and 53 s of CPU at tt, ss_cold, ss_hot and ff_hot, 3.1 minutes in all (user time of `signoff sim`, one other run beside each). Each is the drive bench's test sweep (10025 to 10730 transient points) and two held-code transients of 6415 to 8819 points. The drive deck itself reads as before after the sweep moved into benches/drive_sweep.inc: at tt drive.txt came out byte for byte the same as from the deck before (build/level_drive_tt_base against build/level_drive_tt, 21 s of CPU each). The rest bench's record and post script leave its transient as it was.
 
 ## Class-E model
 
