@@ -45,14 +45,14 @@ The characterized corners are tt (3.3 V, 1.5 V, 27 C), ss_cold (ss, 3.0 V, 1.35 
 
 The codes are found at 0 dBm, and the duty then moves with the input level, because the squarer's rest offset shortens the duty by about offset / (pi A) for a carrier of amplitude A. At tt the nominal die reads 49.19% at 0 dBm, 48.70% at -2 dBm and 49.61% at +2 dBm. rf_detect holds run high from -2 to +2 dBm at every corner, and the duty error after trim stays within its 1.5 points from -2 to +2 dBm on the nominal die at every corner. Under 20 mismatch samples it holds from -1 to +2 dBm: at -2 dBm four samples at ss_cold and two at ff_hot read more than 1.5 points, and at -1 dBm the worst of them reads 1.49 points (ss_cold, sample 7).
 
-| Corner | Duty code | Duty error at -2 dBm, nominal, worst of 20 samples | Duty error at +2 dBm, nominal, worst of 20 samples | run's lowest level, share of vdrv |
-|---|---|---|---|---|
-| tt | 4 | 1.30, 1.23 points | 0.39, 1.24 points | 95.9% |
-| ss_cold | 4 | 1.22, 1.78 points | 0.17, 0.78 points | 96.3% |
-| ss_hot | 4 | 0.45, 1.02 points | 0.44, 1.44 points | 96.9% |
-| ff_hot | 5 | 0.46, 1.51 points | 0.94, 1.47 points | 95.1% |
+| Corner | Duty code | Duty error at 0 dBm, nominal | Duty error at -2 dBm, nominal, worst of 20 samples | Duty error at +2 dBm, nominal, worst of 20 samples | run's lowest level, share of vdrv |
+|---|---|---|---|---|---|
+| tt | 4 | 0.81 points | 1.30, 1.23 points | 0.39, 1.24 points | 95.9% |
+| ss_cold | 4 | 0.67 points | 1.22, 1.78 points | 0.17, 0.78 points | 96.3% |
+| ss_hot | 4 | 0.01 points | 0.45, 1.02 points | 0.44, 1.44 points | 96.9% |
+| ff_hot | 5 | 0.30 points | 0.46, 1.51 points | 0.94, 1.47 points | 95.1% |
 
-The nominal figures come from the level bench at each corner (signoff sim of 2026-12-24, deck of 760e771), which is what CI runs. The samples come from the same bench run with 20 samples at every corner outside CI, and the -1 dBm figures from a copy of the bench at -1 dBm on samples 1 to 13 at ss_cold and ff_hot, which hold every sample that failed at -2 dBm. The duty code column is the nominal die's, and under mismatch the dies take codes 4 and 5. run's lowest level is read from 5 ns after it rises to the end of the duty reading, lowest of both levels and all samples.
+The nominal figures come from the level bench at each corner (signoff sim of 2026-12-24, deck of 760e771), which is what CI runs, and the 0 dBm column from the drive bench at each corner on the same deck. The samples come from the same bench run with 20 samples at every corner outside CI, and the -1 dBm figures from a copy of the bench at -1 dBm on samples 1 to 13 at ss_cold and ff_hot, which hold every sample that failed at -2 dBm. The duty code column is the nominal die's, and under mismatch the dies take codes 4 and 5. run's lowest level is read from 5 ns after it rises to the end of the duty reading, lowest of both levels and all samples.
 
 The board network is the one that every bench uses (benches/load_network.spice). Every coil has a Q of 30, modelled as a series resistance.
 

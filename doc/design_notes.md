@@ -249,7 +249,7 @@ The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (n
 
 **The clean-clone CI fits the budget with all of it.** With the merged output stage, the 20 ps search step, the drive bench's shorter corner run and the settle with no step limit in the drive and rest benches, .ci/run on a clean clone of 6c49459 took 1099 s of wall time on 8 cores and 99.3 CPU-minutes (2026-12-24), against 2885 s and 335 CPU-minutes for 6707db5. The CPU time is what the shell that runs make reports for its children, so it counts the installs, pytest, Magic and KLayout as well as every simulation. A `make rc` run held two cores for the whole of it. ngspice's own analysis times in that run's logs add up to 43 minutes for the 141 drive transients and 16 minutes for the 40 rest transients. The mismatch rows ran on the merged netlist there for the first time: the worst skew read 2.46 ps at ss_hot against 1.65 ps on signoff's own extraction, and the worst duty error 1.25 points at ss_cold against 1.23 points, with the pairs and the redrawn straps in place as well. The clean-clone run of 1c440ad, with the wider vss buses, took 1229 s and 113.1 CPU-minutes with the same two `make rc` runs beside it. The run of 7ef0cc1, alone on the machine, took 1028 s and 113.3 CPU-minutes.
 
-**The level bench adds about 3 CPU-minutes.** Its four runs on the nominal die took 45, 48, 40 and 53 s of CPU at tt, ss_cold, ss_hot and ff_hot, 3.1 minutes in all (user time of `signoff sim`, one other run beside each). Each is the drive bench's test sweep (10025 to 10730 transient points) and two held-code transients of 6415 to 8819 points. The drive deck itself reads as before after the sweep moved into benches/drive_sweep.inc: at tt drive.txt came out byte for byte the same as from the deck before (build/level_drive_tt_base against build/level_drive_tt, 21 s of CPU each). The rest bench's record and post script leave its transient as it was.
+**The level bench adds about 3 CPU-minutes.** Its four runs on the nominal die took 45, 48, 40 and 53 s of CPU at tt, ss_cold, ss_hot and ff_hot, 3.1 minutes in all (user time of `signoff sim`, one other run beside each). Each is the drive bench's test sweep (10025 to 10730 transient points) and two held-code transients of 6415 to 8819 points. The drive deck itself reads as before after the sweep moved into benches/drive_sweep.inc: at tt drive.txt came out byte for byte the same as from the deck before (build/level_drive_tt_base against build/level_drive_tt, 21 s of CPU each). At the other corners it took codes 4, 4 and 5 at 49.34%, 49.99% and 50.30% on the nominal die at ss_cold, ss_hot and ff_hot (build/level_drive_corners, 108 s of CPU for the three). The rest bench's record and post script leave its transient as it was.
 
 ## Class-E model
 
