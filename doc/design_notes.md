@@ -182,7 +182,7 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 | ff_hot, before | build/level_rest_ff_hot_base | 1.28, 1.65 mV | -237.6, -214.2 | 5.268, 5.262 | |
 | ff_hot, read in classe from the foot | build/level_rest_ff_hot | 17.00, 17.91 mV | -237.5, -214.2 | 5.268, 5.262 | 0, 0 |
 
-Each row is `signoff sim ... rest --samples 2` at its corner, the rows before on a copy of the old deck through a scratch configuration, and each pair ran the same transients (10541 and 10379 points at ss_hot, 13174 and 13505 at ff_hot). signoff takes no single sample, so two were run. The new figure is the undershoot at the foot, -17.8 mV about 0.8 ns after the gates cross half of vdrv on sample 2 at ss_hot, where the highest positive level is 11.6 mV, as before. The pulse in progress rises 1.8 ns after the loss at ff_hot and 1.9 ns at ss_hot, so the reading holds as long as the chain takes between a quarter period and a period and a quarter (0.6 to 2.9 ns). Outside that, the pulse in progress would be counted as a pulse after the stop and the rows would fail.
+Each row is `signoff sim ... rest --samples 2` at its corner, the rows before on a copy of the old deck through a scratch configuration, and each pair ran the same transients (10541 and 10379 points at ss_hot, 13174 and 13505 at ff_hot). signoff takes no single sample, so two were run. The new figure is the undershoot at the foot, -17.8 mV about 0.8 ns after the gates cross half of vdrv on sample 2 at ss_hot, where the highest positive level is 11.6 mV, as before. The pulse in progress rises 1.2 ns after the loss at ff_hot and 1.9 ns at ss_hot, and the reading holds while that delay stays under one period (2.3 ns). Beyond it, the pulse in progress would be counted as a pulse after the stop and the rows would fail.
 
 **A start time on the tran line undid the 20 ps step.** With a start time given, ngspice does not take the 20 ps limit again on resume, and the first short record stepped about 100 ps through the reading (392 points in its last 38 ns). The rest deck keeps the whole transient and cuts its vectors by index into a new plot before it writes them.
 
