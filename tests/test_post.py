@@ -320,3 +320,210 @@ def test_half_step_takes_the_larger_neighbour_in_either_order():
     assert post.half_step(duties, 7) == pytest.approx(1.5)
     with pytest.raises(post.MeasureError):
         post.half_step([0.5], 0)
+
+
+# level: drive_columns' whole sweep finds code 3 (49.75% on average); each level holds it for 12
+# periods with every gate moved by the level's shift
+LEVEL_SPAN = 12 * PERIOD
+RUN_RISE = 5e-9
+
+
+def level_columns(shift, dbm, code=3, offsets=(0.0, 0.002, -0.003, 0.001), dip=3.3, run_rise=RUN_RISE):
+    time = np.arange(0, LEVEL_SPAN, 1e-12)
+    columns = {"time": time, **bits(time, lambda moment: code, ("trim0", "trim1", "trim2"))}
+    columns["source"] = 0.632 * 10 ** (dbm / 20) * np.sin(2 * np.pi * time / PERIOD)
+    duty = 0.454 + 0.0145 * code + shift
+    for index, offset in enumerate(offsets):
+        columns[f"gate{index}"] = pulses(time, duty + offset, GATE_PHASE, 40e-12, 40e-12)
+    run = SUPPLY * np.clip((time - run_rise) / 100e-12 + 0.5, 0, 1)
+    # a 1 ns dip to the given level 8 periods in
+    columns["run_out"] = np.where(np.abs(time - 8 * PERIOD) < 0.5e-9, np.minimum(run, dip), run)
+    return columns
+
+
+def write_level(folder, low, high):
+    write(folder / "drive_test.txt", drive_columns())
+    write(folder / "level_low.txt", low)
+    write(folder / "level_high.txt", high)
+
+
+def test_level_figures(tmp_path):
+    write_level(tmp_path, level_columns(-0.009, -2, dip=3.0), level_columns(0.008, 2, dip=3.2))
+    figures = post.level(tmp_path, SUPPLY)
+    assert figures["trim_code"] == 3
+    assert figures["input_low_dbm"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["input_high_dbm"] == pytest.approx(2.0, abs=0.01)
+    assert figures["duty_low_pct"] == pytest.approx(49.75 - 0.9, abs=0.05)
+    assert figures["duty_high_pct"] == pytest.approx(49.75 + 0.8, abs=0.05)
+    # gate 2 is the shortest, gate 1 the longest
+    assert figures["duty_error_low_pts"] == pytest.approx(0.25 + 0.3 + 0.9, abs=0.05)
+    assert figures["duty_error_high_pts"] == pytest.approx(-0.25 + 0.2 + 0.8, abs=0.05)
+    assert figures["run_low_low_pct"] == pytest.approx(100 * 3.0 / 3.3, abs=0.01)
+    assert figures["run_low_high_pct"] == pytest.approx(100 * 3.2 / 3.3, abs=0.01)
+    assert figures["run_low_pct"] == pytest.approx(100 * 3.0 / 3.3, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_level_takes_the_worst_gate_and_the_lower_run_in_either_order(tmp_path, order):
+    offsets = (0.0, 0.006, -0.002, 0.001)[::order]
+    low, high = level_columns(-0.004, -2, offsets=offsets, dip=3.1), level_columns(0.004, 2, offsets=offsets, dip=2.9)
+    write_level(tmp_path, low, high)
+    figures = post.level(tmp_path, SUPPLY)
+    assert figures["duty_error_low_pts"] == pytest.approx(0.25 + 0.2 + 0.4, abs=0.05)
+    assert figures["duty_error_high_pts"] == pytest.approx(-0.25 + 0.6 + 0.4, abs=0.05)
+    assert figures["run_low_pct"] == pytest.approx(100 * 2.9 / 3.3, abs=0.01)
+
+
+def test_level_refuses_another_code(tmp_path):
+    write_level(tmp_path, level_columns(0.0, -2), level_columns(0.0, 2, code=4))
+    with pytest.raises(post.MeasureError, match="not the test code 3"):
+        post.level(tmp_path, SUPPLY)
+
+
+def test_level_refuses_the_wrong_input_level(tmp_path):
+    # the low record driven at 0 dBm, as if the deck had not changed the source
+    write_level(tmp_path, level_columns(0.0, 0), level_columns(0.0, 2))
+    with pytest.raises(post.MeasureError, match="not -2 dBm"):
+        post.level(tmp_path, SUPPLY)
+
+
+def test_level_fails_when_run_never_rises(tmp_path):
+    write_level(tmp_path, level_columns(0.0, -2, run_rise=2 * LEVEL_SPAN), level_columns(0.0, 2))
+    with pytest.raises(post.MeasureError, match="run never rises at -2 dBm"):
+        post.level(tmp_path, SUPPLY)
+
+
+def test_level_needs_both_records(tmp_path):
+    write_level(tmp_path, level_columns(0.0, -2), level_columns(0.0, 2))
+    (tmp_path / "level_high.txt").unlink()
+    with pytest.raises(post.WaveformError, match="level_high.txt"):
+        post.level(tmp_path, SUPPLY)
+
+
+def test_level_refuses_a_garbled_record(tmp_path):
+    write_level(tmp_path, level_columns(0.0, -2), level_columns(0.0, 2))
+    (tmp_path / "level_low.txt").write_text((Path(__file__).parent / "cases" / "garbled_row.txt").read_text())
+    with pytest.raises(post.WaveformError, match="not all numbers"):
+        post.level(tmp_path, SUPPLY)
+
+
+# rest: RF stops at 8.25 periods; the chain's latency is about one period, so the pulse in progress
+# rises at 9.1 periods, and the record runs to 20 periods
+LOSS = 8.25 * PERIOD
+IN_PROGRESS = 9.1 * PERIOD
+REST_SPAN = 20 * PERIOD
+RUN_FALL = 6e-9
+
+
+def gate_pulse(time, start, width, height=SUPPLY, edge=40e-12):
+    """A trapezoid whose half-height crossings are start and start + width."""
+    rise = (time - start) / edge + 0.5
+    fall = (start + width - time) / edge + 0.5
+    return height * np.clip(np.minimum(rise, fall), 0, 1)
+
+
+def rest_columns(stretches=(0.0,) * 4, bumps=(0.0,) * 4, runt=None):
+    """The rest record; runt = (gate, delay after the pulse in progress ends, height)."""
+    time = np.arange(0, REST_SPAN, 1e-12)
+    columns = {"time": time, "envelope": np.clip(1 - (time - LOSS) / 200e-12, 0, 1)}
+    for index, (stretch, bump) in enumerate(zip(stretches, bumps)):
+        gate = sum(gate_pulse(time, (count + 0.1) * PERIOD, PERIOD / 2) for count in range(9))
+        gate = gate + gate_pulse(time, IN_PROGRESS, PERIOD / 2 + stretch)
+        # a small kick 5 ns after the loss
+        gate = gate + bump * np.exp(-(((time - LOSS - 5e-9) / 0.3e-9) ** 2))
+        if runt is not None and runt[0] == index:
+            gate = gate + gate_pulse(time, IN_PROGRESS + PERIOD / 2 + stretch + runt[1], 0.4e-9, runt[2], 100e-12)
+        columns[f"gate{index}"] = gate
+    columns["run_out"] = SUPPLY * np.clip((LOSS + 200e-12 + RUN_FALL - time) / 100e-12 + 0.5, 0, 1)
+    return columns
+
+
+STRETCHES = (-60e-12, -20e-12, -90e-12, -40e-12)
+BUMPS = (0.004, 0.012, 0.007, 0.009)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rest_figures_take_the_worst_gate_in_either_order(tmp_path, order):
+    write(tmp_path / "rest.txt", rest_columns(STRETCHES[::order], BUMPS[::order]))
+    figures = post.rest(tmp_path, SUPPLY)
+    assert figures["loss_stretch_ps"] == pytest.approx(-20, abs=0.5)
+    assert figures["gate_rest_v"] == pytest.approx(0.012, abs=1e-4)
+    assert figures["pulses_after_loss"] == 0
+    assert figures["run_fall_ns"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_rest_reads_a_long_pulse_in_progress(tmp_path):
+    write(tmp_path / "rest.txt", rest_columns((0.0, 0.0, 120e-12, 0.0)))
+    assert post.rest(tmp_path, SUPPLY)["loss_stretch_ps"] == pytest.approx(120, abs=0.5)
+
+
+@pytest.mark.parametrize("delay", [1e-9, 2e-9, 3e-9])
+@pytest.mark.parametrize("height", [1.0, 2.5])
+def test_rest_catches_a_runt_after_the_pulse_in_progress(tmp_path, delay, height):
+    write(tmp_path / "rest.txt", rest_columns(STRETCHES, BUMPS, runt=(2, delay, height)))
+    figures = post.rest(tmp_path, SUPPLY)
+    assert figures["gate_rest_v"] == pytest.approx(height, abs=0.01)
+    assert figures["pulses_after_loss"] == (1 if height > SUPPLY / 2 else 0)
+    # the pulse in progress is still gate 1's, not the runt
+    assert figures["loss_stretch_ps"] == pytest.approx(-20, abs=0.5)
+
+
+def test_rest_catches_a_pulse_in_progress_that_rises_again(tmp_path):
+    # gate 3 falls through half height, stops at 0.6 V and climbs back to 1.2 V before it rests
+    columns = rest_columns(STRETCHES, BUMPS)
+    time = columns["time"]
+    end = IN_PROGRESS + PERIOD / 2 - 40e-12
+    shelf = np.where((time > end) & (time < end + 1e-9), 0.6 + 0.6 * np.clip((time - end - 0.2e-9) / 0.2e-9, 0, 1), 0)
+    columns["gate3"] = np.maximum(columns["gate3"], shelf)
+    write(tmp_path / "rest.txt", columns)
+    assert post.rest(tmp_path, SUPPLY)["gate_rest_v"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_rest_fails_without_a_pulse_after_the_loss(tmp_path):
+    columns = rest_columns()
+    columns["gate1"] = np.where(columns["time"] > LOSS, 0.0, columns["gate1"])
+    write(tmp_path / "rest.txt", columns)
+    with pytest.raises(post.MeasureError, match="gate1: no pulse rises"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_fails_when_run_stays_high(tmp_path):
+    columns = rest_columns()
+    columns["run_out"] = np.full_like(columns["time"], SUPPLY)
+    write(tmp_path / "rest.txt", columns)
+    with pytest.raises(post.MeasureError, match="run does not fall"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_fails_when_rf_never_stops(tmp_path):
+    columns = rest_columns()
+    columns["envelope"] = np.ones_like(columns["time"])
+    write(tmp_path / "rest.txt", columns)
+    with pytest.raises(post.MeasureError, match="envelope falls 0 times"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_needs_its_record(tmp_path):
+    with pytest.raises(post.WaveformError, match="rest.txt: no such waveform file"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_refuses_a_garbled_record(tmp_path):
+    (tmp_path / "rest.txt").write_text((Path(__file__).parent / "cases" / "garbled_row.txt").read_text())
+    with pytest.raises(post.WaveformError, match="not all numbers"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_needs_run_in_its_record(tmp_path):
+    columns = rest_columns()
+    del columns["run_out"]
+    write(tmp_path / "rest.txt", columns)
+    with pytest.raises(post.WaveformError, match="no column run_out"):
+        post.rest(tmp_path, SUPPLY)
+
+
+def test_rest_post_and_deck_share_the_envelope_edge():
+    deck = (Path(__file__).parent.parent / "benches" / "rest.sp").read_text()
+    found = re.search(r"^venvelope envelope 0 pwl\(0 1 \{loss\} 1 \{loss\+(\d+)p\} 0\)", deck, re.M)
+    assert found, "rest.sp has no envelope edge from {loss}"
+    assert float(found.group(1)) * 1e-12 == pytest.approx(post.ENVELOPE_EDGE)
