@@ -64,16 +64,11 @@ rload out 0 50
 .include trim_search.inc
 
 .control
-* The settle runs with no step limit up to 20 periods before the first gap, where the settled
-* output power is read.
+* The whole run takes no step limit, so only the truncation error sets the step.
 save drain out envelope
 .include stress_save.inc
-let fine_from = first_gap - 24 * period
 set nostepsizelimit
-stop when time = $&fine_from
 tran 5p $&gaps_stop 0 20p
-unset nostepsizelimit
-resume
 rusage time tranpoints traniter trancuts
 .include stress_write.inc
 let envelope = v(envelope)

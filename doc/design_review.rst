@@ -18,8 +18,12 @@ to R17 come from one outside reading of the built second revision, by reading an
 model of the lumped network, with the gap and strap findings then run on transistors (the
 schematic chain with the extracted output stage, tt, vdrain at 1.65 V, codes 4 and 3). Rows R18 to
 R20 come from one outside reading of the third revision, from the clean-clone CI's waveforms and
-logs and by hand calculation, with no simulation. A row whose fix is not built yet says so, and
-stands in signoff/pending under its own key.
+logs and by hand calculation, with no simulation. Rows V1 to V10 come from one outside reading of
+the proposed changes for RF gaps and power-up (a two-polarity rf_detect with a short timer and a
+release delay, and the duty trim's hold until its unit current is up), before they were built. It
+read the proposal, its scratch netlists and gap runs, and ran three decks of the proposed rf_detect
+alone with mismatch (ss_cold and ff_hot at -2 dBm, ff_hot at -3 dBm). A row whose fix is not built
+yet says so, and stands in signoff/pending under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -242,9 +246,13 @@ stands in signoff/pending under its own key.
        of one to four periods at both phases read 9.72 V on the drain at tt, 9.62 V at ss_cold and
        7.51 V at ff_hot with vdrain at 1.65 V.
      - high
-     - Not built yet. Every restart after a gap must be a soft one, held to the 6.6 V row with gap
-       cases of one to four periods at both phases and a fine sweep from 2 to 3.5 periods.
-     - none yet (signoff/pending, rf_gaps)
+     - rf_detect senses both half-cycles of the carrier, so with RF present its timer node is held
+       low except near the zero crossings, and run falls 0.63 to 0.86 of a period after the last
+       peak (detector decks, every corner, -2 to +2 dBm). A latched release then holds run low for
+       about 10 ns, so the squarer's bias reaches vss and every restart is the soft one. The gap
+       bench read 6.07 to 6.31 V, the settled peak, at the four corners.
+     - gaps bench: gap_peak_drain, gap_mim_voltage, gap_gate_oxide and gap_power_return at every
+       corner with vdrain at 1.65 V; detect bench: rf_detect_gap_lead and rf_detect_release
    * - R14
      - vdrv reached the right-hand last stages through 1 um of met1 and a 1 um met2 bar about 180 um
        long (2 to 3 mA/um, about 26 ohm in series with two PMOS groups), the drain plates were 1.6 um
@@ -284,12 +292,13 @@ stands in signoff/pending under its own key.
        about 13 ns during the ramp, the ramp crosses while the pull-down pool is nearly off, and the
        drain rang to 15.0 V at tt with vdrain at 1.65 V.
      - medium
-     - The modes bench ramps vdrv with en tied to it, with RF arriving 150 ns after the ramp and with
-       RF present from the start. The circuit is not changed yet. A hold of the ramp until the
-       trim's unit current passes about 5 uA brought the drain to 6.05 to 6.33 V in a scratch copy at
-       all four corners (doc/design_notes.md, Whole core).
+     - The duty trim holds its ramp low until one pool unit carries about 5 uA, and the new
+       rf_detect keeps run low until its release delay has run once RF is there. The modes bench
+       ramps vdrv with en tied to it, with RF arriving 150 ns after the ramp and with RF present
+       from the start. The gates still reach about 0.33 V while vdrv passes 1.2 V, before the chain's
+       logic resolves, which misses the powerup_gate row.
      - modes bench: powerup_peak_drain, powerup_gate, powerup_pulse, mode_mim_voltage and
-       mode_gate_oxide at every corner (signoff/pending, power_up_en_high)
+       mode_gate_oxide at every corner (signoff/pending, powerup_gate)
    * - R18
      - No single capacitance target lands tt, ss and ff on their best codes (an overlap of about
        8 fF), and drain efficiency is flat over the bank, so neither can pick the code at test.
@@ -301,9 +310,10 @@ stands in signoff/pending under its own key.
      - A clamp of the squarer's bias on a missing edge would hold itself through the soft start that
        it causes, since the soft start makes no edges for at least 35 ns.
      - medium
-     - Not built yet. A one-shot that re-arms after a number of good edges, or a slicer at rf_in
-       that does not depend on the squarer's bias.
-     - none yet (signoff/pending, rf_gaps)
+     - The gap is sensed at rf_in by rf_detect's own detectors, which do not depend on the squarer's
+       bias, so the soft start cannot retrigger it. Its release is latched, so any trip holds run low
+       for the whole release delay.
+     - gaps bench: gap_power_return at every corner; detect bench: rf_detect_release
    * - R20
      - Waiting for the duty monitor to settle at every code would add about 326 ns to each drive, pa
        and modes run, and the device merge speeds up only the output stage.
@@ -313,6 +323,82 @@ stands in signoff/pending under its own key.
        built yet, and its benches are to take the settled value from the four gates' mean.
      - CI wall time and CPU-minutes in the README; the monitor error not built yet
        (signoff/pending, duty_monitor)
+   * - V1
+     - Gaps shorter than a period still restart at full width: with the proposed timer (0.49 to 0.90
+       of a period) half a period read 7.2 to 8.2 V at tt and ss, and 0.75 period 8.46 V at
+       ss_cold, and the proposed gap rows start at one period.
+     - high
+     - The final timer (0.63 to 0.86 of a period) and the latched release catch 0.75 period at tt
+       and ss_cold and half a period at the positive peak. Half a period at the negative peak still
+       reads 7.06 V at tt. The architecture names gaps of one to four periods, so the bench keeps
+       them, and the shorter gaps stand open.
+     - scratch gap decks only (doc/design_notes.md, RF gaps); signoff/pending, rf_gaps_short
+   * - V2
+     - Under mismatch the proposed timer passed one period at ss_cold: 24 samples at -2 dBm read up
+       to 1.10 and 1.14 periods at the two peaks, so one-period gaps raced RF coming back.
+     - high
+     - The pull-up reference is now V(nb)/R, which follows the NMOS threshold as the trip point
+       does, and run falls two gates after the timer. Nominal 0.63 to 0.86 of a period at every
+       corner and level; 12 samples read up to 0.96 at ss_hot +2 dBm and 0.76 at ss_cold -2 dBm.
+     - detect bench: rf_detect_gap_lead at every corner and rf_detect_gap_lead_mismatch at ss_hot
+       with 10 samples, both at 0 dBm; the +2 and -2 dBm samples in scratch decks only
+   * - V3
+     - The release delay was not a one-shot: a short trip discharged hold only part of the way, so
+       run dipped for a few hundred ps, cut a gate pulse and left the squarer's bias in place.
+     - high
+     - A latch holds hold at vss until it has crossed its inverter, whatever the trip's length, and
+       run falls only once the latch is set. Every trip in the detector decks held run low for 9.1
+       to 13.9 ns.
+     - detect bench: rf_detect_release at every corner; gaps bench
+   * - V4
+     - At ff_hot and -2 dBm the proposed timer node reached 0.97 V against a trip near 1.2 V under
+       mismatch, and at -3 dBm one sample of 16 held run low for 41 ns.
+     - medium
+     - With the new reference the node stays under 0.52 V at ff_hot and 0.60 V at ss_cold at -2 dBm
+       on the nominal die, and under 0.83 V in 12 samples at ss_cold -2 dBm. No hysteresis was added.
+       -3 dBm was not run.
+     - level bench: input_range_run at every corner, nominal die
+   * - V5
+     - The proposal quoted gap runs whose gaps were 100 ns apart, so after the first gap the chain
+       had not settled when the next began, and it stated no limit for the power's return.
+     - medium
+     - The gaps bench leaves 85 periods between gaps and at least 81 after each, and holds the
+       return to 80 periods, so a slower return reads over the bound.
+     - gaps bench: gap_power_return
+   * - V6
+     - The duty trim's hold had only been run with the old rf_detect, its own gate row missed, and
+       only 100 ns ramps were run.
+     - medium
+     - Both changes now run together in the modes bench at every corner, with the drain at 6.05 to
+       6.38 V. The gates still reach 0.28 to 0.39 V near 1.2 V of vdrv, which misses powerup_gate.
+       Slower ramps were not run.
+     - modes bench power-ups; signoff/pending, powerup_gate and power_up_en_high
+   * - V7
+     - en did not clear the release delay, so a short en-low pulse with RF present could cut a gate
+       pulse while the squarer's bias hardly moved.
+     - medium
+     - en low now sets the same latch as a missing carrier, so run stays low for the whole release
+       delay after any en-low pulse. No en pulse case shorter than the modes bench's 30 ns is run.
+     - modes bench (disable and enable); signoff/pending, power_up_en_high
+   * - V8
+     - During the release at +2 dBm the squarer's bias swings near its slicing level while run is
+       low, so the restart starts from a higher bias.
+     - low
+     - Not run. The gates stay held by the ramp meanwhile.
+     - none (signoff/pending, rf_gaps_short)
+   * - V9
+     - The proposed detector took 28 uA of the 30 uA budget at ff_hot and -2 dBm, and its 3:1 mirror's
+       mismatch could take a die over.
+     - low
+     - The new reference brings rf_detect to 17 to 23 uA over the corners at 0 dBm, and 12 samples at
+       ss_cold -2 dBm averaged 21 uA.
+     - detect bench: rf_detect_current at every corner, nominal die
+   * - V10
+     - A fine sweep below one period would double the gap runs' CPU time.
+     - low
+     - CI runs the thirteen gaps that the architecture names at every corner. The shorter gaps ran in
+       scratch decks only.
+     - CI CPU-minutes in the README
 
 One lesser finding of the reading that gave R13 to R17 was that the rest bench read the last gate
 pulse before run fell and the gates' rest level only from 4 ns after RF stopped, so a runt within

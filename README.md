@@ -12,7 +12,7 @@ dufclassedrive is the power-amplifier core of a 433.92 MHz transmitter on SKY130
    +--> rf_detect <-- en  +-- quiet_rail                                      MIM + ctrim[2:0] bank
 ```
 
-The squarer and the duty trim's starving reference run from a quiet rail, an RC low-pass from vdrv. rf_detect senses RF at rf_in through its own coupling capacitor and gives run = en and RF present, which enables the squarer and the duty trim. The output stage is drawn in Magic (layout/output_stage.tcl) and every bench simulates its extracted netlist.
+The squarer and the duty trim's starving reference run from a quiet rail, an RC low-pass from vdrv. rf_detect senses both half-cycles of the carrier at rf_in through its own coupling capacitors and gives run = en and RF present, which enables the squarer and the duty trim. It drops run within a period of RF going missing and raises it again about 10 ns after RF returns, so every restart, after en, a loss of RF or a gap of a single period, starts from the squarer's bias at vss. The output stage is drawn in Magic (layout/output_stage.tcl) and every bench simulates its extracted netlist.
 
 ## Results
 
@@ -100,7 +100,7 @@ The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11
 | vdrv | supply | 3.0 to 3.6 V, through 1 nH and 0.2 ohm of bond wire, decoupled on the core; the output stage has a vdrv pin on each side, and both must be bonded |
 | vss | ground | common ground |
 
-RF must be present before en rises. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over a few tens of carrier periods and the first drain peaks stay near the steady-state level. When RF stops, rf_detect drops run within about three carrier periods, which holds the squarer's bias at vss and the gates low. RF that returns while en is high raises run again, and the pulses widen as after en.
+en may be tied to vdrv. The duty trim holds its ramp low until its unit current is up, and run rises only once RF is present and rf_detect's release delay has run, so the gates stay low through a vdrv ramp with or without RF. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over a few tens of carrier periods and the first drain peaks stay near the steady-state level. When RF stops, or misses a single period, rf_detect drops run within about 0.9 of a period, which holds the squarer's bias at vss and the gates low, and holds it there for about 10 ns after RF returns. The output power is then back within 0.5 dB in at most 80 carrier periods. A gap shorter than a period can end before rf_detect trips, and then the pulses come back at full width.
 
 ## Trim procedure
 

@@ -161,9 +161,9 @@ Leak ratios at ss_hot with the l=1 um first stage, for reference (rest bench, tw
 
 **The lossy zero-voltage optimum put the peak over 6.6 V at 1.65 V (first cut).** At the capacitance code with the least turn-on voltage the drain peaked at 4.1 to 4.7 times vdrain, 6.76 to 7.79 V at 1.65 V over the corners (pa bench, signoff run of 2026-12-22). With neutralization, the finer bank and the peak bound in the search, the peak at 1.65 V is 6.00 to 6.32 V at the four corners and the turn-on voltage 1.7% to 5.9% (pa bench, nominal samples, extracted output stage, run of 2026-12-23).
 
-**Power-up with en tied to vdrv rang the drain to 15 V (open).** The modes bench now ramps vdrv from zero in 100 ns with en following it through 1 kohm, once with RF arriving 150 ns after the ramp and once with RF present from the start. At tt with vdrain at 1.65 V the drain peaked at 15.0 V with RF absent and 14.3 V with RF present, and the largest voltage across a MIM was 13.2 V (modes run build/powerup_tt_1). Two things meet during the ramp. rf_detect's det node has no capacitor and its pull-up conducts only once vdrv is past about 1.2 V, so det stays low and run follows vdrv from 37 to 50 ns at tt, with or without RF. At the same time the quiet rail lags vdrv by about 0.6 V, so the squarer's output reads low at the trim's input buffer and the pull-up pool charges the ramp, while the unit bias (vbn at 0.43 V) leaves the pull-down pool nearly off. The ramp crosses its threshold, the gates rise to 1.7 V for 2.4 to 2.8 ns, the feed coil takes about 1.65 V x 2.7 ns / 82.5 nH = 54 mA, and the turn-off breaks that current. At ss_cold run fell again before the ramp crossed, so the gates reached only 0.67 V and the drain 6.17 V (build/powerup_ss_cold_1).
+**Power-up with en tied to vdrv rang the drain to 15 V.** The modes bench now ramps vdrv from zero in 100 ns with en following it through 1 kohm, once with RF arriving 150 ns after the ramp and once with RF present from the start. At tt with vdrain at 1.65 V the drain peaked at 15.0 V with RF absent and 14.3 V with RF present, and the largest voltage across a MIM was 13.2 V (modes run build/powerup_tt_1). Two things meet during the ramp. rf_detect's det node has no capacitor and its pull-up conducts only once vdrv is past about 1.2 V, so det stays low and run follows vdrv from 37 to 50 ns at tt, with or without RF. At the same time the quiet rail lags vdrv by about 0.6 V, so the squarer's output reads low at the trim's input buffer and the pull-up pool charges the ramp, while the unit bias (vbn at 0.43 V) leaves the pull-down pool nearly off. The ramp crosses its threshold, the gates rise to 1.7 V for 2.4 to 2.8 ns, the feed coil takes about 1.65 V x 2.7 ns / 82.5 nH = 54 mA, and the turn-off breaks that current. At ss_cold run fell again before the ramp crossed, so the gates reached only 0.67 V and the drain 6.17 V (build/powerup_ss_cold_1).
 
-The circuits are not changed yet. A scratch copy of the two power-ups (build/scratch_powerup, codes held as the CI run found them, trim pins driven without their 1 kohm) tried holding the ramp low until the trim's unit current is up. One pull-down unit on vbn works against 330 kohm of res_high_po from vdrv, an inverter gives ready once the unit carries about 5 uA (a sixth of its 32 uA), and en_b becomes not (en and ready) in place of the inverter on en. It costs about 10 uA from vdrv and six devices, and leaves the ramp node as it is. The rest, drive and pa benches were not run with it.
+A scratch copy of the two power-ups (build/scratch_powerup, codes held as the CI run found them, trim pins driven without their 1 kohm) tried holding the ramp low until the trim's unit current is up. One pull-down unit on vbn works against 330 kohm of res_high_po from vdrv, an inverter gives ready once the unit carries about 5 uA (a sixth of its 32 uA), and en_b becomes not (en and ready) in place of the inverter on en. It costs about 10 uA from vdrv and six devices, and leaves the ramp node as it is. The rest, drive and pa benches were not run with it.
 
 | Corner, codes | Drain peak, now / held ramp | Highest gate before run | Longest gate stretch |
 |---|---|---|---|
@@ -173,6 +173,27 @@ The circuits are not changed yet. A scratch copy of the two power-ups (build/scr
 | ff_hot, 5 and 4 | 15.20 V / 6.33 V | 1.71 V / 0.28 V | 4.72 ns / 1.16 ns |
 
 The ss_cold figures for the present circuit come from the modes run, the others from the scratch copy. A settled gate pulse is about 1.13 ns. With the held ramp the gates still reach 0.28 to 0.39 V while vdrv passes 1.2 to 1.4 V, with the ramp already at 0 V, because the taper and the finger drivers are not yet defined at that supply. That is over the 0.3 V of the powerup_gate row, although the vdrain current from 30 to 45 ns averaged 11.6 uA at tt, under the 17.7 uA that the bleeds take at rest. run still rises for about 13 ns during the ramp with RF absent, which now only releases the squarer's bias for that time. Over both power-ups the held ramp left at most 3.85 V across any MIM and 3.47 V of gate-source voltage at tt, and 4.14 V and 3.78 V at ff_hot (scratch copies with the stress nets saved).
+
+The held ramp is now in the duty trim, and with the new rf_detect below the modes bench reads 6.14 V at tt, 6.17 V at ss_cold, 6.05 V at ss_hot and 6.38 V at ff_hot over both power-ups, with the longest gate pulse within 0.2 ps of a settled one or shorter (modes runs build/modes_v3_tt, build/modes_v3_ss_cold, build/modes_v3_ss_hot and build/modes_v3_ff_hot, vdrain at 1.65 V). The gates still follow about a quarter of vdrv until the chain's logic resolves near 1.2 V, and read 0.333, 0.388, 0.329 and 0.279 V at those corners against the 0.3 V of powerup_gate. A MOS pull-down cannot act below its own threshold at that supply, and a resistor to vss strong enough to beat the last stages' subthreshold current would cost tenths of a mW at every gate pulse, so the row stays open.
+
+## RF gaps
+
+**A gap of a period or two restarted at full width.** rf_detect saw only the positive half-cycle and timed out after 2.3 to 3.2 periods, so through a shorter gap run stayed high, the gates rested low and the pulses came back at full width onto a resonator that had partly rung down. With the codes held as CI finds them and vdrain at 1.65 V, gaps of one to four periods at both peaks and 2.25 to 3.5 periods read up to 9.66 V at tt, 9.86 V at ss_cold, 9.73 V at ss_hot and 8.43 V at ff_hot, and a single missing period 7.1 to 8.4 V (scratch gap decks build/gapdev/base, the chain's schematics with the merged output stage). Where run did fall and the squarer's bias was clamped, the restart was the soft one and the drain stayed at the settled 6.1 to 6.3 V.
+
+A gap that starts and ends at a peak moves the positive half-cycle's detector from its normal 0.55 period without conduction to only 1.0 period, too narrow a window for a timer that spreads over the corners. rf_detect now senses both half-cycles: a second 0.2 pF MIM feeds the source of an NMOS whose gate sits on nb, so the negative swing raises its Vgs as the positive swing raises the first detector's. With RF present the timer node then charges only near the zero crossings.
+
+| Attempt | Timer, periods after the last peak (detector decks, -2 to +2 dBm) | rf_detect current | Gap runs |
+|---|---|---|---|
+| Pull-up from a (vdrv - Vgs)/R reference, 6/2 um | 0.46 (ff_hot) to 0.96 (ss_cold) | 29 to 35 uA at ff_hot | every gap of 1 to 4 periods at or under the settled peak (build/gapdev/fullB, gaps 100 ns apart) |
+| The same reference, 3/1 um pull-up | 0.49 to 0.90; under 24 samples at ss_cold -2 dBm up to 1.14 (outside reading) | 27 to 28 uA at ff_hot | 6.05 to 6.31 V for 1 to 4 periods, but 7.2 to 8.5 V for gaps of 0.5 and 0.75 period (build/gapdev/fullF) |
+| Reference I = V(nb)/R, latched release, faster logic to run | 0.63 to 0.86; 12 samples at ss_hot +2 dBm up to 0.96 at the negative peak, at ss_cold -2 dBm up to 0.76 | 17 to 23 uA (detect bench) | 6.07 to 6.31 V at the four corners (gaps bench) |
+
+The outside reading found two more faults in the second attempt. A short trip that raced RF coming back pulled run low for only a few hundred ps, which cut a gate pulse and left the squarer's bias where it was, so the release is now latched: once RF goes missing or en falls, hold is cleared completely before it may recharge, and run stays low for 9.6 to 12.1 ns (detect bench). With (vdrv - Vgs)/R the pull-up current rose 1.9 times from ss_cold to ff_hot while the trip point fell, so the timer was slowest where the current was least. A reference of V(nb)/R follows the NMOS threshold, as the trip point does, and took the current at ff_hot from 27 to 23 uA.
+
+The restart after every gap is the soft one, so the output power needs the squarer's bias to climb back from vss: it is within 0.5 dB of its settled value 41 to 64 periods after the gap at the four corners (gaps bench). Gaps shorter than a period are outside the cases that the architecture names. With the final circuits a gap of 0.75 period is caught at tt and ss_cold, and one of half a period at the positive peak too, but half a period at the negative peak ends before the timer trips and reads 7.06 V at tt and 6.90 V at ss_cold (build/gapdev/shortF).
+
+**The duty code at tt moved from 4 to 5.** The new rf_detect moves the duty at code 4 by 0.03 points (49.19% to 49.16%, drive runs at tt), but codes 4 and 5 sit almost equally far from 50% at tt (0.81 and 0.82 points), so the nearest-to-50% rule now picks 5 on the nominal die. The duty error is the same, and the half step at code 5 is 1.27 points.
+
 
 ## Benches
 
