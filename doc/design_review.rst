@@ -328,9 +328,9 @@ yet says so, and stands in signoff/pending under its own key.
        of a period) half a period read 7.2 to 8.2 V at tt and ss, and 0.75 period 8.46 V at
        ss_cold, and the proposed gap rows start at one period.
      - high
-     - The final timer (0.63 to 0.86 of a period) and the latched release catch 0.75 period at tt
-       and ss_cold and half a period at the positive peak. Half a period at the negative peak still
-       reads 7.06 V at tt. The architecture names gaps of one to four periods, so the bench keeps
+     - The final timer (0.63 to 0.86 of a period) and the latched release catch gaps of 0.75 period
+       at all four corners. Most gaps of half a period still end before the timer trips, up to
+       8.31 V at ff_hot. The architecture names gaps of one to four periods, so the bench keeps
        them, and the shorter gaps stand open.
      - scratch gap decks only (doc/design_notes.md, RF gaps); signoff/pending, rf_gaps_short
    * - V2

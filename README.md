@@ -100,7 +100,7 @@ The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11
 | vdrv | supply | 3.0 to 3.6 V, through 1 nH and 0.2 ohm of bond wire, decoupled on the core; the output stage has a vdrv pin on each side, and both must be bonded |
 | vss | ground | common ground |
 
-en may be tied to vdrv. The duty trim holds its ramp low until its unit current is up, and run rises only once RF is present and rf_detect's release delay has run, so the gates stay low through a vdrv ramp with or without RF. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over a few tens of carrier periods and the first drain peaks stay near the steady-state level. When RF stops, or misses a single period, rf_detect drops run within about 0.9 of a period, which holds the squarer's bias at vss and the gates low, and holds it there for about 10 ns after RF returns. The output power is then back within 0.5 dB in at most 80 carrier periods. A gap shorter than a period can end before rf_detect trips, and then the pulses come back at full width.
+en may be tied to vdrv. The duty trim holds its ramp low until its unit current is up, and run rises only once RF is present and rf_detect's release delay has run, so the gates stay low through a vdrv ramp with or without RF. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over a few tens of carrier periods and the first drain peaks stay near the steady-state level. When RF stops, or misses a single period, rf_detect drops run within about 0.9 of a period, which holds the squarer's bias at vss and the gates low, and holds it there for about 10 ns after RF returns. The output power is then back within 0.5 dB in at most 80 carrier periods. A gap of half a period can end before rf_detect trips, and then the pulses come back at full width (up to 8.3 V on the drain at ff_hot with vdrain at 1.65 V, scratch gap decks).
 
 ## Trim procedure
 
@@ -131,6 +131,8 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. harmonic2_dbc and harmonic3_dbc are the second and third harmonics in the 50 ohm load against the carrier, over the same 20 periods. mim_peak_v is the largest voltage across any MIM of the core over the whole transient (both halves of every shunt pair, the neutralizing MIMs, the squarer's and rf_detect's coupling MIMs, the quiet rail and the decoupling), and gate_source_peak_v the largest gate-source voltage of any output stage device, with vdrv itself standing for the chain's gates. gate_rise_ps and gate_fall_ps are the worst gate's 10% to 90% edge times at the test condition's code, read at the corner. The drive bench's span and largest step come from its test-condition sweep on the corner's process. The reference loop bench steps 200 nA into the reference's loop node once the squarer on the same quiet rail has settled, averages the carrier ripple over each period, and gives the phase margin of the two-pole loop with the same overshoot. The squarer's slow wander on the rail counts as overshoot, so the margin is a lower bound. ngspice can't open that loop inside the cell without an ideal probe.
 
 After its mode sequence the modes bench powers the core up twice more with both codes held and en tied to vdrv through 1 kohm, as an integrator may wire it. vdrv ramps from zero in 100 ns through the bond wire, and RF either arrives 150 ns after the ramp or is present from the start. powerup_gate_v is the highest switch gate level until run rises once RF is there. powerup_stretch_ps is the longest time any gate stays above half of vdrv (above the switch's 0.8 V threshold while vdrv is under 1.6 V), less the median gate pulse of the mode sequence, so a gate parked high reads as one long pulse. powerup_peak_v is the drain's peak over both power-ups, and mim_peak_v and gate_source_peak_v cover both as well.
+
+The gaps bench finds both codes at the test condition as the pa bench does, holds them, and with vdrain at 1.65 V takes the carrier away thirteen times, 85 periods apart: for one, two, three and four periods from the input's positive and from its negative peak, and for 2.25, 2.5, 2.75, 3.25 and 3.5 periods from alternate peaks. gap_peak_v is the drain's highest level from the start of each gap to the start of the next. gap_return_periods is the largest number of periods after the end of a gap before the output power, averaged over one period, stays within 0.5 dB of its mean over the 20 periods before the first gap, and a gap whose power is not back by the next one reads the whole room it had. The post script leaves gaps_table.txt in the run folder with each gap's figures. The detect bench also takes one period away from each peak: gap_lead_ps is the time by which run falls before RF returns, the smaller of the two, and gap_release_ns the time that run then stays low after RF is back, the shorter.
 
 The level bench runs the drive bench's test-condition sweep (benches/drive_sweep.inc), takes the code nearest 50% at 0 dBm, and then holds that code at the corner with the source at -2 and at +2 dBm available. Each level is read over the same two periods at which the drive bench reads that code at the corner, and the post script checks the source's level in the record. run_low_pct is run's lowest level, as a share of vdrv, from 5 ns after it rises to the end of the reading, the lower of the two levels.
 

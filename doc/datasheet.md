@@ -65,7 +65,7 @@ The board network is the one that every bench uses (benches/load_network.spice).
 
 ## Start-up and mode changes
 
-en may be tied to vdrv. While vdrv ramps, the duty trim holds its ramp low until its unit current is up, and rf_detect raises run only once RF is present and its release delay has run, so the gates stay low with or without RF. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over about 15 carrier periods and the bias settles in about 450 ns. When RF stops, or goes missing for a period or more, rf_detect drops run 0.63 to 0.86 of a period after the carrier's last peak, which holds the bias at vss and the gates low, and keeps run low for about 10 ns after RF returns. Every restart is then the soft one, and the output power is back within 0.5 dB of its settled value within 80 carrier periods (41 to 64 over the corners). The drain stays under 6.6 V through a vdrv ramp with en low or tied to vdrv, RF on, en rising, RF lost at any phase, gaps of one to four periods at either peak, RF returning and en falling, with vdrain at 1.65 V. A gap shorter than a period can end before rf_detect trips: half a period at the input's negative peak reads about 7 V on the drain at tt and ss_cold with vdrain at 1.65 V.
+en may be tied to vdrv. While vdrv ramps, the duty trim holds its ramp low until its unit current is up, and rf_detect raises run only once RF is present and its release delay has run, so the gates stay low with or without RF. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over about 15 carrier periods and the bias settles in about 450 ns. When RF stops, or goes missing for a period or more, rf_detect drops run 0.63 to 0.86 of a period after the carrier's last peak, which holds the bias at vss and the gates low, and keeps run low for about 10 ns after RF returns. Every restart is then the soft one, and the output power is back within 0.5 dB of its settled value within 80 carrier periods (41 to 64 over the corners). The drain stays under 6.6 V through a vdrv ramp with en low or tied to vdrv, RF on, en rising, RF lost at any phase, gaps of one to four periods at either peak, RF returning and en falling, with vdrain at 1.65 V. A gap shorter than a period can end before rf_detect trips: a gap of half a period reads up to 8.3 V on the drain with vdrain at 1.65 V (ff_hot), while gaps of 0.75 period restart soft.
 
 ## Trim procedure
 
@@ -153,7 +153,7 @@ The output stage is drawn in Magic (layout/output_stage.tcl). The four switch gr
 - Neither trim code can be found from the core's pins. The trim procedure reads the switch gates and the drain, which are inner nets.
 - At the corner crossings run outside CI, the trim reference's margin reads 52.8 deg at ff_cold_low and the trim span is 9.2 points at ss_passives_low (make crossings, 2026-12-23).
 - The half step of the duty trim at the codes where dies land is 0.75 to 1.34 points, above the 0.7 points of the duty budget. The duty error itself stays within 1.25 points.
-- A gap of half a period at the input's negative peak restarts at full width and reads about 7 V on the drain with vdrain at 1.65 V. Gaps of one to four periods are met.
+- A gap of half a period can restart at full width and reads up to 8.3 V on the drain with vdrain at 1.65 V (ff_hot, scratch gap decks). Gaps of 0.75 period and of one to four periods are met.
 - While vdrv passes about 1.2 V, before the chain's logic resolves, the gates reach 0.28 to 0.39 V against the 0.3 V of the power-up gate row. The drain stays under 6.4 V through both power-ups.
 - The duty monitor and the capacitance reading at test are not built (signoff/pending).
 - Under mismatch, with the codes found at 0 dBm, the duty error after trim passes 1.5 points at -2 dBm at ss_cold and ff_hot, so the stated input range starts at -1 dBm. CI runs the input levels on the nominal die only.

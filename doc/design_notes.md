@@ -190,7 +190,7 @@ A gap that starts and ends at a peak moves the positive half-cycle's detector fr
 
 The outside reading found two more faults in the second attempt. A short trip that raced RF coming back pulled run low for only a few hundred ps, which cut a gate pulse and left the squarer's bias where it was, so the release is now latched: once RF goes missing or en falls, hold is cleared completely before it may recharge, and run stays low for 9.6 to 12.1 ns (detect bench). With (vdrv - Vgs)/R the pull-up current rose 1.9 times from ss_cold to ff_hot while the trip point fell, so the timer was slowest where the current was least. A reference of V(nb)/R follows the NMOS threshold, as the trip point does, and took the current at ff_hot from 27 to 23 uA.
 
-The restart after every gap is the soft one, so the output power needs the squarer's bias to climb back from vss: it is within 0.5 dB of its settled value 41 to 64 periods after the gap at the four corners (gaps bench). Gaps shorter than a period are outside the cases that the architecture names. With the final circuits a gap of 0.75 period is caught at tt and ss_cold, and one of half a period at the positive peak too, but half a period at the negative peak ends before the timer trips and reads 7.06 V at tt and 6.90 V at ss_cold (build/gapdev/shortF).
+The restart after every gap is the soft one, so the output power needs the squarer's bias to climb back from vss: it is within 0.5 dB of its settled value 41 to 64 periods after the gap at the four corners (gaps bench). Gaps shorter than a period are outside the cases that the architecture names. With the final circuits a gap of 0.75 period is caught at all four corners, but a gap of half a period mostly ends before the timer trips: 7.06 V at tt and 6.90 V at ss_cold at the negative peak, and 6.75 and 8.10 V at ss_hot and 8.31 and 7.44 V at ff_hot at the positive and negative peaks, while the positive peak at tt and ss_cold restarts soft (build/gapdev/shortF, vdrain 1.65 V).
 
 **The duty code at tt moved from 4 to 5.** The new rf_detect moves the duty at code 4 by 0.03 points (49.19% to 49.16%, drive runs at tt), but codes 4 and 5 sit almost equally far from 50% at tt (0.81 and 0.82 points), so the nearest-to-50% rule now picks 5 on the nominal die. The duty error is the same, and the half step at code 5 is 1.27 points.
 
