@@ -5,6 +5,7 @@
 .include drive_sweep.inc
 
 .control
+set num_threads=1
 * At the test condition the sweep is the corner's own, and drive.txt is the same record.
 if at_test eq 0
 

@@ -68,7 +68,7 @@ rload out 0 50
 save drain out envelope
 .include stress_save.inc
 set nostepsizelimit
-tran 5p $&gaps_stop 0 20p
+tran 5p $&gaps_stop 0 35p
 rusage time tranpoints traniter trancuts
 .include stress_write.inc
 let envelope = v(envelope)

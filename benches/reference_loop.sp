@@ -30,7 +30,8 @@ xsquarer rf_in square vdrv quiet 0 squarer
 cw_square square 0 4f
 
 * 200 nA into the loop node at 1000 ns, once the squarer has settled, with a 1 ns edge
-istep 0 xtrim.vloop pwl(0 0 1000n 0 1001n 200n)
+.param step_current=600n
+istep 0 xtrim.vloop pwl(0 0 1000n 0 1001n {step_current})
 
 .control
 set num_threads=1
@@ -40,5 +41,15 @@ save xtrim.vref
 tran 0.5n 2000n
 let vref = v(xtrim.vref)
 wrdata reference_loop.txt vref
+
+* The same run without the step. The squarer's slow wander on the quiet rail is the same in both,
+* so the difference is the loop's own response.
+alterparam step_current=0
+reset
+delete all
+save xtrim.vref
+tran 0.5n 2000n
+let vref = v(xtrim.vref)
+wrdata reference_still.txt vref
 .endc
 .end

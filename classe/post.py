@@ -384,11 +384,19 @@ def reference_startup(folder):
     return {"settle_us": settle * 1e6}
 
 
+def loop_response(stepped, still):
+    """The stepped run less the run without the step, from 100 ns before the step on."""
+    start = stepped.window(STEP_TIME - 100e-9, stepped.time[-1])
+    if still.time[0] > start.time[0] or still.time[-1] < start.time[-1]:
+        raise MeasureError(f"{still.path}: does not span the stepped run")
+    return start.time, start["vref"] - np.interp(start.time, still.time, still["vref"])
+
+
 def reference_loop(folder):
-    wave = load(folder / "reference_loop.txt", ("vref",))
-    start = wave.window(STEP_TIME - 100e-9, wave.time[-1])
+    time, response = loop_response(load(folder / "reference_loop.txt", ("vref",)),
+                                   load(folder / "reference_still.txt", ("vref",)))
     # the squarer's carrier ripple on the quiet rail is larger than the step's overshoot
-    time, vref = measure.period_average(start.time, start["vref"], 1 / CARRIER)
+    time, vref = measure.period_average(time, response, 1 / CARRIER)
     share, step = measure.overshoot(time, vref, STEP_TIME)
     return {
         "overshoot_pct": 100 * share,

@@ -237,8 +237,9 @@ yet says so, and stands in signoff/pending under its own key.
        carries 378 uA and drops about 0.2 V. The reference benches loaded the rail with the trim alone.
      - low to medium
      - Both reference benches load the quiet rail with the squarer driven by RF, and the loop bench
-       steps 200 nA once the squarer has settled and averages the carrier ripple over each period.
-       Its margin then counts the squarer's slow wander as overshoot, so it is a lower bound.
+       steps 600 nA once the squarer has settled, subtracts a run without the step so that the
+       squarer's slow wander drops out, and averages the carrier ripple over each period. What
+       scatter is left counts as overshoot, so the margin is a lower bound.
      - reference_startup and reference_loop at every corner
    * - R13
      - An RF gap of one to three carrier periods is shorter than rf_detect's timeout, so run stays

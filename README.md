@@ -128,7 +128,7 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 | noise | floor_dbc_hz, jitter_density_s2_hz |
 | switch (signoff/output_stage.toml) | ron_ohm |
 
-Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. harmonic2_dbc and harmonic3_dbc are the second and third harmonics in the 50 ohm load against the carrier, over the same 20 periods. mim_peak_v is the largest voltage across any MIM of the core over the whole transient (both halves of every shunt pair, the neutralizing MIMs, the squarer's and rf_detect's coupling MIMs, the quiet rail and the decoupling), and gate_source_peak_v the largest gate-source voltage of any output stage device, with vdrv itself standing for the chain's gates. gate_rise_ps and gate_fall_ps are the worst gate's 10% to 90% edge times at the test condition's code, read at the corner. The drive bench's span and largest step come from its test-condition sweep on the corner's process. The reference loop bench steps 200 nA into the reference's loop node once the squarer on the same quiet rail has settled, averages the carrier ripple over each period, and gives the phase margin of the two-pole loop with the same overshoot. The squarer's slow wander on the rail counts as overshoot, so the margin is a lower bound. ngspice can't open that loop inside the cell without an ideal probe.
+Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. harmonic2_dbc and harmonic3_dbc are the second and third harmonics in the 50 ohm load against the carrier, over the same 20 periods. mim_peak_v is the largest voltage across any MIM of the core over the whole transient (both halves of every shunt pair, the neutralizing MIMs, the squarer's and rf_detect's coupling MIMs, the quiet rail and the decoupling), and gate_source_peak_v the largest gate-source voltage of any output stage device, with vdrv itself standing for the chain's gates. gate_rise_ps and gate_fall_ps are the worst gate's 10% to 90% edge times at the test condition's code, read at the corner. The drive bench's span and largest step come from its test-condition sweep on the corner's process. The reference loop bench steps 600 nA into the reference's loop node once the squarer on the same quiet rail has settled, runs again without the step, and reads the difference of the two, averaged over each carrier period, so the squarer's slow wander on the rail drops out. It gives the phase margin of the two-pole loop with the same overshoot. What carrier-related scatter is left counts as overshoot, so the margin is a lower bound. ngspice can't open that loop inside the cell without an ideal probe.
 
 After its mode sequence the modes bench powers the core up twice more with both codes held and en tied to vdrv through 1 kohm, as an integrator may wire it. vdrv ramps from zero in 100 ns through the bond wire, and RF either arrives 150 ns after the ramp or is present from the start. powerup_gate_v is the highest switch gate level until run rises once RF is there. powerup_stretch_ps is the longest time any gate stays above half of vdrv (above the switch's 0.8 V threshold while vdrv is under 1.6 V), less the median gate pulse of the mode sequence, so a gate parked high reads as one long pulse. powerup_peak_v is the drain's peak over both power-ups, and mim_peak_v and gate_source_peak_v cover both as well.
 

@@ -199,6 +199,8 @@ The restart after every gap is the soft one, so the output power needs the squar
 
 **ngspice evaluates .csparam again on reset.** The pa bench first copied the corner's supplies with .csparam, then moved to the test condition with alterparam and reset, and so read the test condition back as the corner's. Every at-row ran at 1.5 V. The control block now copies the values into vectors before the first reset.
 
+**The reference loop's reading took the squarer's wander for overshoot.** With the duty trim's power-up hold in place the reference loop bench read 50.7 deg at ss_cold against 60 (CI run of 7180f4e), where the run before had read 69.0 deg. The response itself was the same to 0.2 mV in both: a clean 10.5 mV step within 10 ns and no ringing. The quiet rail carries the squarer's slow wander of about 1.5 mV, and the overshoot was read against the record's last value, so it was chance whether the wander landed above or below the final value. The bench now runs a second time without the step and reads the difference, which took the wander out but left about 0.5 mV of carrier-related scatter, 47.3 deg on a 10 mV step at ss_cold (build/refloop_v3). With 600 nA instead of 200 nA the step is 27 to 94 mV over the corners and the reading is 61.7 deg at ss_cold and 70.6 to 72.1 deg elsewhere (build/refloop_v3b). The scatter still counts as overshoot, so the margin remains a lower bound.
+
 **A reset brings back the deck's .temp.** An `option temp` given before reset was lost. It is now given after each reset.
 
 **The detect bench read run low while RF was present at ss_cold.** Its window for the lowest run level opened 20 ns after RF, but at ss_cold run rises 24 ns after RF (detect run at ss_cold, 2026-12-23), so the window caught the rise. The window now opens 5 ns after run has risen.
