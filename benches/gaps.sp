@@ -64,10 +64,11 @@ rload out 0 50
 .include trim_search.inc
 
 .control
-* The whole run takes no step limit, so only the truncation error sets the step.
+* A 35 ps largest step reads each gap's drain peak within 0.03 V and its return within 0.4 periods
+* of a 20 ps step at tt and ss_hot, in two thirds of the time. With the truncation error alone
+* setting the step the peaks read up to 0.15 V high.
 save drain out envelope
 .include stress_save.inc
-set nostepsizelimit
 tran 5p $&gaps_stop 0 35p
 rusage time tranpoints traniter trancuts
 .include stress_write.inc

@@ -30,7 +30,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save square
-tran 5p 500n uic
+* With no step limit the settle time reads the same to 0.1 ns as with a 5 ps step, in a tenth of the time.
+set nostepsizelimit
+tran 20p 500n uic
 let out = v(square)
 wrdata startup.txt out
 .endc

@@ -289,6 +289,8 @@ The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (n
 
 **The level bench adds about 3 CPU-minutes.** Its four runs on the nominal die took 45, 48, 40 and 53 s of CPU at tt, ss_cold, ss_hot and ff_hot, 3.1 minutes in all (user time of `signoff sim`, one other run beside each). Each is the drive bench's test sweep (10025 to 10730 transient points) and two held-code transients of 6415 to 8819 points. The drive deck itself reads as before after the sweep moved into benches/drive_sweep.inc: at tt drive.txt came out byte for byte the same as from the deck before (build/level_drive_tt_base against build/level_drive_tt, 21 s of CPU each). At the other corners it took codes 4, 4 and 5 at 49.34%, 49.99% and 50.30% on the nominal die at ss_cold, ss_hot and ff_hot (build/level_drive_corners, 108 s of CPU for the three). The rest bench's record and post script leave its transient as it was.
 
+**The gap cases put CI over its budget.** The clean-clone CI of 7180f4e, with the gaps bench at a 20 ps largest step, the modes bench's power-ups, the level bench and the detect bench's mismatch row, took 151.0 CPU-minutes with the model bench failing early (it normally takes about 9), against 150. The gaps bench alone took 1268 s over its four runs. Two changes brought it back. The gaps deck takes a 35 ps largest step, which read the drain peaks within 0.03 V and the return within 0.4 periods of the 20 ps runs at tt and ss_hot in 167 and 149 s of analysis against 261 and 241 s (build/gaps_35_tt and build/gaps_35_ss_hot against build/gaps_v3_tt and build/gaps_v3_ss_hot); with no step limit at all they took 115 and 89 s but read the peaks up to 0.15 V high (build/gaps_ns_tt). The start-up bench had run at a 5 ps step throughout, because a tran line with a 5 ps step and no largest step limits the step to 5 ps; with no step limit it reads the same settle time to 0.1 ns (0.3364 against 0.33638 us at ss_hot) in 14 s against 133 s (build/startup_ns_ss_hot).
+
 ## Class-E model
 
 **Newton's method cycled on the piecewise-linear tables.** The steady state solves the drain voltage at the end of each time step from the charge balance, with the switch current and the shunt capacitance interpolated from tables. A plain Newton step jumped between two table segments and never settled with a stepped capacitance (model test, falling capacitance). The step now keeps a bracket of the root and bisects when Newton's step leaves it.
