@@ -174,7 +174,7 @@ A scratch copy of the two power-ups (build/scratch_powerup, codes held as the CI
 
 The ss_cold figures for the present circuit come from the modes run, the others from the scratch copy. A settled gate pulse is about 1.13 ns. With the held ramp the gates still reach 0.28 to 0.39 V while vdrv passes 1.2 to 1.4 V, with the ramp already at 0 V, because the taper and the finger drivers are not yet defined at that supply. That is over the 0.3 V of the powerup_gate row, although the vdrain current from 30 to 45 ns averaged 11.6 uA at tt, under the 17.7 uA that the bleeds take at rest. run still rises for about 13 ns during the ramp with RF absent, which now only releases the squarer's bias for that time. Over both power-ups the held ramp left at most 3.85 V across any MIM and 3.47 V of gate-source voltage at tt, and 4.14 V and 3.78 V at ff_hot (scratch copies with the stress nets saved).
 
-The held ramp is now in the duty trim, and with the new rf_detect below the modes bench reads 6.14 V at tt, 6.17 V at ss_cold, 6.05 V at ss_hot and 6.38 V at ff_hot over both power-ups, with the longest gate pulse within 0.2 ps of a settled one or shorter (modes runs build/modes_v3_tt, build/modes_v3_ss_cold, build/modes_v3_ss_hot and build/modes_v3_ff_hot, vdrain at 1.65 V). The gates still follow about a quarter of vdrv until the chain's logic resolves near 1.2 V, and read 0.333, 0.388, 0.329 and 0.279 V at those corners against the 0.3 V of powerup_gate. A MOS pull-down cannot act below its own threshold at that supply, and a resistor to vss strong enough to beat the last stages' subthreshold current would cost tenths of a mW at every gate pulse, so the row stays open.
+The held ramp is now in the duty trim, and with the new rf_detect below the modes bench reads 6.14 V at tt, 6.17 V at ss_cold, 6.05 V at ss_hot and 6.38 V at ff_hot over both power-ups, with the longest gate pulse within 0.2 ps of a settled one or shorter (modes runs build/modes_v3_tt, build/modes_v3_ss_cold, build/modes_v3_ss_hot and build/modes_v3_ff_hot, vdrain at 1.65 V). The gates still follow about a quarter of vdrv until the chain's logic resolves near 1.2 V, and read 0.333, 0.388, 0.329 and 0.279 V at those corners against the 0.3 V of powerup_gate. A MOS pull-down cannot act below its own threshold at that supply. A scratch copy with 100 kohm of res_high_po from each gate to vss (power-up with RF present and en tied to vdrv at ss_cold, codes 4 and 1, build/gapdev/pu_rpd against build/gapdev/pu_base) took the gates' bump from 0.387 V to 0.225 V, at a cost of about 0.22 mW from vdrv at tt while the gates switch. It is not built: the gates are nets of the drawn output stage, and resistors there change its layout and extraction, so the row stays open with the three attempts recorded.
 
 ## RF gaps
 
