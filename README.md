@@ -16,7 +16,7 @@ The squarer and the duty trim's starving reference run from a quiet rail, an RC 
 
 ## Results
 
-Figures come from the signoff run in .ci/run on a clean clone of 1c440ad (2026-12-24), with the output stage extracted from its layout (capacitance only, parallel fingers merged) and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, and the rest rows 20 at ss_hot and ff_hot, and give the worst sample.
+Figures come from the signoff run in .ci/run on a clean clone of 65f7531 (2026-12-24), with the output stage extracted from its layout (capacitance only, parallel fingers merged) and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, the rest rows 20 at ss_hot and ff_hot, and the timer's mismatch row 10 at ss_hot, and give the worst sample. Rows at vdrain 1.65 V are marked so.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -24,50 +24,53 @@ Figures come from the signoff run in .ci/run on a clean clone of 1c440ad (2026-1
 | Output power, each corner's supplies (function_corners) | at least 7 dBm | 8.57 dBm | 7.54 dBm, ss_hot | met |
 | Output power at vdrain 1.35 V (pout_low_drain) | at least 7 dBm | 7.66 dBm | 7.54 dBm, ss_hot | met |
 | Drain efficiency | at least 55% | 67.5% | 66.2%, ss_hot | met |
-| Turn-on voltage | at most 10% | 0.5% | 6.5%, ss_cold | met |
-| Peak drain voltage at vdrain 1.65 V | at most 6.6 V | 6.14 V | 6.31 V, ff_hot | met |
+| Turn-on voltage | at most 10% | 0.4% | 6.6%, ss_cold | met |
+| Peak drain voltage, vdrain 1.65 V | at most 6.6 V | 6.14 V | 6.31 V, ff_hot | met |
 | Total supply power (tt only) | at most 40 mW | 36.6 mW | | met |
-| Gate skew, 20 samples | at most 8 ps | 1.66 ps | 2.50 ps, ss_hot | met |
-| Duty error after trim, 20 samples | at most 1.5 points | 0.85 points | 1.25 points, ss_cold | met |
-| Duty error at reset code 4, 20 samples (printed) | | 1.83 points | 2.29 points, ff_hot | |
+| Gate skew, 20 samples | at most 8 ps | 1.28 ps | 1.92 ps, ss_hot | met |
+| Duty error after trim, 20 samples | at most 1.5 points | 0.82 points | 1.43 points, ff_hot | met |
+| Duty error at reset code 4, 20 samples (printed) | | 2.12 points | 2.69 points, ff_hot | |
 | Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 13.7 points | | met |
-| Squarer start-up | at most 2 us | 0.27 us | 0.33 us, ss_hot | met |
+| Squarer start-up | at most 2 us | 0.27 us | 0.34 us, ss_cold | met |
 | Squarer self-bias loop phase margin | at least 60 deg | 120 deg | 115 deg, ff_hot | met |
 | Trim reference start-up | at most 2 us | 0.24 us | 0.27 us, ss_hot | met |
-| Trim reference phase margin, from the step overshoot (a lower bound) | at least 60 deg | 71.6 deg | 68.2 deg, ss_hot | met |
+| Trim reference phase margin, from the step overshoot (a lower bound) | at least 60 deg | 71.6 deg | 61.7 deg, ss_cold | met |
 | Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 6.15 V | 6.32 V, ff_hot | met |
 | Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 6.15 V | 6.32 V, ff_hot | met |
 | vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 17.7 uA | 24.3 uA, ff_hot | met |
-| Switch gates after RF loss, 20 samples (ss_hot and ff_hot) | at most 0.3 V | | 12 mV, ss_hot | met |
-| Pulse in progress at RF loss beyond a settled pulse, 20 samples (ss_hot and ff_hot) | at most 50 ps | | -61 ps, ss_hot | met |
-| run falling after RF loss | at most 10 ns | 6.1 ns | 7.4 ns, ss_hot | met |
-| rf_detect supply current | at most 30 uA | 20.0 uA | 28.3 uA, ff_hot | met |
-| Largest voltage across any MIM, pa bench, vdrain 1.65 V | at most 5.0 V | 3.55 V | 4.03 V, ff_hot | met |
-| Largest voltage across any MIM over mode changes, vdrain 1.65 V | at most 5.0 V | 4.03 V | 4.25 V, ff_hot | met |
-| Largest gate-source voltage, pa bench, vdrain 1.65 V | at most 5.5 V | 3.48 V | 3.80 V, ff_hot | met |
-| Largest gate-source voltage over mode changes, vdrain 1.65 V | at most 5.5 V | 3.48 V | 3.81 V, ff_hot | met |
-| Model output power against the extracted transistors | at most 0.5 dB | 0.020 dB | 0.054 dB, ss_cold | met |
+| Peak drain voltage over power-up with en tied to vdrv, vdrain 1.65 V (powerup_peak_drain) | at most 6.6 V | 6.14 V | 6.38 V, ff_hot | met |
+| Highest gate level before run over power-up, vdrain 1.65 V (powerup_gate) | at most 0.3 V | 0.33 V | 0.39 V, ss_cold | open, 3 corners over |
+| Longest gate pulse over power-up beyond a settled one, vdrain 1.65 V (powerup_pulse) | at most 50 ps | -17 ps | 0.2 ps, ff_hot | met |
+| Switch gates after RF loss, 20 samples (ss_hot and ff_hot) | at most 0.3 V | | 18 mV, ff_hot | met |
+| Pulse in progress at RF loss beyond a settled pulse, 20 samples (ss_hot and ff_hot) | at most 50 ps | | -90 ps, ss_hot | met |
+| run falling after RF loss | at most 10 ns | 1.5 ns | 1.8 ns, ss_hot | met |
+| run low before RF returns after a one-period gap (rf_detect_gap_lead) | at least 0 ps | 603 ps | 261 ps, ss_hot | met |
+| The same, 10 samples at ss_hot (rf_detect_gap_lead_mismatch) | at least 0 ps | | 48 ps, ss_hot | met |
+| run held low after RF returns from a one-period gap (rf_detect_release) | at least 6 ns | 10.2 ns | 9.6 ns, ss_cold | met |
+| rf_detect supply current | at most 30 uA | 21.4 uA | 22.8 uA, ff_hot | met |
+| Duty error at -2 dBm with the 0 dBm code, nominal die (input_low_duty_error) | at most 1.5 points | 0.34 points | 1.24 points, ss_cold | met |
+| Duty error at +2 dBm with the 0 dBm code, nominal die (input_high_duty_error) | at most 1.5 points | 1.27 points | 1.27 points, tt | met |
+| run's lowest level at -2 and +2 dBm (input_range_run) | at least 90% of vdrv | 96.1% | 95.2%, ff_hot | met |
+| Drain peak over RF gaps, vdrain 1.65 V (gap_peak_drain) | at most 6.6 V | 6.15 V | 6.32 V, ff_hot | met |
+| Output power back within 0.5 dB after each gap, vdrain 1.65 V (gap_power_return) | at most 80 periods | 49.7 periods | 63.6 periods, ss_hot | met |
+| Largest voltage across any MIM, pa bench, vdrain 1.65 V | at most 5.0 V | 3.55 V | 4.13 V, ff_hot | met |
+| Largest voltage across any MIM over mode changes and power-up, vdrain 1.65 V | at most 5.0 V | 4.03 V | 4.25 V, ff_hot | met |
+| Largest voltage across any MIM over RF gaps, vdrain 1.65 V | at most 5.0 V | 4.03 V | 4.25 V, ff_hot | met |
+| Largest gate-source voltage, pa bench, vdrain 1.65 V | at most 5.5 V | 3.48 V | 3.79 V, ff_hot | met |
+| Largest gate-source voltage over mode changes and power-up, vdrain 1.65 V | at most 5.5 V | 3.48 V | 3.80 V, ff_hot | met |
+| Largest gate-source voltage over RF gaps, vdrain 1.65 V | at most 5.5 V | 3.47 V | 3.81 V, ff_hot | met |
+| Model output power against the extracted transistors | at most 0.5 dB | 0.018 dB | 0.054 dB, ss_cold | met |
 | PAE (stretch, tt only) | at least 40% | 19.6% | | missed |
 | Noise floor at 10 MHz, an estimate from .noise (stretch, tt only) | at most -140 dBc/Hz | -162 dBc/Hz | | met |
 | Switch on-resistance, output stage alone (signoff/output_stage.toml) | at most 5 ohm | 3.60 ohm | 4.89 ohm, ss_hot | met |
 
-The same run printed, with no row, the second and third harmonics in the 50 ohm load at -35.4 to -35.8 dBc and -58.2 to -59.3 dBc over the four corners, and the worst gate's 10% to 90% edge times at 141 ps rising and 122 ps falling at tt and up to 169 ps and 153 ps at ss_hot over the samples. These edges are slower than the 100 ps that the architecture budgets for the drawn output stage, which is listed in signoff/pending.
+The same run printed, with no row, the second and third harmonics in the 50 ohm load at -35.4 to -35.8 dBc and -58.2 to -59.3 dBc over the four corners, and the worst gate's 10% to 90% edge times at 141 ps rising and 122 ps falling at tt and up to 169 ps and 152 ps at ss_hot over the samples. These edges are slower than the 100 ps that the architecture budgets for the drawn output stage, which is listed in signoff/pending.
 
-Nominal dies take duty code 4 at tt, ss_cold and ss_hot and code 5 at ff_hot. Over the mismatch samples, 4 and 5 are the only codes taken. The capacitance code is 3 at tt (0.79 pF in all), 1 on ss (0.79 to 0.80 pF) and 4 at ff_hot (0.75 pF). The half step at the chosen code is 0.76 to 1.33 points over the samples, above the 0.7 points of the duty budget, because the squarer's rest offset, which keeps the gates low when RF is lost, moved the dies off the trim law's finest steps (doc/design_notes.md, Whole core). The duty error row holds all the same, at 1.25 points at worst. A negative stretch means that the pulse in progress ends early. The vdrain current with RF absent is now the DC current of the shunt pairs' bleeds, about 4.4 uA at 1.65 V for the fixed pair and for each switched-in trim unit, against 0.06 uA before the pairs. The open items are in signoff/pending.
+Nominal dies take duty code 5 at tt and ff_hot and code 4 on ss. At tt codes 4 and 5 sit 0.81 and 0.82 points from 50%, and the new rf_detect moved the duty at code 4 by 0.03 points, enough to flip the choice (doc/design_notes.md, RF gaps). Over the mismatch samples, codes 3 to 6 are taken. The capacitance code is 3 at tt, 1 on ss and 4 at ff_hot. The half step at the chosen code is 0.69 to 1.92 points over the samples, above the 0.7 points of the duty budget, and the duty error row holds at 1.43 points at worst. A negative stretch means that the pulse in progress ends early. The vdrain current with RF absent is the DC current of the shunt pairs' bleeds.
 
-The power-up rows came after that run, and the two rows of the modes bench's stress now cover its power-ups too, so the table's figures for them are from the mode sequence alone. The modes bench at tt and ss_cold with vdrain at 1.65 V (signoff sim with nominal samples, runs build/powerup_tt_2 and build/powerup_ss_cold_2) read:
+Every gap of one to four periods at either peak, and of 2.25 to 3.5 periods, restarts soft at every corner: the drain stays at the settled peak and the MIMs under 4.3 V. The one row that does not hold is powerup_gate. While vdrv passes about 1.2 V the gates follow about a quarter of vdrv, 0.28 to 0.39 V over the corners, until the chain's logic resolves, and the drain stays under 6.4 V meanwhile. It stands open in signoff/pending with its attempts. The timer's mismatch row reads 48 ps of lead at its worst sample, so a one-period gap at ss_hot is close to racing RF coming back. The open items are in signoff/pending.
 
-| Row | Limit | tt | ss_cold | Status |
-|---|---|---|---|---|
-| Peak drain voltage over power-up with en tied to vdrv (powerup_peak_drain) | at most 6.6 V | 15.0 V | 6.17 V | missed at tt |
-| Highest gate level before run over power-up (powerup_gate) | at most 0.3 V | 1.85 V | 0.67 V | missed |
-| Longest gate pulse over power-up beyond a settled one (powerup_pulse) | at most 50 ps | 2252 ps | -21 ps | missed at tt |
-| Largest voltage across any MIM, mode changes and power-up (mode_mim_voltage) | at most 5.0 V | 13.2 V | 3.83 V | missed at tt |
-| Largest gate-source voltage, mode changes and power-up (mode_gate_oxide) | at most 5.5 V | 3.48 V | 3.17 V | met |
-
-ss_hot and ff_hot were not run on the bench. Tying en to vdrv is not safe with the present circuits. run follows vdrv for about 13 ns during the ramp while the duty trim's pull-down pool is still nearly off, the gates rise for 2 to 3 ns, and the feed coil's current rings the drain far above the switch's 10.5 V rating. doc/design_notes.md (Whole core) gives the cause and a proposed fix that is not built yet.
-
-The whole of CI (.ci/run on a clean clone of 1c440ad, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF PASS for dufclassedrive (26 of 26 rows, 2 of 2 faults) and SIGNOFF PASS for output_stage, with 186 tests passed. It took 1229 s (20 min) of wall time on 8 cores and 113.1 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. Two RC drive runs of `make rc` held two of the eight cores throughout. The clean-clone run of 6c49459 before it, on the previous drawing of the vss buses, took 1099 s and 99.3 CPU-minutes with the same two runs beside it. The last clean-clone run, of 7ef0cc1, in which the drive deck runs its test-condition sweep in one place, ended SIGNOFF PASS for both with every figure in the table above unchanged to the digits given, and took 1028 s and 113.3 CPU-minutes on a machine with nothing else running. At 113 CPU-minutes a 2-core machine would need about an hour, inside CI's 120-minute window.
+The whole of CI (.ci/run on a clean clone of 65f7531, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive (38 of 39 rows, the open one powerup_gate, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 238 tests passed. It took 1604 s (27 min) of wall time on 8 cores and 165.4 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes, so it is 15 CPU-minutes over. At that figure a 2-core machine would need about 83 minutes, inside CI's 120-minute window. The gap, power-up and input-level cases added about 25 CPU-minutes, and the new rf_detect makes every run of the whole core about 20% slower (a rest run alone, 20.8 s of analysis against 17.4 s on the previous circuit under CI's load); the overrun is listed in signoff/pending. The run before it, of 7180f4e, ended SIGNOFF FAIL (the model bench stopped on the drive deck, the reference loop read 50.7 deg) in 1555 s and 151.0 CPU-minutes; both faults are mended (doc/design_notes.md, Benches).
 
 ## Getting started
 

@@ -2,7 +2,7 @@
 
 dufclassedrive is a class-E power-amplifier core for a 433.92 MHz transmitter on SKY130. It takes a 0 dBm sine from a 50 ohm source, squares it, trims it to 50% duty and switches a 600 um 5 V NMOS into a parallel-circuit class-E load network (q = 1.412, 50% duty). With the board network described below it delivers about 7 mW (8.6 dBm) into 50 ohm from a 1.5 V drain supply at 67.5% drain efficiency. Two static 3-bit codes set the gate duty and the shunt capacitance at test. The feed coil, the series resonator and the L-match are board parts.
 
-Unless stated otherwise, a figure below comes from the signoff run of the CI run of 1c440ad (2026-12-24), in which every block but the output stage is simulated as its schematic with estimated wire loads and the output stage as extracted from its layout (capacitance only, parallel fingers merged). The source of each figure is given as schematic, extracted (the whole core with the extracted output stage) or model.
+Unless stated otherwise, a figure below comes from the signoff run of the CI run of 65f7531 (2026-12-24), in which every block but the output stage is simulated as its schematic with estimated wire loads and the output stage as extracted from its layout (capacitance only, parallel fingers merged). The source of each figure is given as schematic, extracted (the whole core with the extracted output stage) or model.
 
 ## Block diagram
 
@@ -43,16 +43,16 @@ The squarer is an AC-coupled inverter chain self-biased through a res_high_po fe
 
 The characterized corners are tt (3.3 V, 1.5 V, 27 C), ss_cold (ss, 3.0 V, 1.35 V, -40 C, passives high), ss_hot (ss, 3.0 V, 1.35 V, 85 C, passives high) and ff_hot (ff, 3.6 V, 1.65 V, 85 C, passives low). Rows that need a drain supply other than the corner's own are run at that supply too.
 
-The codes are found at 0 dBm, and the duty then moves with the input level, because the squarer's rest offset shortens the duty by about offset / (pi A) for a carrier of amplitude A. At tt the nominal die reads 49.19% at 0 dBm, 48.70% at -2 dBm and 49.61% at +2 dBm. rf_detect holds run high from -2 to +2 dBm at every corner, and the duty error after trim stays within its 1.5 points from -2 to +2 dBm on the nominal die at every corner. Under 20 mismatch samples it holds from -1 to +2 dBm: at -2 dBm four samples at ss_cold and two at ff_hot read more than 1.5 points, and at -1 dBm the worst of them reads 1.49 points (ss_cold, sample 7).
+The codes are found at 0 dBm, and the duty then moves with the input level, because the squarer's rest offset shortens the duty by about offset / (pi A) for a carrier of amplitude A. At tt the nominal die, on code 5, reads 50.34% at -2 dBm and 51.27% at +2 dBm. rf_detect holds run high from -2 to +2 dBm at every corner, and the duty error after trim stays within its 1.5 points from -2 to +2 dBm on the nominal die at every corner. Under 20 mismatch samples it holds from -1 to +2 dBm: at -2 dBm four samples at ss_cold and two at ff_hot read more than 1.5 points, and at -1 dBm the worst of them reads 1.49 points (ss_cold, sample 7).
 
-| Corner | Duty code | Duty error at 0 dBm, nominal | Duty error at -2 dBm, nominal, worst of 20 samples | Duty error at +2 dBm, nominal, worst of 20 samples | run's lowest level, share of vdrv |
+| Corner | Duty code, nominal | Duty error at -2 dBm, nominal | Duty error at +2 dBm, nominal | Worst of 20 samples at -2 and +2 dBm, previous rf_detect | run's lowest level, share of vdrv |
 |---|---|---|---|---|---|
-| tt | 4 | 0.81 points | 1.30, 1.23 points | 0.39, 1.24 points | 95.9% |
-| ss_cold | 4 | 0.67 points | 1.22, 1.78 points | 0.17, 0.78 points | 96.3% |
-| ss_hot | 4 | 0.01 points | 0.45, 1.02 points | 0.44, 1.44 points | 96.9% |
-| ff_hot | 5 | 0.30 points | 0.46, 1.51 points | 0.94, 1.47 points | 95.1% |
+| tt | 5 | 0.34 points | 1.27 points | 1.23, 1.24 points | 96.1% |
+| ss_cold | 4 | 1.24 points | 0.15 points | 1.78, 0.78 points | 96.4% |
+| ss_hot | 4 | 0.49 points | 0.39 points | 1.02, 1.44 points | 97.0% |
+| ff_hot | 5 | 0.49 points | 0.92 points | 1.51, 1.47 points | 95.2% |
 
-The nominal figures come from the level bench at each corner (signoff sim of 2026-12-24, deck of 760e771), which is what CI runs, and the 0 dBm column from the drive bench at each corner on the same deck. The samples come from the same bench run with 20 samples at every corner outside CI, and the -1 dBm figures from a copy of the bench at -1 dBm on samples 1 to 13 at ss_cold and ff_hot, which hold every sample that failed at -2 dBm. The duty code column is the nominal die's, and under mismatch the dies take codes 4 and 5. run's lowest level is read from 5 ns after it rises to the end of the duty reading, lowest of both levels and all samples.
+The nominal figures come from the level bench in the CI run of 65f7531. The samples come from the same bench run with 20 samples at every corner outside CI on the deck of 760e771, before rf_detect sensed both half-cycles, and the -1 dBm figures from a copy of that bench at -1 dBm on samples 1 to 13 at ss_cold and ff_hot, which hold every sample that failed at -2 dBm. They were not run again on the present rf_detect, which moved the tt die from code 4 to code 5. run's lowest level is read from 5 ns after it rises to the end of the duty reading, the lower of the two levels.
 
 The board network is the one that every bench uses (benches/load_network.spice). Every coil has a Q of 30, modelled as a series resistance.
 
@@ -91,31 +91,38 @@ At the trimmed codes. Min and max are over the four corners (and over 20 mismatc
 | Drain efficiency | each corner's own supplies | 66.2 | 67.5 | 68.1 | % | extracted |
 | Power-added efficiency | tt only | | 19.6 | | % | extracted |
 | Total supply power, vdrain plus vdrv | tt only | | 36.6 | | mW | extracted |
-| Turn-on voltage, share of vdrain | worst of the four gates | | 0.5 | 6.5 | % | extracted |
+| Turn-on voltage, share of vdrain | worst of the four gates | | 0.4 | 6.6 | % | extracted |
 | Peak drain voltage | vdrain 1.65 V | 6.08 | 6.14 | 6.31 | V | extracted |
 | Peak drain voltage over mode changes | vdrain 1.65 V | 6.08 | 6.15 | 6.32 | V | extracted |
 | Second harmonic in the 50 ohm load | each corner's own supplies | -35.8 | -35.8 | -35.4 | dBc | extracted |
 | Third harmonic in the 50 ohm load | each corner's own supplies | -59.3 | -59.2 | -58.2 | dBc | extracted |
-| Largest voltage across any MIM | vdrain 1.65 V, from rest to settled | 3.42 | 3.55 | 4.03 | V | extracted |
-| Largest voltage across any MIM over mode changes | vdrain 1.65 V | 3.64 | 4.03 | 4.25 | V | extracted |
-| Largest gate-source voltage of a 5 V device | vdrain 1.65 V, over mode changes | 3.17 | 3.48 | 3.81 | V | extracted |
+| Largest voltage across any MIM | vdrain 1.65 V, from rest to settled | 3.42 | 3.55 | 4.13 | V | extracted |
+| Largest voltage across any MIM over mode changes and power-up | vdrain 1.65 V | 3.64 | 4.03 | 4.25 | V | extracted |
+| Largest voltage across any MIM over RF gaps | vdrain 1.65 V | 3.65 | 4.03 | 4.25 | V | extracted |
+| Peak drain voltage over power-up, en tied to vdrv | vdrain 1.65 V, RF absent or present | 6.05 | 6.14 | 6.38 | V | extracted |
+| Highest gate level over power-up before run | vdrain 1.65 V | 0.28 | 0.33 | 0.39 | V | extracted |
+| Peak drain voltage over RF gaps of 1 to 4 periods | vdrain 1.65 V | 6.06 | 6.15 | 6.32 | V | extracted |
+| Output power back within 0.5 dB after a gap | vdrain 1.65 V | 41 | 50 | 64 | periods | extracted |
+| Largest gate-source voltage of a 5 V device | vdrain 1.65 V, over mode changes, power-up and gaps | 3.16 | 3.48 | 3.81 | V | extracted |
 | vdrain current with RF absent, en high | vdrain 1.65 V, the shunt bleeds' DC | 7.8 | 17.7 | 24.3 | uA | extracted |
-| Gate skew between the four groups | 20 samples each corner | 0.28 | 1.66 | 2.50 | ps | extracted last stages, schematic chain |
+| Gate skew between the four groups | 20 samples each corner | 0.42 | 1.28 | 1.92 | ps | extracted last stages, schematic chain |
 | Gate edge, 10% to 90%, worst gate, rising | 20 samples each corner | 128 | 141 | 169 | ps | extracted last stages, schematic chain |
-| Gate edge, 10% to 90%, worst gate, falling | 20 samples each corner | 110 | 122 | 153 | ps | extracted last stages, schematic chain |
-| Duty error after trim | 20 samples each corner | | 0.85 | 1.25 | points | extracted last stages, schematic chain |
-| Duty error at reset code 4 | 20 samples each corner | | 1.83 | 2.29 | points | extracted last stages, schematic chain |
+| Gate edge, 10% to 90%, worst gate, falling | 20 samples each corner | 110 | 122 | 152 | ps | extracted last stages, schematic chain |
+| Duty error after trim | 20 samples each corner | | 0.82 | 1.43 | points | extracted last stages, schematic chain |
+| Duty error at reset code 4 | 20 samples each corner | | 2.12 | 2.69 | points | extracted last stages, schematic chain |
 | Duty trim span, code 0 to code 7 | tt only | | 13.7 | | points | extracted last stages, schematic chain |
 | Shunt capacitance at the chosen code | small-signal at vdrain | 0.75 | 0.79 | 0.80 | pF | extracted |
 | Switch on-resistance at 13 mA | gates at vdrv | 3.19 | 3.60 | 4.89 | ohm | extracted |
-| Squarer start-up from zero bias | | 0.24 | 0.27 | 0.33 | us | schematic |
+| Squarer start-up from zero bias | | 0.24 | 0.27 | 0.34 | us | schematic |
 | Squarer self-bias loop phase margin | | 115 | 120 | 124 | deg | schematic |
 | Trim reference start-up | | 0.23 | 0.24 | 0.27 | us | schematic |
-| Trim reference phase margin, from the step overshoot | a lower bound | 68.2 | 71.6 | | deg | schematic |
-| Gate level after RF loss | 20 samples at ss_hot and ff_hot | | | 0.012 | V | extracted |
-| Pulse in progress at RF loss beyond a settled pulse | 20 samples at ss_hot and ff_hot | | | -61 | ps | extracted |
-| run falling after RF loss | | 5.2 | 6.1 | 7.4 | ns | schematic |
-| rf_detect supply current | | 13.9 | 20.0 | 28.3 | uA | schematic |
+| Trim reference phase margin, from the step overshoot | a lower bound | 61.7 | 71.6 | | deg | schematic |
+| Gate level after RF loss | 20 samples at ss_hot and ff_hot | | | 0.018 | V | extracted |
+| Pulse in progress at RF loss beyond a settled pulse | 20 samples at ss_hot and ff_hot | | | -90 | ps | extracted |
+| run falling after RF loss | | 1.46 | 1.49 | 1.84 | ns | schematic |
+| run low before RF returns after a one-period gap | 10 samples at ss_hot | 48 | 603 | | ps | schematic |
+| run held low after RF returns | | 9.6 | 10.2 | 12.1 | ns | schematic |
+| rf_detect supply current | | 17.4 | 21.4 | 22.8 | uA | schematic |
 | Far-out phase-noise floor at 10 MHz offset | an estimate from .noise | | -161.6 | | dBc/Hz | schematic |
 
 The harmonics are taken over the last 20 carrier periods of the pa bench, after the resonator and the L-match, so a harmonic filter on the board starts from about -35 dBc at the second harmonic and -58 dBc at the third. The MIM figure covers both halves of every shunt pair, the neutralizing MIMs, the coupling MIMs, the quiet rail and the decoupling, against the 5.0 V range of the kit's MiM model. The gate-source figure covers every output stage device, and vdrv itself for the chain, against the 5.5 V rating of the 5 V devices.
@@ -128,12 +135,12 @@ The Python model (classe/model.py) reproduces the analytical design sets and run
 
 | Corner | Duty and capacitance codes | Model | Extracted | Difference |
 |---|---|---|---|---|
-| tt | 4 and 3 | 8.55 dBm | 8.57 dBm | 0.020 dB |
+| tt | 5 and 2 | 8.63 dBm | 8.65 dBm | 0.018 dB |
 | ss_cold | 4 and 1 | 7.66 dBm | 7.72 dBm | 0.054 dB |
 | ss_hot | 4 and 1 | 7.51 dBm | 7.54 dBm | 0.031 dB |
 | ff_hot | 5 and 5 | 9.39 dBm | 9.39 dBm | 0.001 dB |
 
-The corner figures come from the model bench in the CI run of 1c440ad, with the transistors held at the codes that the model chose. The model picks its capacitance code with the same rule as the pa bench's search. It lands on the transistors' own code at tt and on ss, and one code above it at ff_hot (5 against 4). It does not hold the switch's gate-drain coupling or the neutralizing capacitors' charge at turn-on, so its turn-on voltage is not a prediction of the transistors': at ss_cold it read 0.1% where the transistors read 6.3% at the same codes.
+The corner figures come from the model bench in the CI run of 65f7531, with the transistors held at the codes that the model chose. The model picks its capacitance code with the same rule as the pa bench's search. It lands on the transistors' own code at tt and on ss, and one code above it at ff_hot (5 against 4). It does not hold the switch's gate-drain coupling or the neutralizing capacitors' charge at turn-on, so its turn-on voltage is not a prediction of the transistors': at ss_cold it read 0.1% where the transistors read 6.3% at the same codes.
 
 Over the drain supply the model follows the transistors within 0.1 dB from 0.975 to 1.65 V and reads 0.58 dB low at 0.3 V, where the transistors' drain efficiency rises to 72.8% while the model's stays near 68.7% (make sweeps at tt on c916163, 2026-12-24, doc/sweeps/vdrain.csv). That run predates the wider vss buses of the last drawing, which moved the pa bench at tt by 0.01 dB (8.578 against 8.570 dBm, pa runs at tt of 2026-12-24 on each drawing). The output power falls as the square of the supply, about 6 dB per halving, so the supply can modulate the amplitude over about 15 dB.
 
