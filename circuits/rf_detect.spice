@@ -54,6 +54,8 @@ xmmp missing present vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.
 xmmn missing present vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmep en_b en vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmen en_b en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Logic gates are 1/0.5 um n and 1 to 2/0.5 um p, wider (3 um) only on the path from the timer to
+* run, which must act within a fraction of a period.
 * clearing_n = not (missing or en_b or keep)
 xmcp1 clear_top missing vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmcp2 clear_mid en_b clear_top vdrv sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
