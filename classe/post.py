@@ -432,7 +432,7 @@ RETURN_TOLERANCE_DB = 0.5
 
 
 def gap_readings(wave):
-    """(start, periods, drain peak, return periods) for each gap of the envelope. The drain peak is
+    """(start, periods, drain peak, return periods, not back) for each gap of the envelope. The drain peak is
     taken from the gap's start to the next one's, and the return is counted from the end of the gap
     until the power in the load stays within the tolerance of the settled power. A gap whose power
     is not back by the next gap reads the whole room it had."""
