@@ -70,7 +70,7 @@ Nominal dies take duty code 5 at tt and ff_hot and code 4 on ss. At tt codes 4 a
 
 Every gap of one to four periods at either peak, and of 2.25 to 3.5 periods, restarts soft at every corner: the drain stays at the settled peak and the MIMs under 4.3 V. The one row that does not hold is powerup_gate. While vdrv passes about 1.2 V the gates follow about a quarter of vdrv, 0.28 to 0.39 V over the corners, until the chain's logic resolves, and the drain stays under 6.4 V meanwhile. It stands open in signoff/pending with its attempts. The timer's mismatch row reads 48 ps of lead at its worst sample, so a one-period gap at ss_hot is close to racing RF coming back. The open items are in signoff/pending.
 
-The whole of CI (.ci/run on a clean clone of 65f7531, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive (38 of 39 rows, the open one powerup_gate, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 238 tests passed. It took 1604 s (27 min) of wall time on 8 cores and 165.4 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes, so it is 15 CPU-minutes over. At that figure a 2-core machine would need about 83 minutes, inside CI's 120-minute window. The gap, power-up and input-level cases added about 25 CPU-minutes, and the new rf_detect makes every run of the whole core about 20% slower (a rest run alone, 20.8 s of analysis against 17.4 s on the previous circuit under CI's load); the overrun is listed in signoff/pending. The run before it, of 7180f4e, ended SIGNOFF FAIL (the model bench stopped on the drive deck, the reference loop read 50.7 deg) in 1555 s and 151.0 CPU-minutes; both faults are mended (doc/design_notes.md, Benches).
+The whole of CI (.ci/run on a clean clone of 65f7531, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive (38 of 39 rows, the open one powerup_gate, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 238 tests passed. It took 1604 s (27 min) of wall time on 8 cores and 165.4 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes, so the measured figure is 15 CPU-minutes over. The machine itself ran slower that day: the rest bench's deck from the clean-clone run of 7ef0cc1, run again unchanged and alone, took 24.8 s of analysis against the 17.4 s it took inside that CI run with seven other decks beside it, and the present rest deck with the previous rf_detect swapped in was no faster than with the new one (23.0 s against 20.5 s, each alone). Scaled by that one deck's ratio, the run would have taken about 116 CPU-minutes on the machine as it was for 7ef0cc1, but that is an estimate, and the overrun stays listed in signoff/pending. At 165 CPU-minutes a 2-core machine would need about 83 minutes, inside CI's 120-minute window. The run before it, of 7180f4e, ended SIGNOFF FAIL (the model bench stopped on the drive deck, the reference loop read 50.7 deg) in 1555 s and 151.0 CPU-minutes; both faults are mended (doc/design_notes.md, Benches).
 
 ## Getting started
 

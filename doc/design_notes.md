@@ -291,6 +291,8 @@ The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (n
 
 **The gap cases put CI over its budget.** The clean-clone CI of 7180f4e, with the gaps bench at a 20 ps largest step, the modes bench's power-ups, the level bench and the detect bench's mismatch row, took 151.0 CPU-minutes with the model bench failing early (it normally takes about 9), against 150. The gaps bench alone took 1268 s over its four runs. Two changes brought it back. The gaps deck takes a 35 ps largest step, which read the drain peaks within 0.03 V and the return within 0.4 periods of the 20 ps runs at tt and ss_hot in 167 and 149 s of analysis against 261 and 241 s (build/gaps_35_tt and build/gaps_35_ss_hot against build/gaps_v3_tt and build/gaps_v3_ss_hot); with no step limit at all they took 115 and 89 s but read the peaks up to 0.15 V high (build/gaps_ns_tt). The start-up bench had run at a 5 ps step throughout, because a tran line with a 5 ps step and no largest step limits the step to 5 ps; with no step limit it reads the same settle time to 0.1 ns (0.3364 against 0.33638 us at ss_hot) in 14 s against 133 s (build/startup_ns_ss_hot).
 
+**CPU-minutes depend on the machine's speed on the day.** The clean-clone CI of 65f7531 took 165.4 CPU-minutes. The rest deck of the clean-clone run of 7ef0cc1 (ss_hot, sample 1), run again unchanged and alone afterwards, took 24.8 s of analysis, against 17.4 s inside that CI run with seven other decks beside it, and the present rest deck took 20.5 s alone with the new rf_detect and 23.0 s with the previous one swapped in. The circuits did not get slower; the machine did, by about 1.4 times on that deck. The budget's figure is kept as measured, and the estimate at the earlier speed (about 116 CPU-minutes) is given beside it.
+
 ## Class-E model
 
 **Newton's method cycled on the piecewise-linear tables.** The steady state solves the drain voltage at the end of each time step from the charge balance, with the switch current and the shunt capacitance interpolated from tables. A plain Newton step jumped between two table segments and never settled with a stepped capacitance (model test, falling capacitance). The step now keeps a bracket of the root and bisects when Newton's step leaves it.
