@@ -58,7 +58,6 @@ xcore rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 en drain vdrv 0 pa_core
 xload drain vdrain out 0 load_network
 rload out 0 50
 
-.csparam first_gap={g1}
 .csparam gaps_stop={stop}
 
 .include trim_search.inc
