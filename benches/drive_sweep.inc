@@ -3,6 +3,7 @@
 * drive_test.txt holds the sweep, test_code is the code whose mean gate duty is nearest 50%, and
 * corner_vdd, corner_vdrain and $corner_temp keep the corner, while the circuit may still be at the
 * test condition.
+.include load_network.spice
 
 * KLU gives the default solver's figures to the printed digits (the shunt reading 2 fF higher); its time saving was within the run-to-run scatter
 .options klu
@@ -61,12 +62,10 @@ rtrim2 trim2_source trim2 1k
 
 xcore rf_in trim0 trim1 trim2 ctrim0 ctrim1 ctrim2 en drain vdrv 0 pa_core
 
-* drain held by the feed coil and the class-E load
+* board network into 50 ohm, as the pa bench loads the drain
 vdrain vdrain 0 {vdrain}
-lfeed vdrain feed 82.5n
-rfeed feed drain 7.5
-rload drain load 307.1
-cload load 0 20p
+xload drain vdrain out 0 load_network
+rload out 0 50
 
 
 .control

@@ -76,6 +76,18 @@ def nearest_half(readings):
     return min(readings, key=lambda code: abs(np.mean(readings[code][1]) - 0.5))
 
 
+# A reading of the mean gate duty within this share of the nearest code's could be taken for it
+# (0.2 points, the duty monitor's error budget), so every such code must meet the duty row.
+TIE_WINDOW = 0.002
+
+
+def tied_codes(readings):
+    """The codes whose mean gate duty lies within TIE_WINDOW of the nearest code's distance from 50%."""
+    errors = {code: abs(np.mean(readings[code][1]) - 0.5) for code in readings}
+    least = min(errors.values())
+    return sorted(code for code, error in errors.items() if error <= least + TIE_WINDOW)
+
+
 def half_step(mean_duty, code):
     """Half the larger step, in points, between a code and its neighbours in a sweep of mean duties."""
     steps = [abs(mean_duty[other] - mean_duty[code]) for other in (code - 1, code + 1) if 0 <= other < len(mean_duty)]
@@ -91,12 +103,17 @@ def drive(folder, supply, at_test):
     # away from the test condition the deck holds only the codes that these figures read
     wave, readings = read_sweep(folder / "drive.txt", supply, range(8) if at_test else corner_codes(chosen))
     window, duties = readings[chosen]
+    tied = tied_codes(test)
+    missing = [code for code in tied if code not in readings]
+    if missing:
+        raise MeasureError(f"{folder / 'drive.txt'}: codes {missing} tie with code {chosen} at the test condition but are not held")
     gates = [(window.time, window[gate]) for gate in GATES]
     edges = blocks.edge_timing(wave, window.time[0], window.time[-1], supply)
     figures = {
         "trim_code": chosen,
         "duty_pct": float(np.mean(duties)) * 100,
         "duty_error_pts": max(abs(share - 0.5) for share in duties) * 100,
+        "duty_error_tied_pts": max(abs(share - 0.5) for code in tied for share in readings[code][1]) * 100,
         "duty_untrimmed_pts": max(abs(share - 0.5) for share in readings[RESET_CODE][1]) * 100,
         "skew_ps": measure.skew(gates, supply / 2) * 1e12,
         "gate_rise_ps": max(edges["rise_time_s"]) * 1e12,

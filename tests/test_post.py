@@ -39,13 +39,13 @@ def pulses(time, duty, delay, rise, fall):
 
 
 def drive_columns(offsets=(0.0, 0.002, -0.003, 0.001), delays=(0.0, 2e-12, -1e-12, 4e-12), codes=range(8),
-                  rises=EDGES, falls=EDGES, slow=None):
+                  rises=EDGES, falls=EDGES, slow=None, base=0.454, step=0.0145):
     """The drive bench's table for a run that holds codes in turn; slow = (code, factor) stretches that code's edges."""
     codes = np.asarray(codes)
     time = np.arange(0, DRIVE_START + len(codes) * HOLD, 1e-12)
     code = codes[np.clip((time - DRIVE_START) // HOLD, 0, len(codes) - 1).astype(int)]
     columns = {"time": time, **{f"trim{bit}": SUPPLY * ((code >> bit) & 1) for bit in range(3)}}
-    duty = 0.454 + 0.0145 * code
+    duty = base + step * code
     stretch = 1.0 if slow is None else np.where(code == slow[0], slow[1], 1.0)
     for index, (offset, delay) in enumerate(zip(offsets, delays)):
         columns[f"gate{index}"] = pulses(time, duty + offset, GATE_PHASE + delay, rises[index] * stretch, falls[index] * stretch)
@@ -128,6 +128,44 @@ def test_drive_at_a_corner_reads_the_held_codes(tmp_path):
     # the span is the test condition's own, 7 steps of 1.45 points
     assert figures["trim_span_pts"] == pytest.approx(10.15, abs=0.05)
     assert figures["trim_step_max_pts"] == pytest.approx(1.45, abs=0.05)
+
+
+# codes 3 and 4 an equal 0.725 points either side of 50%
+TIE_BASE = 0.5 - 0.0145 * 3.5
+
+
+@pytest.mark.parametrize("shift, tied_error, error", [(0.005, 1.425, 0.525), (-0.005, 1.525, 1.525)])
+def test_drive_holds_both_codes_of_a_tie_in_either_order(tmp_path, shift, tied_error, error):
+    # at the corner every code runs 0.5 points longer or shorter, so the longer or the shorter tied code is the worse
+    corner = drive_columns(offsets=[offset + shift for offset in (0.0, 0.002, -0.003, 0.001)], codes=(2, 3, 4),
+                           base=TIE_BASE)
+    write_drive(tmp_path, corner, test_columns=drive_columns(base=TIE_BASE))
+    figures = post.drive(tmp_path, SUPPLY, at_test=False)
+    assert figures["trim_code"] == 3
+    assert figures["duty_error_pts"] == pytest.approx(error, abs=0.05)
+    assert figures["duty_error_tied_pts"] == pytest.approx(tied_error, abs=0.05)
+
+
+@pytest.mark.parametrize("apart, tied", [(0.0015, [3, 4]), (0.0025, [4])])
+def test_tied_codes_are_those_within_the_window(tmp_path, apart, tied):
+    # code 3 lies (0.0145 + apart) / 2 under 50% and code 4 (0.0145 - apart) / 2 over it
+    write(tmp_path / "sweep.txt", drive_columns(offsets=(0.0,) * 4, base=0.5 - 0.0145 * 3.5 - apart / 2))
+    readings = post.duty_sweep(tmp_path / "sweep.txt", SUPPLY)
+    assert post.tied_codes(readings) == tied
+
+
+def test_drive_without_a_tie_reads_the_chosen_code(tmp_path):
+    write_drive(tmp_path, drive_columns())
+    figures = post.drive(tmp_path, SUPPLY, at_test=True)
+    assert figures["duty_error_tied_pts"] == figures["duty_error_pts"]
+
+
+def test_drive_refuses_a_tie_that_the_corner_does_not_hold(tmp_path):
+    # steps of 0.1 point put codes 1 to 5 within the window of code 3, and the corner holds 2 to 4 only
+    test = drive_columns(offsets=(0.0,) * 4, base=0.497, step=0.001)
+    write_drive(tmp_path, drive_columns(offsets=(0.0,) * 4, base=0.497, step=0.001, codes=(2, 3, 4)), test_columns=test)
+    with pytest.raises(post.MeasureError, match="tie with code 3"):
+        post.drive(tmp_path, SUPPLY, at_test=False)
 
 
 @pytest.mark.parametrize("codes", [range(8), (3, 4, 5), (2, 3)])
