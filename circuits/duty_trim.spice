@@ -30,7 +30,8 @@ xms3 vpc start vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 * Every ratioed device from here on repeats one single-finger unit. The kit picks
 * the model bin from the total width, so an nf-finger device does not carry nf times
 * the current of one finger (off by up to 2x at l=0.5, differently at each corner).
-* twenty reference units: about 32 uA into the leg diode at tt
+* ten reference units: about 21 uA into the leg diode at tt
+* 2/2 um leg units, 2/1 um on the PMOS side: 0.67 and 0.77 V of overdrive at tt
 xm5_00 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5_01 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5_02 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -41,17 +42,6 @@ xm5_06 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=
 xm5_07 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5_08 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5_09 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_10 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_11 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_12 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_13 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_14 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_15 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_16 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_17 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_18 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_19 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2/2 um leg units, 2/1 um on the PMOS side: about 1 V of overdrive at 32 uA
 xm6 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7 vbp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm8 vbp vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,49 +55,68 @@ xmti2 trimb2 trim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 a
 xmtp2 trimb2 trim2 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Pull-up pool
-* Five always-on units up and three down. Bit units are static, so a cleared bit simply
-* leaves its units off, with no dump path. A set bit moves its weight from the pull-down
-* pool to this one, so code k gives 5+k units up and 10-k down. With few always-on units
-* the starved edges stay short, so a drift of the restoring threshold moves the duty
-* little. The price is a 1/(5+k) law, with steps of about 1.5 points where dies land and
-* 2.5 points at the ends. The squarer's rest offset shortens its duty by about 2.5
-* points, and the fifth pull-up unit brings the dies back near code 4.
+* Eight always-on units up and seven down. Bit units are static, so a cleared bit simply
+* leaves its units off, with no dump path. Bits 0, 1 and 2 add 3, 5 and 12 units to this
+* pool and take 1, 2 and 4 from the pull-down pool. At these currents the starved delay
+* grows faster than 1/n as a pool shrinks, and equal weights gave 2.5-point steps at
+* codes 5 and 6. These weights hold the steps at 1.1 to 1.7 points from code 1 to code 6,
+* where dies land, and leave the long steps at the two ends.
 xmup0 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmup1 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmup2 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmup3 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmup4 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup5 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup6 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmup7 pool_up vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 0
 xmub0_0 bit_up0 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmus0 pool_up trimb0 bit_up0 vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub0_1 bit_up0 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub0_2 bit_up0 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmus0 pool_up trimb0 bit_up0 vdrv sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * bit 1
 xmub1_0 bit_up1 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmub1_1 bit_up1 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmus1 pool_up trimb1 bit_up1 vdrv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmub1_2 bit_up1 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub1_3 bit_up1 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub1_4 bit_up1 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmus1 pool_up trimb1 bit_up1 vdrv sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * bit 2
 xmub2_0 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmub2_1 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmub2_2 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmub2_3 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmus2 pool_up trimb2 bit_up2 vdrv sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmub2_4 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub2_5 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub2_6 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub2_7 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub2_8 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub2_9 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub2_10 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub2_11 bit_up2 vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmus2 pool_up trimb2 bit_up2 vdrv sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Pull-down pool
 xmdn0 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdn1 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdn2 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn3 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn4 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn5 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn6 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 0
 xmdb0_0 bit_dn0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmds0 pool_dn trimb0 bit_dn0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 1
 xmdb1_0 bit_dn1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdb1_1 bit_dn1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmds1 pool_dn trimb1 bit_dn1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmds1 pool_dn trimb1 bit_dn1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 2
 xmdb2_0 bit_dn2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdb2_1 bit_dn2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdb2_2 bit_dn2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdb2_3 bit_dn2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmds2 pool_dn trimb2 bit_dn2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmds2 pool_dn trimb2 bit_dn2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input buffer
 * 3/8 um: 11 um of gate on the squarer, as the steering pairs had, and edges near 60 ps
@@ -123,7 +132,7 @@ xmbp in_buf in_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 a
 * voltage never collapses to a rail. With a plain series switch the idle pool charges
 * to the rail and dumps that charge onto the ramp at turn-on, which swamps the starved
 * part of the delay. The cost is that the idle pool current flows all the time.
-* 4 and 2 um: up to 12 units (380 uA at tt) with a small drop
+* 4 and 2 um: up to 28 units up and 14 down
 xmsu ramp in_buf pool_up vdrv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdu vss in_b pool_up vdrv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsd ramp in_buf pool_dn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -132,9 +141,9 @@ xmdd vdrv in_b pool_dn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 a
 cw_ramp ramp vss 2f
 
 * Unit current ready
-* ready rises once one pool unit sinks more than the resistor passes, about 5 uA or a sixth of its
-* 32 uA. While vdrv ramps with en tied to it, the pull-down pool is nearly off when run first rises,
-* the pull-up pool then parked the ramp high, and the gates sat near 1.7 V for up to 5 ns.
+* ready rises once one pool unit sinks more than the resistor passes, about 5 uA. While vdrv
+* ramps with en tied to it, the pull-down pool is nearly off when run first rises, the pull-up
+* pool then parked the ramp high, and the gates sat near 1.7 V for up to 5 ns.
 xrready vdrv starved vss sky130_fd_pr__res_high_po w=0.35 l=330
 xmstarved starved vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrdn ready starved vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
