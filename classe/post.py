@@ -76,9 +76,10 @@ def nearest_half(readings):
     return min(readings, key=lambda code: abs(np.mean(readings[code][1]) - 0.5))
 
 
-# A reading of the mean gate duty within this share of the nearest code's could be taken for it
-# (0.2 points, the duty monitor's error budget), so every such code must meet the duty row.
-TIE_WINDOW = 0.002
+# The duty monitor's error is budgeted at 0.2 points, and an error common to two codes moves their
+# distances from 50% apart by twice that. Any code within 0.4 points of the nearest can therefore be
+# taken at test, and must meet the duty row.
+TIE_WINDOW = 0.004
 
 
 def tied_codes(readings):

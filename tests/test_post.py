@@ -146,7 +146,7 @@ def test_drive_holds_both_codes_of_a_tie_in_either_order(tmp_path, shift, tied_e
     assert figures["duty_error_tied_pts"] == pytest.approx(tied_error, abs=0.05)
 
 
-@pytest.mark.parametrize("apart, tied", [(0.0015, [3, 4]), (0.0025, [4])])
+@pytest.mark.parametrize("apart, tied", [(0.0035, [3, 4]), (0.0045, [4])])
 def test_tied_codes_are_those_within_the_window(tmp_path, apart, tied):
     # code 3 lies (0.0145 + apart) / 2 under 50% and code 4 (0.0145 - apart) / 2 over it
     write(tmp_path / "sweep.txt", drive_columns(offsets=(0.0,) * 4, base=0.5 - 0.0145 * 3.5 - apart / 2))
@@ -161,7 +161,7 @@ def test_drive_without_a_tie_reads_the_chosen_code(tmp_path):
 
 
 def test_drive_refuses_a_tie_that_the_corner_does_not_hold(tmp_path):
-    # steps of 0.1 point put codes 1 to 5 within the window of code 3, and the corner holds 2 to 4 only
+    # steps of 0.1 point put every code within the window of code 3, and the corner holds 2 to 4 only
     test = drive_columns(offsets=(0.0,) * 4, base=0.497, step=0.001)
     write_drive(tmp_path, drive_columns(offsets=(0.0,) * 4, base=0.497, step=0.001, codes=(2, 3, 4)), test_columns=test)
     with pytest.raises(post.MeasureError, match="tie with code 3"):
