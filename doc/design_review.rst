@@ -22,8 +22,14 @@ logs and by hand calculation, with no simulation. Rows V1 to V10 come from one o
 the proposed changes for RF gaps and power-up (a two-polarity rf_detect with a short timer and a
 release delay, and the duty trim's hold until its unit current is up), before they were built. It
 read the proposal, its scratch netlists and gap runs, and ran three decks of the proposed rf_detect
-alone with mismatch (ss_cold and ff_hot at -2 dBm, ff_hot at -3 dBm). A row whose fix is not built
-yet says so, and stands in signoff/pending under its own key.
+alone with mismatch (ss_cold and ff_hot at -2 dBm, ff_hot at -3 dBm). Row W1 comes from the duty
+error at ff_hot with the board network as the drive load. Its fix had one outside reading after it
+was simulated in scratch copies and before it landed, by reading the change, the scratch runs'
+records and logs and by hand calculation, with no simulation. That reading also found the tie window
+at half the swap that a common monitor error allows (now 0.4 points), the trim's span under 55% on
+many samples, the input range under mismatch and the ss process's rise of the duty at 3.6 V. The
+last three stand in signoff/pending. Row W2 is a documents change with no new run. A row whose fix
+is not built yet says so, and stands in signoff/pending under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -219,10 +225,8 @@ yet says so, and stands in signoff/pending under its own key.
        4 and 5, so the half step there is 0.74 to 1.16 points against the 0.7 points of the duty
        budget.
      - medium to high
-     - Not fixed. A smaller rest offset would centre the law again, but a leak of 31 times Rf let the
-       pulse in progress run up to 1 ns long, and the settled bias needs more offset, not less. The
-       duty error row is read under 20 samples at every corner (1.23 points at worst in the CI run).
-       fs dies land on code 5 at the crossings, not on code 6.
+     - The rest offset stays, because a leak of 31 times Rf let the pulse in progress run up to 1 ns
+       long. The pools were reweighted later (W1).
      - drive bench: duty_error under mismatch at every corner, half_step_pts printed; corner
        crossings
    * - U4
@@ -400,6 +404,17 @@ yet says so, and stands in signoff/pending under its own key.
      - CI runs the thirteen gaps that the architecture names at every corner. The shorter gaps ran in
        scratch decks only.
      - CI CPU-minutes in the README
+   * - W1
+     - With the board network as drive load, ff sample 7 sat mid-step between codes 5 and 6 and
+       read 1.66 points at ff_hot.
+     - high
+     - Reweighted pools give 1.1 to 1.7-point steps where dies land.
+     - drive bench: duty_error, duty_error_tied
+   * - W2
+     - No power-down order was stated, and vdrv falling with RF present drove the drain above 6.6 V.
+     - medium
+     - The datasheet and both pin tables ask for en low or RF removed first.
+     - none, documents only
 
 One lesser finding of the reading that gave R13 to R17 was that the rest bench read the last gate
 pulse before run fell and the gates' rest level only from 4 ns after RF stopped, so a runt within

@@ -16,7 +16,7 @@ The squarer and the duty trim's starving reference run from a quiet rail, an RC 
 
 ## Results
 
-Figures come from the signoff run in .ci/run on a clean clone of 65f7531 (2026-12-24), with the output stage extracted from its layout (capacitance only, parallel fingers merged) and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, the rest rows 20 at ss_hot and ff_hot, and the timer's mismatch row 10 at ss_hot, and give the worst sample. Rows at vdrain 1.65 V are marked so.
+Figures come from the signoff run in .ci/run on a clean clone of ac79716 (2026-12-24), with the output stage extracted from its layout (capacitance only, parallel fingers merged) and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, the rest rows 20 at ss_hot and ff_hot, and the timer's mismatch row 10 at ss_hot, and give the worst sample. Rows at vdrain 1.65 V are marked so.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -24,53 +24,54 @@ Figures come from the signoff run in .ci/run on a clean clone of 65f7531 (2026-1
 | Output power, each corner's supplies (function_corners) | at least 7 dBm | 8.57 dBm | 7.54 dBm, ss_hot | met |
 | Output power at vdrain 1.35 V (pout_low_drain) | at least 7 dBm | 7.66 dBm | 7.54 dBm, ss_hot | met |
 | Drain efficiency | at least 55% | 67.5% | 66.2%, ss_hot | met |
-| Turn-on voltage | at most 10% | 0.4% | 6.6%, ss_cold | met |
-| Peak drain voltage, vdrain 1.65 V | at most 6.6 V | 6.14 V | 6.31 V, ff_hot | met |
-| Total supply power (tt only) | at most 40 mW | 36.6 mW | | met |
-| Gate skew, 20 samples | at most 8 ps | 1.28 ps | 1.92 ps, ss_hot | met |
-| Duty error after trim, 20 samples | at most 1.5 points | 0.82 points | 1.43 points, ff_hot | met |
-| Duty error at reset code 4, 20 samples (printed) | | 2.12 points | 2.69 points, ff_hot | |
-| Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 13.7 points | | met |
-| Squarer start-up | at most 2 us | 0.27 us | 0.34 us, ss_cold | met |
+| Turn-on voltage | at most 10% | 0.5% | 6.7%, ss_cold | met |
+| Peak drain voltage, vdrain 1.65 V | at most 6.6 V | 6.14 V | 6.18 V, ss_cold | met |
+| Total supply power (tt only) | at most 40 mW | 36.5 mW | | met |
+| Gate skew, 20 samples | at most 8 ps | 0.91 ps | 1.33 ps, ss_hot | met |
+| Duty error after trim, 20 samples | at most 1.5 points | 0.69 points | 1.21 points, ss_hot | met |
+| Duty error on any code within 0.4 points of the nearest at test, 20 samples (duty_error_tied) | at most 1.5 points | 0.88 points | 1.38 points, ff_hot | met |
+| Duty error at reset code 4, 20 samples (printed) | | 2.21 points | 3.26 points, ss_hot | |
+| Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 11.7 points | | met |
+| Squarer start-up | at most 2 us | 0.28 us | 0.35 us, ss_hot | met |
 | Squarer self-bias loop phase margin | at least 60 deg | 120 deg | 115 deg, ff_hot | met |
-| Trim reference start-up | at most 2 us | 0.24 us | 0.27 us, ss_hot | met |
-| Trim reference phase margin, from the step overshoot (a lower bound) | at least 60 deg | 71.6 deg | 61.7 deg, ss_cold | met |
-| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 6.15 V | 6.32 V, ff_hot | met |
-| Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 6.15 V | 6.32 V, ff_hot | met |
-| vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 17.7 uA | 24.3 uA, ff_hot | met |
-| Peak drain voltage over power-up with en tied to vdrv, vdrain 1.65 V (powerup_peak_drain) | at most 6.6 V | 6.14 V | 6.38 V, ff_hot | met |
+| Trim reference start-up | at most 2 us | 0.20 us | 0.23 us, ss_hot | met |
+| Trim reference phase margin, from the step overshoot (a lower bound) | at least 60 deg | 71.6 deg | 68.8 deg, ss_cold | met |
+| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 6.14 V | 6.19 V, ff_hot | met |
+| Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 6.14 V | 6.19 V, ff_hot | met |
+| vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 17.7 uA | 29.2 uA, ff_hot | met |
+| Peak drain voltage over power-up with en tied to vdrv, vdrain 1.65 V (powerup_peak_drain) | at most 6.6 V | 6.13 V | 6.18 V, ff_hot | met |
 | Highest gate level before run over power-up, vdrain 1.65 V (powerup_gate) | at most 0.3 V | 0.33 V | 0.39 V, ss_cold | open, 3 corners over |
-| Longest gate pulse over power-up beyond a settled one, vdrain 1.65 V (powerup_pulse) | at most 50 ps | -17 ps | 0.2 ps, ff_hot | met |
-| Switch gates after RF loss, 20 samples (ss_hot and ff_hot) | at most 0.3 V | | 18 mV, ff_hot | met |
-| Pulse in progress at RF loss beyond a settled pulse, 20 samples (ss_hot and ff_hot) | at most 50 ps | | -90 ps, ss_hot | met |
+| Longest gate pulse over power-up beyond a settled one, vdrain 1.65 V (powerup_pulse) | at most 50 ps | -17 ps | -0.8 ps, ff_hot | met |
+| Switch gates after RF loss, 20 samples (ss_hot and ff_hot) | at most 0.3 V | | 19 mV, ff_hot | met |
+| Pulse in progress at RF loss beyond a settled pulse, 20 samples (ss_hot and ff_hot) | at most 50 ps | | -88 ps, ss_hot | met |
 | run falling after RF loss | at most 10 ns | 1.5 ns | 1.8 ns, ss_hot | met |
 | run low before RF returns after a one-period gap (rf_detect_gap_lead) | at least 0 ps | 603 ps | 261 ps, ss_hot | met |
 | The same, 10 samples at ss_hot (rf_detect_gap_lead_mismatch) | at least 0 ps | | 48 ps, ss_hot | met |
 | run held low after RF returns from a one-period gap (rf_detect_release) | at least 6 ns | 10.2 ns | 9.6 ns, ss_cold | met |
 | rf_detect supply current | at most 30 uA | 21.4 uA | 22.8 uA, ff_hot | met |
-| Duty error at -2 dBm with the 0 dBm code, nominal die (input_low_duty_error) | at most 1.5 points | 0.34 points | 1.24 points, ss_cold | met |
-| Duty error at +2 dBm with the 0 dBm code, nominal die (input_high_duty_error) | at most 1.5 points | 1.27 points | 1.27 points, tt | met |
-| run's lowest level at -2 and +2 dBm (input_range_run) | at least 90% of vdrv | 96.1% | 95.2%, ff_hot | met |
-| Drain peak over RF gaps, vdrain 1.65 V (gap_peak_drain) | at most 6.6 V | 6.15 V | 6.32 V, ff_hot | met |
-| Output power back within 0.5 dB after each gap, vdrain 1.65 V (gap_power_return) | at most 80 periods | 49.7 periods | 63.6 periods, ss_hot | met |
-| Largest voltage across any MIM, pa bench, vdrain 1.65 V | at most 5.0 V | 3.55 V | 4.13 V, ff_hot | met |
-| Largest voltage across any MIM over mode changes and power-up, vdrain 1.65 V | at most 5.0 V | 4.03 V | 4.25 V, ff_hot | met |
+| Duty error at -2 dBm with the 0 dBm code, nominal die (input_low_duty_error) | at most 1.5 points | 1.21 points, code 3 | 1.21 points, tt | met |
+| Duty error at +2 dBm with the 0 dBm code, nominal die (input_high_duty_error) | at most 1.5 points | 0.24 points, code 3 | 0.81 points, ff_hot | met |
+| run's lowest level at -2 and +2 dBm (input_range_run) | at least 90% of vdrv | 96.2% | 95.4%, ff_hot | met |
+| Drain peak over RF gaps, vdrain 1.65 V (gap_peak_drain) | at most 6.6 V | 6.15 V | 6.20 V, ff_hot | met |
+| Output power back within 0.5 dB after each gap, vdrain 1.65 V (gap_power_return) | at most 80 periods | 50.1 periods | 63.9 periods, ss_hot | met |
+| Largest voltage across any MIM, pa bench, vdrain 1.65 V | at most 5.0 V | 3.49 V | 4.11 V, ff_hot | met |
+| Largest voltage across any MIM over mode changes and power-up, vdrain 1.65 V | at most 5.0 V | 4.03 V | 4.24 V, ff_hot | met |
 | Largest voltage across any MIM over RF gaps, vdrain 1.65 V | at most 5.0 V | 4.03 V | 4.25 V, ff_hot | met |
 | Largest gate-source voltage, pa bench, vdrain 1.65 V | at most 5.5 V | 3.48 V | 3.79 V, ff_hot | met |
 | Largest gate-source voltage over mode changes and power-up, vdrain 1.65 V | at most 5.5 V | 3.48 V | 3.80 V, ff_hot | met |
-| Largest gate-source voltage over RF gaps, vdrain 1.65 V | at most 5.5 V | 3.47 V | 3.81 V, ff_hot | met |
-| Model output power against the extracted transistors | at most 0.5 dB | 0.018 dB | 0.054 dB, ss_cold | met |
+| Largest gate-source voltage over RF gaps, vdrain 1.65 V | at most 5.5 V | 3.47 V | 3.80 V, ff_hot | met |
+| Model output power against the extracted transistors | at most 0.5 dB | 0.020 dB | 0.053 dB, ss_cold | met |
 | PAE (stretch, tt only) | at least 40% | 19.6% | | missed |
 | Noise floor at 10 MHz, an estimate from .noise (stretch, tt only) | at most -140 dBc/Hz | -162 dBc/Hz | | met |
 | Switch on-resistance, output stage alone (signoff/output_stage.toml) | at most 5 ohm | 3.60 ohm | 4.89 ohm, ss_hot | met |
 
-The same run printed, with no row, the second and third harmonics in the 50 ohm load at -35.4 to -35.8 dBc and -58.2 to -59.3 dBc over the four corners, and the worst gate's 10% to 90% edge times at 141 ps rising and 122 ps falling at tt and up to 169 ps and 152 ps at ss_hot over the samples. These edges are slower than the 100 ps that the architecture budgets for the drawn output stage, which is listed in signoff/pending.
+The same run printed, with no row, the second and third harmonics in the 50 ohm load at -35.7 to -35.8 dBc and -58.8 to -59.3 dBc over the four corners, and the worst gate's 10% to 90% edge times at 137 ps rising and 121 ps falling at tt and up to 164 ps and 150 ps at ss_hot over the samples. These edges are slower than the 100 ps that the architecture budgets for the drawn output stage, which is listed in signoff/pending.
 
-Nominal dies take duty code 5 at tt and ff_hot and code 4 on ss. At tt codes 4 and 5 sit 0.81 and 0.82 points from 50%, and the new rf_detect moved the duty at code 4 by 0.03 points, enough to flip the choice (doc/design_notes.md, RF gaps). Over the mismatch samples, codes 3 to 6 are taken. The capacitance code is 3 at tt, 1 on ss and 4 at ff_hot. The half step at the chosen code is 0.69 to 1.92 points over the samples, above the 0.7 points of the duty budget, and the duty error row holds at 1.43 points at worst. A negative stretch means that the pulse in progress ends early. The vdrain current with RF absent is the DC current of the shunt pairs' bleeds.
+The nominal tt die lies at the boundary between duty codes 3 and 4: at the test condition it reads 49.34% on code 3 and 50.69% on code 4 in the mean of the four gates, 0.66 and 0.69 points from 50%, and takes code 3. Every tt figure above is read on code 3. The nominal ss die takes code 3 and the nominal ff die code 4, and the samples take codes 2 to 5. The capacitance code is 3 at tt, 1 on ss and 5 at ff_hot. The duty trim's steps are 1.1 to 1.7 points at the codes where dies land, so the half step at the chosen code is 0.56 to 0.83 points over the samples. A die near a tie at the test condition can take either code, so duty_error_tied holds the duty row on every code within 0.4 points of the nearest, twice the duty monitor's error budget. Its worst case is ff sample 7, whose code 6 reads 1.38 points at ff_hot. A negative stretch means that the pulse in progress ends early. The vdrain current with RF absent is the DC current of the shunt pairs' bleeds.
 
-Every gap of one to four periods at either peak, and of 2.25 to 3.5 periods, restarts soft at every corner: the drain stays at the settled peak and the MIMs under 4.3 V. The one row that does not hold is powerup_gate. While vdrv passes about 1.2 V the gates follow about a quarter of vdrv, 0.28 to 0.39 V over the corners, until the chain's logic resolves, and the drain stays under 6.4 V meanwhile. It stands open in signoff/pending with its attempts. The timer's mismatch row reads 48 ps of lead at its worst sample, so a one-period gap at ss_hot is close to racing RF coming back. The open items are in signoff/pending.
+Every gap of one to four periods at either peak, and of 2.25 to 3.5 periods, restarts soft at every corner: the drain stays at the settled peak and the MIMs under 4.3 V. The one row that does not hold is powerup_gate. While vdrv passes about 1.2 V the gates follow about a quarter of vdrv, 0.28 to 0.39 V over the corners, until the chain's logic resolves, and the drain stays under 6.2 V meanwhile. It stands open in signoff/pending with its attempts. The timer's mismatch row reads 48 ps of lead at its worst sample, so a one-period gap at ss_hot is close to racing RF coming back. The open items are in signoff/pending.
 
-The whole of CI (.ci/run on a clean clone of 65f7531, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive (38 of 39 rows, the open one powerup_gate, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 238 tests passed. It took 1604 s (27 min) of wall time on 8 cores and 165.4 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes, so the measured figure is 15 CPU-minutes over. The machine itself ran slower that day: the rest bench's deck from the clean-clone run of 7ef0cc1, run again unchanged and alone, took 24.8 s of analysis against the 17.4 s it took inside that CI run with seven other decks beside it, and the present rest deck with the previous rf_detect swapped in was no faster than with the new one (23.0 s against 20.5 s, each alone). Scaled by that one deck's ratio, the run would have taken about 116 CPU-minutes on the machine as it was for 7ef0cc1, but that is an estimate, and the overrun stays listed in signoff/pending. At 165 CPU-minutes a 2-core machine would need about 83 minutes, inside CI's 120-minute window. The run before it, of 7180f4e, ended SIGNOFF FAIL (the model bench stopped on the drive deck, the reference loop read 50.7 deg) in 1555 s and 151.0 CPU-minutes; both faults are mended (doc/design_notes.md, Benches).
+The whole of CI (.ci/run on a clean clone of ac79716, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive (39 of 40 rows, the open one powerup_gate, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 244 tests passed. It took 2563 s (43 min) of wall time on 8 cores and 263.4 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. The clean clone of c1e8d3a, one commit earlier with the same circuits and benches, took 2353 s and 248.0 CPU-minutes. Run side by side, three drive runs at ss_hot took 149 CPU-seconds on the circuits and benches before this change and 161 after it, so the board network in the drive bench and the reweighted trim cost about 8% there. Most of the rise against the 165.4 CPU-minutes of 65f7531 is the machine's speed on the day (doc/design_notes.md, CI time). A 2-core machine as fast as this one would need about 130 minutes at 263 CPU-minutes, over CI's 120-minute window, or about 100 minutes if each run costs what it costs with two runs side by side (an estimate from the drive runs above). The overrun stays listed in signoff/pending.
 
 ## Getting started
 
@@ -98,7 +99,7 @@ The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11
 | rf_in | input | 433.92 MHz, 0 dBm available from 50 ohm, AC-coupled on chip |
 | trim[2:0] | input | static duty code in the vdrv domain, reset value 4, higher code gives a longer switch-on time |
 | ctrim[2:0] | input | static shunt-capacitance code in the vdrv domain, reset value 4, higher code gives more capacitance |
-| en | input | vdrv-domain enable; low holds the switch off and the squarer's bias at vss |
+| en | input | vdrv-domain enable; low holds the switch off and the squarer's bias at vss. Take en low or remove RF before vdrv leaves its 3.0 V to 3.6 V range, at power-down and in a brown-out |
 | drain | output | switch drain, to the off-core feed coil and resonator |
 | vdrv | supply | 3.0 to 3.6 V, through 1 nH and 0.2 ohm of bond wire, decoupled on the core; the output stage has a vdrv pin on each side, and both must be bonded |
 | vss | ground | common ground |
@@ -107,7 +108,7 @@ en may be tied to vdrv. The duty trim holds its ramp low until its unit current 
 
 ## Trim procedure
 
-Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, a nominal tt die reads 49.2% and 50.9% at duty codes 4 and 5 and takes code 4 (drive bench at tt, CI run of 1c440ad). At capacitance code 3 it then reads 3.72 times vdrain and 1.2%, 1.0% and 1.7% of turn-on voltage at duty codes 4, 3 and 5, against 4.6%, 4.5% and 7.9% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, same run).
+Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, the nominal tt die reads 49.34% and 50.69% at duty codes 3 and 4 and takes code 3 (drive bench at tt, CI run of ac79716). The two lie within 0.03 points of a tie, so a tester could take either, and duty_error_tied holds the row on both. At capacitance code 3 the die then reads 3.72 times vdrain and 1.5%, 1.1% and 0.5% of turn-on voltage at duty codes 3, 2 and 4, against 5.2%, 2.5% and 5.6% at code 2 and 4.8%, 4.9% and 7.0% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, same run).
 
 The pa and modes benches run this search at the test condition on the corner's own process and mismatch sample (benches/trim_search.inc), then read the corner's supplies and temperature with both codes held. The drive bench sweeps all eight duty codes at the test condition. At any other corner it finds the test condition's code in the deck and then holds, at the corner, only the codes from one below it to one above it and code 4, each at the time that the whole sweep would read it. The trims are read once the squarer has settled, 300 ns after start. Each bench settles with no limit on its time step and returns to its read step six periods before its first reading window.
 
@@ -118,7 +119,7 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 | Bench | Prints |
 |---|---|
 | pa | pout_dbm, drain_efficiency_pct, turn_on_pct, vdrain_peak_v, supply_power_mw, pae_pct, trim_code, ctrim_code, duty_pct, shunt_pf, harmonic2_dbc, harmonic3_dbc, mim_peak_v, gate_source_peak_v |
-| drive | trim_code, duty_pct, duty_error_pts, duty_untrimmed_pts, skew_ps, gate_rise_ps, gate_fall_ps, trim_span_pts, trim_step_max_pts, half_step_pts |
+| drive | trim_code, duty_pct, duty_error_pts, duty_error_tied_pts, duty_untrimmed_pts, skew_ps, gate_rise_ps, gate_fall_ps, trim_span_pts, trim_step_max_pts, half_step_pts |
 | gaps | gap_peak_v, gap_return_periods, gap_count, mim_peak_v, gate_source_peak_v |
 | level | trim_code, input_low_dbm, input_high_dbm, duty_low_pct, duty_high_pct, duty_error_low_pts, duty_error_high_pts, run_low_low_pct, run_low_high_pct, run_low_pct |
 | modes | mode_peak_v, idle_drain_ma, return_power_db, loss_stretch_ps, powerup_gate_v, powerup_stretch_ps, powerup_peak_v, mim_peak_v, gate_source_peak_v |
@@ -131,7 +132,7 @@ Each bench is a plain ngspice deck in benches/, run by signoff at every corner. 
 | noise | floor_dbc_hz, jitter_density_s2_hz |
 | switch (signoff/output_stage.toml) | ron_ohm |
 
-Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. harmonic2_dbc and harmonic3_dbc are the second and third harmonics in the 50 ohm load against the carrier, over the same 20 periods. mim_peak_v is the largest voltage across any MIM of the core over the whole transient (both halves of every shunt pair, the neutralizing MIMs, the squarer's and rf_detect's coupling MIMs, the quiet rail and the decoupling), and gate_source_peak_v the largest gate-source voltage of any output stage device, with vdrv itself standing for the chain's gates. gate_rise_ps and gate_fall_ps are the worst gate's 10% to 90% edge times at the test condition's code, read at the corner. The drive bench's span and largest step come from its test-condition sweep on the corner's process. The reference loop bench steps 600 nA into the reference's loop node once the squarer on the same quiet rail has settled, runs again without the step, and reads the difference of the two, averaged over each carrier period, so the squarer's slow wander on the rail drops out. It gives the phase margin of the two-pole loop with the same overshoot. What carrier-related scatter is left counts as overshoot, so the margin is a lower bound. ngspice can't open that loop inside the cell without an ideal probe.
+Output power is the carrier in the 50 ohm load over the last 20 periods. Drain efficiency divides it by the vdrain source's mean power, and PAE takes off the power that rf_in takes and adds the vdrv source's mean power below. The turn-on voltage is |v(drain)| where a gate rises through 0.8 V (the switch's constant-current threshold at tt), as a share of vdrain, worst of the four gates. Duty is read at each gate at half of vdrv, and skew is the largest spread of the four gates' half-vdrv crossings on either edge. shunt_pf is the core's drain capacitance at the held codes, from one AC point at the carrier with en low after the transient. harmonic2_dbc and harmonic3_dbc are the second and third harmonics in the 50 ohm load against the carrier, over the same 20 periods. mim_peak_v is the largest voltage across any MIM of the core over the whole transient (both halves of every shunt pair, the neutralizing MIMs, the squarer's and rf_detect's coupling MIMs, the quiet rail and the decoupling), and gate_source_peak_v the largest gate-source voltage of any output stage device, with vdrv itself standing for the chain's gates. gate_rise_ps and gate_fall_ps are the worst gate's 10% to 90% edge times at the test condition's code, read at the corner. The drive bench's span and largest step come from its test-condition sweep on the corner's process. duty_error_tied_pts is the worst gate's duty error at the corner over every code whose mean gate duty at the test condition lies within 0.4 points of the nearest code's distance from 50%. The drive and level benches load the drain with the board network into 50 ohm, as the pa bench does. The reference loop bench steps 600 nA into the reference's loop node once the squarer on the same quiet rail has settled, runs again without the step, and reads the difference of the two, averaged over each carrier period, so the squarer's slow wander on the rail drops out. It gives the phase margin of the two-pole loop with the same overshoot. What carrier-related scatter is left counts as overshoot, so the margin is a lower bound. ngspice can't open that loop inside the cell without an ideal probe.
 
 After its mode sequence the modes bench powers the core up twice more with both codes held and en tied to vdrv through 1 kohm, as an integrator may wire it. vdrv ramps from zero in 100 ns through the bond wire, and RF either arrives 150 ns after the ramp or is present from the start. powerup_gate_v is the highest switch gate level until run rises once RF is there. powerup_stretch_ps is the longest time any gate stays above half of vdrv (above the switch's 0.8 V threshold while vdrv is under 1.6 V), less the median gate pulse of the mode sequence, so a gate parked high reads as one long pulse. powerup_peak_v is the drain's peak over both power-ups, and mim_peak_v and gate_source_peak_v cover both as well.
 

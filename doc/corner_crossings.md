@@ -32,18 +32,20 @@ Output power, drain efficiency, turn-on voltage (worst of the three drain suppli
 
 ## Drive chain (drive bench)
 
+The duty trim's pools were reweighted after the run above (doc/design_notes.md, Duty trim steps), so the drive bench was run again at the eight crossings on the new trim (`signoff sim benches/crossings.toml drive ... --samples 0`, 2026-12-24, circuit of c1e8d3a). The other sections of this page come from the run of 2026-12-23 on the previous trim and were not run again.
+
 | Crossing | Duty code | Duty | Duty error | Skew | Span | Half step |
 |---|---|---|---|---|---|---|
-| ss_cold_high | 4 | 50.9% | 0.90 points | 0.35 ps | 17.8 points | 0.90 points |
-| ss_hot_high | 4 | 50.5% | 0.46 points | 0.45 ps | 17.1 points | 0.90 points |
-| ff_cold_low | 5 | 50.1% | 0.06 points | 0.44 ps | 11.2 points | 1.14 points |
-| ff_hot_low | 5 | 49.8% | 0.19 points | 0.47 ps | 10.5 points | 1.14 points |
-| sf | 4 | 49.6% | 0.42 points | 0.45 ps | 15.3 points | 1.00 points |
-| fs | 5 | 50.4% | 0.39 points | 0.40 ps | 12.3 points | 1.07 points |
-| ff_passives_high | 4 | 50.4% | 0.44 points | 0.38 ps | 23.6 points | 1.30 points |
-| ss_passives_low | 5 | 50.5% | 0.52 points | 0.51 ps | 9.2 points | 0.80 points |
+| ss_cold_high | 3 | 51.1% | 1.12 points | 0.34 ps | 12.6 points | 0.76 points |
+| ss_hot_high | 3 | 50.5% | 0.53 points | 0.43 ps | 12.6 points | 0.76 points |
+| ff_cold_low | 4 | 49.9% | 0.09 points | 0.36 ps | 10.4 points | 0.58 points |
+| ff_hot_low | 4 | 49.5% | 0.46 points | 0.45 ps | 10.4 points | 0.58 points |
+| sf | 3 | 49.9% | 0.13 points | 0.38 ps | 12.8 points | 0.78 points |
+| fs | 4 | 50.3% | 0.27 points | 0.41 ps | 10.8 points | 0.61 points |
+| ff_passives_high | 3 | 50.6% | 0.62 points | 0.38 ps | 18.3 points | 1.20 points |
+| ss_passives_low | 4 | 50.2% | 0.21 points | 0.52 ps | 6.9 points | 0.43 points |
 
-Duty error and skew meet their limits at every crossing. The trim span is 9.2 points at ss_passives_low, under the 10 points that the specification asks at tt, because the low resistors raise the starving current and shrink every step. Dies land on codes 4 and 5 only.
+Duty error and skew meet their limits on the nominal die at every crossing. The trim span is 6.9 points at ss_passives_low (45.5% to 52.5%), under the 10 points that the specification asks at tt, because the low resistors raise the starving current and shrink every step. On the ss process the steps grow with vdrv: from the test condition to ss_cold_high (3.6 V, -40 C) codes 2, 3 and 4 move by +0.79, +1.30 and +1.79 points, so the nominal die reads 1.12 points there against 0.90 on the previous trim. Both are listed in signoff/pending.
 
 ## Mode changes, rest state and rf_detect
 

@@ -128,6 +128,35 @@ The squarer moved about 1.8 points for each 0.3 V of vdrv (at tt, 47.8%, 49.6% a
 
 Fewer always-on units shorten the starved edges for the same span (the trim law is 1/(4+k), so the steps are about 1 point at the middle codes and 2 points at the ends). The balanced inverter has no series stack, and at 5/2.5 um its threshold keeps its place on the ramp over supply and temperature. The remaining drift follows the code, since the starved delay scales with vdrv at a fixed starving current: 0.02 to 0.07 points at codes 3 to 5, 0.2 to 0.4 points at codes 2 and 6 (ss_cold, ss_hot, ff_hot). The dies must therefore land on the middle codes. The trim now takes 0.54 mA from vdrv at rest (the always-on pools) against 0.22 mA before, and 52 uA from the quiet rail.
 
+## Duty trim steps
+
+**The drive and level benches loaded the drain with a plain resistor.** They held the drain with 307.1 ohm and 20 pF behind the feed coil, while pa_core drives the board network into 50 ohm. With the board network in both benches, ff sample 7 lands 0.08 points from a tie between codes 5 and 6 at the test condition (48.86% and 51.07%), takes code 6 and reads 1.66 points at ff_hot (drive bench at ff_hot with 36 samples, build/i20/drive_ff36). The other 35 ff samples read at most 0.98 points there. The drive bench now also prints the worst error over every code within 0.4 points of the nearest at the test condition, and its row duty_error_tied holds such dies on either code. A first window of 0.2 points, the duty monitor's error budget, was too narrow, because an error common to two codes moves their distances from 50% apart by twice itself. With it, ff sample 7 on the reweighted trim, whose codes 5 and 6 lie 0.25 points apart, was left out, and its code 6 reads 1.38 points at ff_hot (CI run of ac79716).
+
+**Half a step plus the long codes' drift passed 1.5 points.** With 5+k units up and 10-k down the law was centred near code 2.5, while dies land on codes 3 to 6. On ff the step from code 5 to 6 was 2.1 to 2.3 points against 1.4 to 1.6 from 4 to 5, and each code drifts by a share of its own starved delay on the way to the corner. On ff sample 7, codes 4, 5, 6 and 7 moved by +0.08, +0.26, +0.58 and +1.03 points from the test condition to ff_hot (same run). A die in the middle of the 5-to-6 step is left with about 1.1 points at the test condition and then drifts another 0.58.
+
+**The weights.** The bits now move unequal weights: bits 0, 1 and 2 add 3, 5 and 12 units to the pull-up pool and take 1, 2 and 4 from the pull-down pool, over eight always-on units up and seven down, at half the unit current (ten reference units). The ideal 1/n law fitted to the old sweep does not carry over. At lower currents and with few always-on units the starved delay grows much faster than 1/n as a pool shrinks, so the weights were chosen from a fit of duty = d0 + Kd / (nd - ad) - Ku / (nu - au) to the tt sweeps of the two candidates nearest the built one (0.11 points rms), and each candidate was then simulated. Test-condition sweeps of the nominal die at tt (drive bench, scratch copies of the project on the deck of df04bf8), units counted at full width:
+
+| Reference units | Always-on up, down | Bit units up, down | Codes 0 and 7 | Steps from code 0 to 7, points |
+|---|---|---|---|---|
+| 20 (before) | 5, 3 | 1, 2, 4 and 1, 2, 4 | 44.0%, 57.8% | 1.58, 1.24, 1.21, 1.24, 1.66, 2.53, 4.33 |
+| 8 | 8, 8 | 2, 4, 8 and 1, 2, 4 | 41.6%, 55.8% | 3.14, 2.22, 1.80, 1.65, 1.61, 1.75, 2.01 |
+| 10 | 7, 6 | 2, 4, 8 and 1, 2, 4 | 42.4%, 57.3% | 3.04, 2.10, 1.69, 1.60, 1.77, 2.05, 2.66 |
+| 8 | 6, 4 | 3, 5, 9 and 1, 2, 4 | 39.3%, 73.7% | 7.66, 3.64, 3.73, 2.97, 4.13, 5.05, 7.26 |
+| 10 | 5, 3 | 2, 3, 7 and 1, 2, 4 | 38.6%, 75.6% | 6.38, 2.95, 3.92, 3.82, 4.41, 5.86, 9.65 |
+| 20, half-width units | 3.5, 3.5 | 1.5, 3, 6 and 0.5, 1, 2 | 42.1%, 56.3% | 3.73, 2.12, 1.58, 1.39, 1.53, 1.68, 2.11 |
+| 20, half-width units | 3.5, 3 | 1, 2, 4 and 0.5, 1, 2 | 42.5%, 58.0% | 3.03, 2.11, 1.76, 1.69, 1.90, 2.20, 2.78 |
+| 10 | 7, 7 | 3, 6, 12 and 1, 2, 4 | 42.0%, 55.3% | 3.80, 2.04, 1.44, 1.26, 1.31, 1.58, 1.92 |
+| 10 | 9, 7 | 4, 6, 10 and 1, 2, 5 | 44.7%, 55.5% | 2.67, 0.92, 1.21, 1.18, 1.38, 1.47, 1.96 |
+| 10 (built) | 8, 7 | 3, 5, 12 and 1, 2, 4 | 43.7%, 55.4% | 2.89, 1.36, 1.42, 1.36, 1.28, 1.47, 1.91 |
+
+The candidate with 7 and 7 always-on units ran under 20 samples at every corner. ss dies that land on code 2 met steps of 2.3 points between codes 1 and 2 there, and the tied-code figure read 1.34 points at ff_hot (sample 7 on code 6). The next one spanned only 9.5 points on ff. One more always-on pull-up unit and five units on bit 1 gave the built weights, whose steps on the ss and ff processes are 1.39 to 1.54 and 1.14 to 1.27 points from code 1 to code 6 (drive bench at the four corners, nominal dies). Under 20 samples at every corner the worst duty error was 1.21 points, on ss_hot sample 15, and the worst tied-code error 1.38 points, on ff_hot sample 7 (CI run of ac79716, README).
+
+**What is left is the squarer's drift.** ss_hot sample 15 lands 0.02 points from a tie between codes 2 and 3, at 50.71% on code 3, and then drifts +0.50 points to ss_hot. The dies of its group drift the other way at the squarer's output. In scratch copies of the drive deck that also record the squarer's and the trim's outputs (old trim, build/diag), ss sample 18 moved by -0.24 points at the squarer's output from the test condition to ss_hot and by +0.81 points at the gates, against +0.32 and +0.28 points on the nominal die. The trim's steps now bound the first share, and the squarer's mismatch-dependent drift sets the rest.
+
+**The leg current halved and the pools grew.** Each leg unit now carries 21 uA at tt against 42 uA (operating point), with 0.67 V of overdrive on the NMOS units and 0.77 V on the PMOS ones. The trim alone takes 0.59 mA from vdrv at tt with the whole pull-up pool on the hold at code 7, against 0.52 mA, and the hold keeps the ramp at 0.35 V there (scratch operating points of the cell). The reference loop's margin rose from 61.7 to 68.8 deg at ss_cold, since ten fewer reference units load its mirror node (reference loop at ss_cold, build/i20/refloop_ss_cold).
+
+**The span at the passive crossings moved.** At ss_passives_low the span fell from 9.2 to 6.9 points (45.5% to 52.5%), and at ff_passives_high the middle steps are 1.9 to 2.4 points with the nominal die on code 3 at 0.62 points (drive bench at the eight crossings, build/i20/crossings_drive). These crossings are outside CI and listed in signoff/pending.
+
 ## Squarer
 
 **The RF-loss margin was thin at ss_cold (first cut).** The first inverter's trip sits 0.26 V above vdrv/2 at tt but only 0.10 V at ss_cold, so after RF stops the input lies only about 14 mV below the trip there. Making inv1 smaller to cut its static current cost this margin, so it was kept at 10.5/1 um and the squarer draws 0.13 mA at tt instead of about 0.1 mA (scratch transient with en high and no RF).
@@ -292,6 +321,8 @@ The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (n
 **The gap cases put CI over its budget.** The clean-clone CI of 7180f4e, with the gaps bench at a 20 ps largest step, the modes bench's power-ups, the level bench and the detect bench's mismatch row, took 151.0 CPU-minutes with the model bench failing early (it normally takes about 9), against 150. The gaps bench alone took 1268 s over its four runs. Two changes brought it back. The gaps deck takes a 35 ps largest step, which read the drain peaks within 0.03 V and the return within 0.4 periods of the 20 ps runs at tt and ss_hot in 167 and 149 s of analysis against 261 and 241 s (build/gaps_35_tt and build/gaps_35_ss_hot against build/gaps_v3_tt and build/gaps_v3_ss_hot); with no step limit at all they took 115 and 89 s but read the peaks up to 0.15 V high (build/gaps_ns_tt). The start-up bench had run at a 5 ps step throughout, because a tran line with a 5 ps step and no largest step limits the step to 5 ps; with no step limit it reads the same settle time to 0.1 ns (0.3364 against 0.33638 us at ss_hot) in 14 s against 133 s (build/startup_ns_ss_hot).
 
 **CPU-minutes depend on the machine's speed on the day.** The clean-clone CI of 65f7531 took 165.4 CPU-minutes. The rest deck of the clean-clone run of 7ef0cc1 (ss_hot, sample 1), run again unchanged and alone afterwards, took 24.8 s of analysis, against 17.4 s inside that CI run with seven other decks beside it, and the present rest deck took 20.5 s alone with the new rf_detect and 23.0 s with the previous one swapped in. The circuits did not get slower; the machine did, by about 1.4 times on that deck. The budget's figure is kept as measured, and the estimate at the earlier speed (about 116 CPU-minutes) is given beside it.
+
+**The machine's speed moved more than the benches.** The clean-clone CI of ac79716 took 263.4 CPU-minutes and 2563 s of wall time on 8 cores, and that of c1e8d3a, with the same circuits and benches and a narrower tie window, 248.0 CPU-minutes and 2353 s (2026-12-24). The drive bench's 81 runs took 5184 s of ngspice analysis in the run of c1e8d3a, against 43 minutes for the 141 drive transients in the run of 6c49459, while their transient points barely moved (10487 and 6976 on ss_hot sample 1, against 10179 and 7420 on the nominal ss_hot die before). Three drive runs at ss_hot took 149 CPU-seconds on 58394d5 and 161 on c1e8d3a, run side by side with two threads each, so the board network and the reweighted trim cost about 8% of the drive bench. The rest deck of ss_hot sample 1 from the run of c1e8d3a took 35.7 s of analysis alone afterwards and 30.2 s inside the run, where the previous rest deck had taken 20.5 s alone on the day of 65f7531. Inside the 8-way run a drive run averaged 64 s of analysis against about 50 s of CPU with two runs side by side.
 
 ## Class-E model
 
