@@ -32,10 +32,11 @@ cw_square square 0 4f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xtrim.vbn xtrim.vbp vdrv
+save xtrim.vbn xtrim.vbp xtrim.vbr vdrv
 tran 1n 1500n uic
 let vbn = v(xtrim.vbn)
 let vbp = v(vdrv) - v(xtrim.vbp)
-wrdata reference_startup.txt vbn vbp
+let vbr = v(xtrim.vbr)
+wrdata reference_startup.txt vbn vbp vbr
 .endc
 .end

@@ -4,7 +4,7 @@
 * Reference
 * The current is Vgs(xm1)/R. The reference, its start-up and the unit bias run from the
 * quiet rail, so carrier ripple on vdrv does not reach the starving current.
-* l=205: 6.7 uA at tt, which sets a span of 11.0 points at the gates
+* l=205: 6.7 uA at tt
 xr vref vss vss sky130_fd_pr__res_high_po w=0.35 l=205
 * 1/5 um at 1.5 uA sits near its zero-temperature-coefficient density
 xm1 vloop vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,18 +30,13 @@ xms3 vpc start vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 * Every ratioed device from here on repeats one single-finger unit. The kit picks
 * the model bin from the total width, so an nf-finger device does not carry nf times
 * the current of one finger (off by up to 2x at l=0.5, differently at each corner).
-* ten reference units: about 21 uA into the leg diode at tt
+* Most of the leg current comes from xr2, (quiet - Vgs(xm6)) / R, so it rises with the supply
+* as the ramp's swing does. With ten reference units and no xr2 the pools lost headroom at 3.0 V
+* and gained it at 3.6 V, and slow dies on codes 3 and 4 read up to 2.7 points at 3.6 V and -40 C.
+* l=85: 20.8 uA at tt, and 2.2 uA from the one reference unit
 * 2/2 um leg units, 2/1 um on the PMOS side: 0.67 and 0.77 V of overdrive at tt
 xm5_00 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_01 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_02 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_03 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_04 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_05 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_06 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_07 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_08 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5_09 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2 quiet vbn vss sky130_fd_pr__res_high_po w=0.35 l=85
 xm6 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7 vbp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm8 vbp vbp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -119,11 +114,13 @@ xmdb2_3 bit_dn2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as
 xmds2 pool_dn trimb2 bit_dn2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input buffer
-* 3/8 um: 11 um of gate on the squarer, as the steering pairs had, and edges near 60 ps
 * The steering pairs switch on sharp edges, so the squarer's slow output edge meets
 * one inverter threshold and not the separate NMOS and PMOS thresholds of the pairs.
+* The first inverter runs from the quiet rail, as the squarer does, so that its threshold
+* follows the squarer's swing.
+* 3/10 um: the threshold that balances the duty's drift at 3.6 V and -40 C against 3.0 V and 85 C
 xmin in_b in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmip in_b in vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmip in_b in quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmbn in_buf in_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmbp in_buf in_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -140,12 +137,19 @@ xmdd vdrv in_b pool_dn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 a
 * wire estimate
 cw_ramp ramp vss 2f
 
-* Unit current ready
-* ready rises once one pool unit sinks more than the resistor passes, about 5 uA. While vdrv
-* ramps with en tied to it, the pull-down pool is nearly off when run first rises, the pull-up
-* pool then parked the ramp high, and the gates sat near 1.7 V for up to 5 ns.
+* Reference ready
+* ready rises once five reference units sink more than the resistor passes. While vdrv ramps
+* with en tied to it, a pool that is not yet up lets the other one park the ramp and hold the
+* gates high. The leg diode has current from xr2 as soon as the quiet rail rises, so the check
+* watches the reference itself.
+xm5r_0 vbr vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5r_1 vbr vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5r_2 vbr vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5r_3 vbr vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5r_4 vbr vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6r vbr vbr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrready vdrv starved vss sky130_fd_pr__res_high_po w=0.35 l=330
-xmstarved starved vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmstarved starved vbr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrdn ready starved vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrdp ready starved vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

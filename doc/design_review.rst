@@ -28,8 +28,10 @@ was simulated in scratch copies and before it landed, by reading the change, the
 records and logs and by hand calculation, with no simulation. That reading also found the tie window
 at half the swap that a common monitor error allows (now 0.4 points), the trim's span under 55% on
 many samples, the input range under mismatch and the ss process's rise of the duty at 3.6 V. The
-last three stand in signoff/pending. Row W2 is a documents change with no new run. A row whose fix
-is not built yet says so, and stands in signoff/pending under its own key.
+last three stand in signoff/pending. Row W2 is a documents change with no new run. Row X1 comes
+from one outside reading of the duty trim's supply-following leg current after its first attempt was
+simulated and before it landed, by reading, hand calculation and four cell-level decks with no
+mismatch. A row whose fix is not built yet says so, and stands in signoff/pending under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -415,6 +417,12 @@ is not built yet says so, and stands in signoff/pending under its own key.
      - medium
      - The datasheet and both pin tables ask for en low or RF removed first.
      - none, documents only
+   * - X1
+     - A supply-following leg current let ss_hot sample 18 read 1.80 points and started the trim
+       before its reference.
+     - high
+     - Input inverter at 10 um. ready watches five reference units.
+     - drive bench: duty rows; modes; reference_startup
 
 One lesser finding of the reading that gave R13 to R17 was that the rest bench read the last gate
 pulse before run fell and the gates' rest level only from 4 ns after RF stopped, so a runt within

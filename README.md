@@ -104,7 +104,7 @@ The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11
 | vdrv | supply | 3.0 to 3.6 V, through 1 nH and 0.2 ohm of bond wire, decoupled on the core; the output stage has a vdrv pin on each side, and both must be bonded |
 | vss | ground | common ground |
 
-en may be tied to vdrv. The duty trim holds its ramp low until its unit current is up, and run rises only once RF is present and rf_detect's release delay has run, so the gates stay low through a vdrv ramp with or without RF. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over a few tens of carrier periods and the first drain peaks stay near the steady-state level. When RF stops, or misses a single period, rf_detect drops run within about 0.9 of a period, which holds the squarer's bias at vss and the gates low, and holds it there for about 10 ns after RF returns. The output power is then back within 0.5 dB in at most 80 carrier periods. A gap of half a period can end before rf_detect trips, and then the pulses come back at full width (up to 8.3 V on the drain at ff_hot with vdrain at 1.65 V, scratch gap decks).
+en may be tied to vdrv. The duty trim holds its ramp low until its reference is up, and run rises only once RF is present and rf_detect's release delay has run, so the gates stay low through a vdrv ramp with or without RF. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over a few tens of carrier periods and the first drain peaks stay near the steady-state level. When RF stops, or misses a single period, rf_detect drops run within about 0.9 of a period, which holds the squarer's bias at vss and the gates low, and holds it there for about 10 ns after RF returns. The output power is then back within 0.5 dB in at most 80 carrier periods. A gap of half a period can end before rf_detect trips, and then the pulses come back at full width (up to 8.3 V on the drain at ff_hot with vdrain at 1.65 V, scratch gap decks).
 
 ## Trim procedure
 

@@ -13,7 +13,7 @@ The locked corners hold each supply and temperature end to one process corner. W
 | ff_passives_high | ff | 3.6 V | 1.65 V | 85 C | high |
 | ss_passives_low | ss | 3.0 V | 1.35 V | 85 C | low |
 
-Every figure below comes from one `make crossings` run of 2026-12-23 (`signoff sim benches/crossings.toml ... --samples 0`) on nominal dies, with the output stage extracted from its layout, on the revision whose CI run is in the README. The trims are found at 3.3 V, 1.5 V and 27 C on each crossing's process and passives and then held, as in the pa, drive and modes benches. The pa rows read each crossing's own drain supply and also 1.35 V and 1.65 V.
+The figures below come from one `make crossings` run of 2026-12-23 (`signoff sim benches/crossings.toml ... --samples 0`) on nominal dies, with the output stage extracted from its layout, unless a section names a later run. The trims are found at 3.3 V, 1.5 V and 27 C on each crossing's process and passives and then held, as in the pa, drive and modes benches. The pa rows read each crossing's own drain supply and also 1.35 V and 1.65 V.
 
 ## Whole core (pa bench)
 
@@ -32,20 +32,20 @@ Output power, drain efficiency, turn-on voltage (worst of the three drain suppli
 
 ## Drive chain (drive bench)
 
-The duty trim's pools were reweighted after the run above (doc/design_notes.md, Duty trim steps), so the drive bench was run again at the eight crossings on the new trim (`signoff sim benches/crossings.toml drive ... --samples 0`, 2026-12-24, circuit of c1e8d3a). The other sections of this page come from the run of 2026-12-23 on the previous trim and were not run again.
+The duty trim's leg current was changed after the run above (doc/design_notes.md, Duty at 3.6 V on slow dies), so the drive bench was run again at the eight crossings on the present trim (`signoff sim benches/crossings.toml drive ... --samples 0`, 2026-12-25, the circuits of the commit that brought the supply-following leg current). The other sections of this page come from the run of 2026-12-23 on an earlier trim and were not run again.
 
 | Crossing | Duty code | Duty | Duty error | Skew | Span | Half step |
 |---|---|---|---|---|---|---|
-| ss_cold_high | 3 | 51.1% | 1.12 points | 0.34 ps | 12.6 points | 0.76 points |
-| ss_hot_high | 3 | 50.5% | 0.53 points | 0.43 ps | 12.6 points | 0.76 points |
-| ff_cold_low | 4 | 49.9% | 0.09 points | 0.36 ps | 10.4 points | 0.58 points |
-| ff_hot_low | 4 | 49.5% | 0.46 points | 0.45 ps | 10.4 points | 0.58 points |
-| sf | 3 | 49.9% | 0.13 points | 0.38 ps | 12.8 points | 0.78 points |
-| fs | 4 | 50.3% | 0.27 points | 0.41 ps | 10.8 points | 0.61 points |
-| ff_passives_high | 3 | 50.6% | 0.62 points | 0.38 ps | 18.3 points | 1.20 points |
-| ss_passives_low | 4 | 50.2% | 0.21 points | 0.52 ps | 6.9 points | 0.43 points |
+| ss_cold_high | 4 | 51.1% | 1.14 points | 0.35 ps | 14.1 points | 0.82 points |
+| ss_hot_high | 4 | 51.0% | 0.99 points | 0.43 ps | 14.1 points | 0.82 points |
+| ff_cold_low | 5 | 50.9% | 0.86 points | 0.35 ps | 10.8 points | 0.66 points |
+| ff_hot_low | 5 | 50.7% | 0.68 points | 0.45 ps | 10.8 points | 0.66 points |
+| sf | 4 | 50.2% | 0.19 points | 0.38 ps | 11.9 points | 0.72 points |
+| fs | 4 | 49.9% | 0.08 points | 0.41 ps | 13.2 points | 0.75 points |
+| ff_passives_high | 4 | 50.3% | 0.27 points | 0.39 ps | 17.1 points | 1.03 points |
+| ss_passives_low | 4 | 50.5% | 0.55 points | 0.52 ps | 8.9 points | 0.51 points |
 
-Duty error and skew meet their limits on the nominal die at every crossing. The trim span is 6.9 points at ss_passives_low (45.5% to 52.5%), under the 10 points that the specification asks at tt, because the low resistors raise the starving current and shrink every step. On the ss process the steps grow with vdrv: from the test condition to ss_cold_high (3.6 V, -40 C) codes 2, 3 and 4 move by +0.79, +1.30 and +1.79 points, so the nominal die reads 1.12 points there against 0.90 on the previous trim. Both are listed in signoff/pending.
+Duty error and skew meet their limits on the nominal die at every crossing. The nominal ss die lands 0.68 points long on code 4 at the test condition and drifts +0.46 points to ss_cold_high. The ss crossings at 3.6 V are held under 20 samples in CI (duty_error_ss_high_supply and duty_error_tied_ss_high_supply). The trim span is 8.9 points at ss_passives_low (44.5% to 53.4%), under the 10 points that the specification asks at tt, because the low resistors raise the starving current and shrink every step. It is listed in signoff/pending.
 
 ## Mode changes, rest state and rf_detect
 
@@ -66,16 +66,16 @@ The mode peak stays under 6.6 V, the gates rest low and the pulse in progress en
 
 | Crossing | Squarer start-up | Squarer loop margin | Reference start-up | Reference margin, lower bound |
 |---|---|---|---|---|
-| ss_cold_high | 0.30 us | 119 deg | 0.23 us | 70.2 deg |
-| ss_hot_high | 0.32 us | 117 deg | 0.26 us | 73.3 deg |
-| ff_cold_low | 0.23 us | 121 deg | 0.21 us | 52.8 deg |
-| ff_hot_low | 0.24 us | 118 deg | 0.24 us | 69.8 deg |
-| sf | 0.25 us | 121 deg | 0.26 us | 72.0 deg |
-| fs | 0.30 us | 118 deg | 0.22 us | 67.3 deg |
-| ff_passives_high | 0.35 us | 115 deg | 0.26 us | 68.3 deg |
-| ss_passives_low | 0.23 us | 120 deg | 0.23 us | 60.9 deg |
+| ss_cold_high | 0.30 us | 119 deg | 0.23 us | 71.8 deg |
+| ss_hot_high | 0.32 us | 117 deg | 0.26 us | 72.0 deg |
+| ff_cold_low | 0.23 us | 121 deg | 0.21 us | 60.7 deg |
+| ff_hot_low | 0.24 us | 118 deg | 0.24 us | 72.3 deg |
+| sf | 0.25 us | 121 deg | 0.26 us | 72.6 deg |
+| fs | 0.30 us | 118 deg | 0.22 us | 71.4 deg |
+| ff_passives_high | 0.35 us | 115 deg | 0.26 us | 73.5 deg |
+| ss_passives_low | 0.23 us | 120 deg | 0.23 us | 63.7 deg |
 
-The reference's margin is read from the overshoot of a 200 nA step, with the squarer on the same quiet rail. At ff_cold_low the reading is 52.8 degrees. Its period-averaged response reaches its new level within 20 ns of the step and shows no ringing there. The 15% (2.2 mV on a 14 mV step) comes later, from the squarer's slow wander on the rail, about 1.4 mV peak to peak over the next microsecond, with the step's end taken at the last sample. The reading still fails the project's 60 degree row there, and it is listed in signoff/pending.
+The reference's margin was run again on the present trim (`signoff sim benches/crossings.toml reference_loop ... --samples 0`, 2026-12-25). The other three columns come from the run of 2026-12-23. The margin is read from the overshoot of a 600 nA step into the loop node, with the squarer on the same quiet rail, less the same run without the step. It is lowest at ff_cold_low, 60.7 degrees, where the earlier trim had read 52.8 degrees with a 200 nA step and the squarer's slow wander on the rail counted as overshoot.
 
 ## Not run
 

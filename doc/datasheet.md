@@ -16,7 +16,7 @@ Unless stated otherwise, a figure below comes from the signoff run of the CI run
    +--> rf_detect <-- en  +-- quiet_rail                                      MIM + ctrim[2:0] bank
 ```
 
-The squarer is an AC-coupled inverter chain self-biased through a res_high_po feedback resistor. The duty trim is a current-starved stage whose code moves starving units from the pull-down pool to the pull-up pool. A three-stage taper drives four matched finger drivers, one for each switch group, and the output stage holds the last gate stages, the switch, a neutralizing capacitor from each last stage's input to the drain, a fixed MIM and a bank of seven switched MIM units. rf_detect raises the internal enable run only while en is high and RF is present at rf_in.
+The squarer is an AC-coupled inverter chain self-biased through a res_high_po feedback resistor. The duty trim is a current-starved stage whose code moves starving units from the pull-down pool to the pull-up pool. Its starving current rises with the supply, as the ramp's swing does, so the trimmed duty holds over vdrv. A three-stage taper drives four matched finger drivers, one for each switch group, and the output stage holds the last gate stages, the switch, a neutralizing capacitor from each last stage's input to the drain, a fixed MIM and a bank of seven switched MIM units. rf_detect raises the internal enable run only while en is high and RF is present at rf_in.
 
 ## Pins
 
@@ -65,7 +65,7 @@ The board network is the one that the benches load the drain with (benches/load_
 
 ## Start-up and mode changes
 
-en may be tied to vdrv. While vdrv ramps, the duty trim holds its ramp low until its unit current is up, and rf_detect raises run only once RF is present and its release delay has run, so the gates stay low with or without RF. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over about 15 carrier periods and the bias settles in about 450 ns. When RF stops, or goes missing for a period or more, rf_detect drops run 0.63 to 0.86 of a period after the carrier's last peak, which holds the bias at vss and the gates low, and keeps run low for about 10 ns after RF returns. Every restart is then the soft one, and the output power is back within 0.5 dB of its settled value within 80 carrier periods (42 to 64 over the corners). The drain stays under 6.6 V through a vdrv ramp with en low or tied to vdrv, RF on, en rising, RF lost at any phase, gaps of one to four periods at either peak, RF returning and en falling, with vdrain at 1.65 V. A gap shorter than a period can end before rf_detect trips: a gap of half a period reads up to 8.3 V on the drain with vdrain at 1.65 V (ff_hot), while gaps of 0.75 period restart soft.
+en may be tied to vdrv. While vdrv ramps, the duty trim holds its ramp low until its reference is up, and rf_detect raises run only once RF is present and its release delay has run, so the gates stay low with or without RF. The squarer's bias then climbs from vss through its feedback resistor, so the switch pulses widen over about 15 carrier periods and the bias settles in about 450 ns. When RF stops, or goes missing for a period or more, rf_detect drops run 0.63 to 0.86 of a period after the carrier's last peak, which holds the bias at vss and the gates low, and keeps run low for about 10 ns after RF returns. Every restart is then the soft one, and the output power is back within 0.5 dB of its settled value within 80 carrier periods (42 to 64 over the corners). The drain stays under 6.6 V through a vdrv ramp with en low or tied to vdrv, RF on, en rising, RF lost at any phase, gaps of one to four periods at either peak, RF returning and en falling, with vdrain at 1.65 V. A gap shorter than a period can end before rf_detect trips: a gap of half a period reads up to 8.3 V on the drain with vdrain at 1.65 V (ff_hot), while gaps of 0.75 period restart soft.
 
 Take en low or remove RF before vdrv leaves its 3.0 V to 3.6 V range, at power-down and in a brown-out. With en tied to vdrv, that means removing RF first. With RF present and en high, vdrv falling below 3.0 V was seen to drive the drain above 6.6 V and the neutralizing MIMs above 5.0 V. Near 1.7 V of vdrv the last pulses widen to about 70% of the period, and near 1.4 V the gates park high and the feed coil's current flies back when the chain toggles once more. The same fall with RF removed, or with en taken low, 100 ns before vdrv starts to fall left the drain at its settled peak, the MIMs at 4.24 V and the gates low. These are scratch runs of the whole core outside CI, on the duty trim before its pools were reweighted (vdrv falling to 0 V in 100 ns, or sagging to 1.2 V for 200 ns, with vdrain at 1.65 V at tt and ff_hot).
 

@@ -157,6 +157,45 @@ The candidate with 7 and 7 always-on units ran under 20 samples at every corner.
 
 **The span at the passive crossings moved.** At ss_passives_low the span fell from 9.2 to 6.9 points (45.5% to 52.5%), and at ff_passives_high the middle steps are 1.9 to 2.4 points with the nominal die on code 3 at 0.62 points (drive bench at the eight crossings, build/i20/crossings_drive). These crossings are outside CI and listed in signoff/pending.
 
+## Duty at 3.6 V on slow dies
+
+**Slow dies drifted up by up to 2 points from the test condition to 3.6 V and -40 C.** Every corner of the specification crosses the supply range with the process, while the locked ss corners sit at 3.0 V. The row duty_error_ss_high_supply holds the duty row on the ss process with vdrv at 3.6 V and vdrain at 1.65 V, at -40 C and 85 C under 20 samples. On the trim with ten reference units it read 2.74 points (ss_cold, sample 12), with 11 of 40 samples over 1.5 (drive bench, circuits of 5eba3dc). The drift followed the code: from the test condition to 3.6 V and -40 C, dies on code 2 moved by +0.56 to +0.64 points, on code 3 by +1.00 to +1.46 and on code 4 by +1.79 to +2.00.
+
+**Half of it came from the trim stage's pools running out of headroom.** Copies of the drive deck that sweep every code at the stated condition and also record the squarer's output, the trim's input buffer, the trim's output and the split node split the nominal ss die's +1.29 points on code 3 at 3.6 V and -40 C into these shares at the gates: +0.85 from the squarer and the trim's input buffer, +0.65 from the trim stage's rise-minus-fall delay (40 ps at the test condition, 55 ps there) and -0.21 from the taper, finger drivers and last stages (scratch decks, 2026-12-25). From the input buffer to the trim's output the stage takes 270 to 310 ps at code 3, and its output crosses half of vdrv about 40 ps after the ramp has come within 0.5 to 0.7 V of a rail. By hand, the pull-up units and their 4/0.5 um steering device stay saturated only while the ramp is under about 1.1 V at 3.3 V, so both ramps end on pools in triode, whose current follows the headroom. At a fixed leg current the delays therefore shrank with vdrv, the pull-up side faster, and the delay that each die's code holds at test grew by about a third.
+
+**The leg current now follows the supply.** xr2, a res_high_po from the quiet rail to the leg diode, supplies (quiet - Vgs) / R, 20.8 uA at tt, and one reference unit supplies 2.2 uA more (operating point of the cell). The first input inverter runs from the quiet rail, as the squarer does, so its threshold follows the squarer's swing. Nominal dies, drift in points from the process's own test condition at codes 3 and 4 (scratch decks as above):
+
+| Condition | Ten reference units | Built |
+|---|---|---|
+| ss, 3.6 V, -40 C | +1.29, +1.78 | +0.40, +0.46 |
+| ss, 3.0 V, -40 C (ss_cold) | -0.32, -0.40 | -0.02, +0.09 |
+| ss, 3.6 V, 27 C | +0.63, +1.01 | +0.09, +0.10 |
+| ss, 3.6 V, 85 C | +0.69, +1.01 | +0.28, +0.27 |
+| ss, 3.0 V, 85 C (ss_hot) | +0.07, -0.13 | +0.34, +0.25 |
+| tt, 3.6 V and 3.0 V | +0.56, +0.98 and -0.48, -0.72 | -0.04, +0.00 and -0.10, -0.11 |
+| ff, 3.6 V, 85 C (ff_hot) | +0.02, +0.30 | -0.26, -0.26 |
+
+**What the trim held, the rest of the chain shows.** With the trim stage's own drift gone, the squarer and the input buffer still move the gates up by about 0.5 points at 3.6 V and -40 C, and the taper, finger drivers and last stages by about 0.4 points at 3.0 V and 85 C. The old trim's supply slope had cancelled the second. The squarer's drift at 85 C also varies from die to die by about 0.5 points either way (ss sample 18: -0.53 points at the input buffer, against +0.06 on the nominal die). The input inverter's PMOS trades the two ends against each other, nominal die on ss at codes 3 and 4:
+
+| PMOS width | 3.6 V, -40 C | 3.0 V, 85 C (ss_hot) |
+|---|---|---|
+| 9 um | +0.49, +0.61 | +0.28, +0.23 |
+| 10 um (built) | +0.40, +0.46 | +0.34, +0.25 |
+| 11 um | +0.28, +0.43 | +0.41, +0.36 |
+| 12 um | +0.24, +0.33 | +0.49, +0.41 |
+
+Three attempts ran under 20 samples on ss at 3.0 V and 3.6 V at both temperature ends (drive bench in scratch copies of the project, 2026-12-25). The worst sample in points:
+
+| Attempt | Leg feed | Input PMOS | 3.6 V row | duty_error at ss_hot | duty_error_tied at ss_hot |
+|---|---|---|---|---|---|
+| 1 | xr2 of l=85 and one reference unit | 11 um | 1.37 (ss_cold, sample 11) | 1.80 (sample 18) | 1.80 (sample 18) |
+| 2 | xr2 of l=107 and three reference units | 9 um | 1.56 (ss_cold, sample 7), 2 of 40 over | 1.06 (sample 3) | 1.33 (sample 14) |
+| 3 (built) | xr2 of l=85 and one reference unit | 10 um | 1.37 (ss_cold, sample 9) | 1.37 (sample 8) | 1.37 (sample 8) |
+
+Attempt 1 failed the locked duty rows at ss_hot. Sample 18 landed 0.79 points long on code 3 and then drifted +0.97 points. The third attempt also held the rows at tt and ff_hot, with 0.73 points for the duty error and 1.15 points for the tied codes (ff_hot, sample 7). Other changes tried on nominal dies: wider steering devices (12 and 6 um) doubled the span and still left the landing code 1.2 points up at 3.6 V and -40 C, two buffers after the restoring inverter left the drift as it was, and wider squarer output buffers cut the drift at 3.6 V and -40 C but moved ff_hot by -0.65 points and put code 7 under 55% at tt.
+
+**ready watches the reference.** ready used to rise once a leg unit sank more than xrready passes. With xr2 the leg has current as soon as the quiet rail rises, before the reference starts. In a cell-level power-up with a 600 ns ramp at ss and -40 C, the first attempt parked its output low at 1.7 V of vdrv for 6.7 ns and then gave 30 pulses longer than 1.5 ns against 1.27 ns settled (scratch decks of the outside reading, 2026-12-25). xmstarved now mirrors five reference units of their own (vbr), and the reference start-up bench settles vbr as well as vbn and vbp. In the same decks the built cell starts at 2.2 V of vdrv on that ramp, and its longest pulse is 1.41 ns against 1.40 ns for the trim with ten reference units. At ff, -40 C and 3.0 V with a 600 ns ramp it reads 1.40 against 1.37 ns, and at ss and -40 C with a 100 ns ramp 1.28 against 1.33 ns.
+
 ## Squarer
 
 **The RF-loss margin was thin at ss_cold (first cut).** The first inverter's trip sits 0.26 V above vdrv/2 at tt but only 0.10 V at ss_cold, so after RF stops the input lies only about 14 mV below the trip there. Making inv1 smaller to cut its static current cost this margin, so it was kept at 10.5/1 um and the squarer draws 0.13 mA at tt instead of about 0.1 mA (scratch transient with en high and no RF).
