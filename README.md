@@ -16,7 +16,7 @@ The squarer and the duty trim's starving reference run from a quiet rail, an RC 
 
 ## Results
 
-Figures come from the signoff run in .ci/run on a clean clone of ac79716 (2026-12-24), with the output stage extracted from its layout (capacitance only, parallel fingers merged) and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, the rest rows 20 at ss_hot and ff_hot, and the timer's mismatch row 10 at ss_hot, and give the worst sample. Rows at vdrain 1.65 V are marked so.
+Figures come from the signoff run in .ci/run on a clean clone of c9c3c3b (2026-12-25), with the output stage extracted from its layout (capacitance only, parallel fingers merged) and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, the two duty rows at vdrv 3.6 V 20 on ss at -40 C and 85 C, the rest rows 20 at ss_hot and ff_hot, and the timer's mismatch row 10 at ss_hot, and give the worst sample. Rows at vdrain 1.65 V are marked so.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -24,54 +24,56 @@ Figures come from the signoff run in .ci/run on a clean clone of ac79716 (2026-1
 | Output power, each corner's supplies (function_corners) | at least 7 dBm | 8.57 dBm | 7.54 dBm, ss_hot | met |
 | Output power at vdrain 1.35 V (pout_low_drain) | at least 7 dBm | 7.66 dBm | 7.54 dBm, ss_hot | met |
 | Drain efficiency | at least 55% | 67.5% | 66.2%, ss_hot | met |
-| Turn-on voltage | at most 10% | 0.5% | 6.7%, ss_cold | met |
-| Peak drain voltage, vdrain 1.65 V | at most 6.6 V | 6.14 V | 6.18 V, ss_cold | met |
+| Turn-on voltage | at most 10% | 0.4% | 6.4%, ss_cold | met |
+| Peak drain voltage, vdrain 1.65 V | at most 6.6 V | 6.14 V | 6.19 V, ss_cold | met |
 | Total supply power (tt only) | at most 40 mW | 36.5 mW | | met |
-| Gate skew, 20 samples | at most 8 ps | 0.91 ps | 1.33 ps, ss_hot | met |
-| Duty error after trim, 20 samples | at most 1.5 points | 0.69 points | 1.21 points, ss_hot | met |
-| Duty error on any code within 0.4 points of the nearest at test, 20 samples (duty_error_tied) | at most 1.5 points | 0.88 points | 1.38 points, ff_hot | met |
-| Duty error at reset code 4, 20 samples (printed) | | 2.21 points | 3.26 points, ss_hot | |
-| Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 11.7 points | | met |
-| Squarer start-up | at most 2 us | 0.28 us | 0.35 us, ss_hot | met |
+| Gate skew, 20 samples | at most 8 ps | 1.11 ps | 1.79 ps, ss_hot | met |
+| Duty error after trim, 20 samples | at most 1.5 points | 0.73 points | 1.37 points, ss_hot | met |
+| Duty error on any code within 0.4 points of the nearest at test, 20 samples (duty_error_tied) | at most 1.5 points | 0.85 points | 1.37 points, ss_hot | met |
+| Duty error after trim, ss with vdrv at 3.6 V and vdrain 1.65 V, 20 samples at -40 C and 85 C (duty_error_ss_high_supply) | at most 1.5 points | | 1.34 points, ss_cold at 3.6 V | met |
+| The same on any code within 0.4 points of the nearest at test (duty_error_tied_ss_high_supply) | at most 1.5 points | | 1.34 points, ss_cold at 3.6 V | met |
+| Duty error at reset code 4, 20 samples (printed) | | 1.39 points | 2.74 points, ss_hot | |
+| Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 12.6 points | | met |
+| Squarer start-up | at most 2 us | 0.28 us | 0.33 us, ss_cold | met |
 | Squarer self-bias loop phase margin | at least 60 deg | 120 deg | 115 deg, ff_hot | met |
-| Trim reference start-up | at most 2 us | 0.20 us | 0.23 us, ss_hot | met |
-| Trim reference phase margin, from the step overshoot (a lower bound) | at least 60 deg | 71.6 deg | 68.8 deg, ss_cold | met |
-| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 6.14 V | 6.19 V, ff_hot | met |
-| Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 6.14 V | 6.19 V, ff_hot | met |
+| Trim reference start-up | at most 2 us | 0.18 us | 0.21 us, ss_hot | met |
+| Trim reference phase margin, from the step overshoot (a lower bound) | at least 60 deg | 71.8 deg | 62.2 deg, ss_cold | met |
+| Peak drain voltage over mode changes, vdrain 1.65 V | at most 6.6 V | 6.15 V | 6.20 V, ss_cold | met |
+| Peak drain voltage against the switch's rating, vdrain 1.65 V | at most 10.5 V | 6.15 V | 6.20 V, ss_cold | met |
 | vdrain current with RF absent, vdrain 1.65 V | at most 0.1 mA | 17.7 uA | 29.2 uA, ff_hot | met |
-| Peak drain voltage over power-up with en tied to vdrv, vdrain 1.65 V (powerup_peak_drain) | at most 6.6 V | 6.13 V | 6.18 V, ff_hot | met |
+| Peak drain voltage over power-up with en tied to vdrv, vdrain 1.65 V (powerup_peak_drain) | at most 6.6 V | 6.14 V | 6.19 V, ff_hot | met |
 | Highest gate level before run over power-up, vdrain 1.65 V (powerup_gate) | at most 0.3 V | 0.33 V | 0.39 V, ss_cold | open, 3 corners over |
-| Longest gate pulse over power-up beyond a settled one, vdrain 1.65 V (powerup_pulse) | at most 50 ps | -17 ps | -0.8 ps, ff_hot | met |
-| Switch gates after RF loss, 20 samples (ss_hot and ff_hot) | at most 0.3 V | | 19 mV, ff_hot | met |
-| Pulse in progress at RF loss beyond a settled pulse, 20 samples (ss_hot and ff_hot) | at most 50 ps | | -88 ps, ss_hot | met |
+| Longest gate pulse over power-up beyond a settled one, vdrain 1.65 V (powerup_pulse) | at most 50 ps | -17 ps | -1.2 ps, ff_hot | met |
+| Switch gates after RF loss, 20 samples (ss_hot and ff_hot) | at most 0.3 V | | 18 mV, ff_hot | met |
+| Pulse in progress at RF loss beyond a settled pulse, 20 samples (ss_hot and ff_hot) | at most 50 ps | | -98 ps, ss_hot | met |
 | run falling after RF loss | at most 10 ns | 1.5 ns | 1.8 ns, ss_hot | met |
 | run low before RF returns after a one-period gap (rf_detect_gap_lead) | at least 0 ps | 603 ps | 261 ps, ss_hot | met |
 | The same, 10 samples at ss_hot (rf_detect_gap_lead_mismatch) | at least 0 ps | | 48 ps, ss_hot | met |
 | run held low after RF returns from a one-period gap (rf_detect_release) | at least 6 ns | 10.2 ns | 9.6 ns, ss_cold | met |
 | rf_detect supply current | at most 30 uA | 21.4 uA | 22.8 uA, ff_hot | met |
-| Duty error at -2 dBm with the 0 dBm code, nominal die (input_low_duty_error) | at most 1.5 points | 1.21 points, code 3 | 1.21 points, tt | met |
-| Duty error at +2 dBm with the 0 dBm code, nominal die (input_high_duty_error) | at most 1.5 points | 0.24 points, code 3 | 0.81 points, ff_hot | met |
+| Duty error at -2 dBm with the 0 dBm code, nominal die (input_low_duty_error) | at most 1.5 points | 0.48 points, code 4 | 0.57 points, ff_hot | met |
+| Duty error at +2 dBm with the 0 dBm code, nominal die (input_high_duty_error) | at most 1.5 points | 0.44 points, code 4 | 1.40 points, ss_hot | met |
 | run's lowest level at -2 and +2 dBm (input_range_run) | at least 90% of vdrv | 96.2% | 95.4%, ff_hot | met |
 | Drain peak over RF gaps, vdrain 1.65 V (gap_peak_drain) | at most 6.6 V | 6.15 V | 6.20 V, ff_hot | met |
-| Output power back within 0.5 dB after each gap, vdrain 1.65 V (gap_power_return) | at most 80 periods | 50.1 periods | 63.9 periods, ss_hot | met |
-| Largest voltage across any MIM, pa bench, vdrain 1.65 V | at most 5.0 V | 3.49 V | 4.11 V, ff_hot | met |
+| Output power back within 0.5 dB after each gap, vdrain 1.65 V (gap_power_return) | at most 80 periods | 49.2 periods | 62.3 periods, ss_hot | met |
+| Largest voltage across any MIM, pa bench, vdrain 1.65 V | at most 5.0 V | 3.57 V | 4.12 V, ff_hot | met |
 | Largest voltage across any MIM over mode changes and power-up, vdrain 1.65 V | at most 5.0 V | 4.03 V | 4.24 V, ff_hot | met |
 | Largest voltage across any MIM over RF gaps, vdrain 1.65 V | at most 5.0 V | 4.03 V | 4.25 V, ff_hot | met |
 | Largest gate-source voltage, pa bench, vdrain 1.65 V | at most 5.5 V | 3.48 V | 3.79 V, ff_hot | met |
 | Largest gate-source voltage over mode changes and power-up, vdrain 1.65 V | at most 5.5 V | 3.48 V | 3.80 V, ff_hot | met |
-| Largest gate-source voltage over RF gaps, vdrain 1.65 V | at most 5.5 V | 3.47 V | 3.80 V, ff_hot | met |
-| Model output power against the extracted transistors | at most 0.5 dB | 0.020 dB | 0.053 dB, ss_cold | met |
+| Largest gate-source voltage over RF gaps, vdrain 1.65 V | at most 5.5 V | 3.47 V | 3.81 V, ff_hot | met |
+| Model output power against the extracted transistors | at most 0.5 dB | 0.020 dB | 0.049 dB, ss_cold | met |
 | PAE (stretch, tt only) | at least 40% | 19.6% | | missed |
 | Noise floor at 10 MHz, an estimate from .noise (stretch, tt only) | at most -140 dBc/Hz | -162 dBc/Hz | | met |
 | Switch on-resistance, output stage alone (signoff/output_stage.toml) | at most 5 ohm | 3.60 ohm | 4.89 ohm, ss_hot | met |
 
-The same run printed, with no row, the second and third harmonics in the 50 ohm load at -35.7 to -35.8 dBc and -58.8 to -59.3 dBc over the four corners, and the worst gate's 10% to 90% edge times at 137 ps rising and 121 ps falling at tt and up to 164 ps and 150 ps at ss_hot over the samples. These edges are slower than the 100 ps that the architecture budgets for the drawn output stage, which is listed in signoff/pending.
+The same run printed, with no row, the second and third harmonics in the 50 ohm load at -35.7 to -35.8 dBc and -58.8 to -59.2 dBc over the four corners, and the worst gate's 10% to 90% edge times at 137 ps rising and 121 ps falling at tt and up to 164 ps and 150 ps at ss_hot over the samples. These edges are slower than the 100 ps that the architecture budgets for the drawn output stage, which is listed in signoff/pending.
 
-The nominal tt die lies at the boundary between duty codes 3 and 4: at the test condition it reads 49.34% on code 3 and 50.69% on code 4 in the mean of the four gates, 0.66 and 0.69 points from 50%, and takes code 3. Every tt figure above is read on code 3. The nominal ss die takes code 3 and the nominal ff die code 4, and the samples take codes 2 to 5. The capacitance code is 3 at tt, 1 on ss and 5 at ff_hot. The duty trim's steps are 1.1 to 1.7 points at the codes where dies land, so the half step at the chosen code is 0.56 to 0.83 points over the samples. A die near a tie at the test condition can take either code, so duty_error_tied holds the duty row on every code within 0.4 points of the nearest, twice the duty monitor's error budget. Its worst case is ff sample 7, whose code 6 reads 1.38 points at ff_hot. A negative stretch means that the pulse in progress ends early. The vdrain current with RF absent is the DC current of the shunt pairs' bleeds.
+The nominal tt die reads 50.02% on duty code 4 at the test condition in the mean of the four gates, and 48.59% and 51.36% on codes 3 and 5. Every tt figure above is read on code 4. The nominal ss die also takes code 4 and the nominal ff die code 5, and the samples take codes 3 to 6. The capacitance code is 3 at tt, 1 on ss and 5 at ff_hot. The half step at the chosen code is 0.59 to 0.89 points over the samples. A die near a tie at the test condition can take either code, so duty_error_tied holds the duty row on every code within 0.4 points of the nearest, twice the duty monitor's error budget. The duty trim's leg current follows the supply, so on the nominal dies the trimmed duty moves by at most about 0.5 points from the test condition to the four corners and to ss at 3.6 V (scratch sweeps, doc/design_notes.md, Duty at 3.6 V on slow dies). Code 7 reads 54.95% on the nominal tt die, 0.05 points short of 55%, which stays listed in signoff/pending. A negative stretch means that the pulse in progress ends early. The vdrain current with RF absent is the DC current of the shunt pairs' bleeds.
 
 Every gap of one to four periods at either peak, and of 2.25 to 3.5 periods, restarts soft at every corner: the drain stays at the settled peak and the MIMs under 4.3 V. The one row that does not hold is powerup_gate. While vdrv passes about 1.2 V the gates follow about a quarter of vdrv, 0.28 to 0.39 V over the corners, until the chain's logic resolves, and the drain stays under 6.2 V meanwhile. It stands open in signoff/pending with its attempts. The timer's mismatch row reads 48 ps of lead at its worst sample, so a one-period gap at ss_hot is close to racing RF coming back. The open items are in signoff/pending.
 
-The whole of CI (.ci/run on a clean clone of ac79716, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive (39 of 40 rows, the open one powerup_gate, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 244 tests passed. It took 2563 s (43 min) of wall time on 8 cores and 263.4 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. The clean clone of c1e8d3a, one commit earlier with the same circuits and benches, took 2353 s and 248.0 CPU-minutes. Run side by side, three drive runs at ss_hot took 149 CPU-seconds on the circuits and benches before this change and 161 after it, so the board network in the drive bench and the reweighted trim cost about 8% there. Most of the rise against the 165.4 CPU-minutes of 65f7531 is the machine's speed on the day (doc/design_notes.md, CI time). A 2-core machine as fast as this one would need about 130 minutes at 263 CPU-minutes, over CI's 120-minute window, or about 100 minutes if each run costs what it costs with two runs side by side (an estimate from the drive runs above). The overrun stays listed in signoff/pending.
+The whole of CI (.ci/run on a clean clone of c9c3c3b, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive (41 of 42 rows, the open one powerup_gate, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 244 tests passed. It took 1641 s (27 min) of wall time on 8 cores and 172.7 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. The two duty rows at vdrv 3.6 V add 40 drive runs, 25.1 of the drive bench's 68.5 minutes of ngspice analysis. The clean clone of ac79716 had taken 2563 s and 263.4 CPU-minutes with two fewer rows, on a slower day for the machine (doc/design_notes.md, CI time). A 2-core machine of today's speed would need about 70 to 90 minutes, inside CI's 120-minute window. The CPU overrun stays listed in signoff/pending.
 
 ## Getting started
 
@@ -108,7 +110,7 @@ en may be tied to vdrv. The duty trim holds its ramp low until its reference is 
 
 ## Trim procedure
 
-Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, the nominal tt die reads 49.34% and 50.69% at duty codes 3 and 4 and takes code 3 (drive bench at tt, CI run of ac79716). The two lie within 0.03 points of a tie, so a tester could take either, and duty_error_tied holds the row on both. At capacitance code 3 the die then reads 3.72 times vdrain and 1.5%, 1.1% and 0.5% of turn-on voltage at duty codes 3, 2 and 4, against 5.2%, 2.5% and 5.6% at code 2 and 4.8%, 4.9% and 7.0% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, same run).
+Both codes are found once at test, at 3.3 V, 1.5 V and 27 C, and then held. The duty code is the one whose mean gate duty is nearest 50%. At that duty code, every capacitance code whose drain peak passes 3.85 times vdrain is rejected, and of the rest the code with the least turn-on voltage is taken, worst of the duty code, one duty code shorter and one duty code longer. For example, the nominal tt die reads 50.02% at duty code 4, against 48.59% and 51.36% at codes 3 and 5, and takes code 4 (drive bench at tt, CI run of c9c3c3b). At capacitance code 3 the die then reads 3.72 times vdrain and 0.9%, 1.1% and 2.2% of turn-on voltage at duty codes 4, 3 and 5, against 5.6%, 4.1% and 3.9% at code 2 and 5.5%, 4.3% and 8.8% at code 4, so it takes code 3 (pa bench at tt on the extracted output stage, same run).
 
 The pa and modes benches run this search at the test condition on the corner's own process and mismatch sample (benches/trim_search.inc), then read the corner's supplies and temperature with both codes held. The drive bench sweeps all eight duty codes at the test condition. At any other corner it finds the test condition's code in the deck and then holds, at the corner, only the codes from one below it to one above it and code 4, each at the time that the whole sweep would read it. The trims are read once the squarer has settled, 300 ns after start. Each bench settles with no limit on its time step and returns to its read step six periods before its first reading window.
 
