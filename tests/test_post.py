@@ -565,3 +565,23 @@ def test_rest_post_and_deck_share_the_envelope_edge():
     found = re.search(r"^venvelope envelope 0 pwl\(0 1 \{loss\} 1 \{loss\+(\d+)p\} 0\)", deck, re.M)
     assert found, "rest.sp has no envelope edge from {loss}"
     assert float(found.group(1)) * 1e-12 == pytest.approx(post.ENVELOPE_EDGE)
+
+
+def startup_columns(reference_level=1.27):
+    time = np.linspace(0, 1500e-9, 1501)
+    rise = 1 - np.exp(-time / 40e-9)
+    return {"time": time, "vbn": 1.5 * rise, "vbp": 1.2 * rise, "vbr": reference_level * rise}
+
+
+def test_reference_startup_reads_the_latest_bias(tmp_path):
+    columns = startup_columns()
+    columns["vbr"] = 1.27 * (1 - np.exp(-columns["time"] / 80e-9))
+    write(tmp_path / "reference_startup.txt", columns)
+    settle = post.reference_startup(tmp_path)["settle_us"]
+    assert settle == pytest.approx(0.080 * np.log(100), abs=0.002)
+
+
+def test_reference_startup_fails_when_only_the_leg_resistor_biases_the_pools(tmp_path):
+    write(tmp_path / "reference_startup.txt", startup_columns(reference_level=0.0))
+    with pytest.raises(post.MeasureError, match="nothing started"):
+        post.reference_startup(tmp_path)
