@@ -73,7 +73,7 @@ The nominal tt die reads 50.02% on duty code 4 at the test condition in the mean
 
 Every gap of one to four periods at either peak, and of 2.25 to 3.5 periods, restarts soft at every corner: the drain stays at the settled peak and the MIMs under 4.3 V. The one row that does not hold is powerup_gate. While vdrv passes about 1.2 V the gates follow about a quarter of vdrv, 0.28 to 0.39 V over the corners, until the chain's logic resolves, and the drain stays under 6.2 V meanwhile. It stands open in signoff/pending with its attempts. The timer's mismatch row reads 48 ps of lead at its worst sample, so a one-period gap at ss_hot is close to racing RF coming back. The open items are in signoff/pending.
 
-The whole of CI (.ci/run on a clean clone of c9c3c3b, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive (41 of 42 rows, the open one powerup_gate, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 244 tests passed. It took 1641 s (27 min) of wall time on 8 cores and 172.7 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. The two duty rows at vdrv 3.6 V add 40 drive runs, 25.1 of the drive bench's 68.5 minutes of ngspice analysis. The clean clone of ac79716 had taken 2563 s and 263.4 CPU-minutes with two fewer rows, on a slower day for the machine (doc/design_notes.md, CI time). A 2-core machine of today's speed would need about 70 to 90 minutes, inside CI's 120-minute window. The CPU overrun stays listed in signoff/pending.
+The whole of CI (.ci/run on a clean clone of c9c3c3b, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive (41 of 42 rows, the open one powerup_gate, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 244 tests passed. It took 1641 s (27 min) of wall time on 8 cores and 172.7 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. The two duty rows at vdrv 3.6 V add 40 drive runs, 25.1 of the drive bench's 68.5 minutes of ngspice analysis. The clean clone of ac79716 had taken 2563 s and 263.4 CPU-minutes with two fewer rows, on a slower day for the machine (doc/design_notes.md, CI time). A 2-core machine of today's speed would need about 70 to 90 minutes, inside CI's 120-minute window. The CPU overrun stays listed in signoff/pending. The clean clone of 2dcedda, which adds two tests of the reference start-up reading, ended with the same verdicts and 246 tests passed in 1472 s of wall time and 157.5 CPU-minutes. Its figures match the table to the printed digits, except the tied-code error at tt (0.86 points), the +2 dBm error at tt (0.45 points) and the gaps' drain peak (6.21 V, ss_cold), because each clone's extraction lists the output stage's capacitors in its own order.
 
 ## Getting started
 

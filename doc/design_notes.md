@@ -163,7 +163,7 @@ The candidate with 7 and 7 always-on units ran under 20 samples at every corner.
 
 **Half of it came from the trim stage's pools running out of headroom.** Copies of the drive deck that sweep every code at the stated condition and also record the squarer's output, the trim's input buffer, the trim's output and the split node split the nominal ss die's +1.29 points on code 3 at 3.6 V and -40 C into these shares at the gates: +0.85 from the squarer and the trim's input buffer, +0.65 from the trim stage's rise-minus-fall delay (40 ps at the test condition, 55 ps there) and -0.21 from the taper, finger drivers and last stages (scratch decks, 2026-12-25). From the input buffer to the trim's output the stage takes 270 to 310 ps at code 3, and its output crosses half of vdrv about 40 ps after the ramp has come within 0.5 to 0.7 V of a rail. By hand, the pull-up units and their 4/0.5 um steering device stay saturated only while the ramp is under about 1.1 V at 3.3 V, so both ramps end on pools in triode, whose current follows the headroom. At a fixed leg current the delays therefore shrank with vdrv, the pull-up side faster, and the delay that each die's code holds at test grew by about a third.
 
-**The leg current now follows the supply.** xr2, a res_high_po from the quiet rail to the leg diode, supplies (quiet - Vgs) / R, 20.8 uA at tt, and one reference unit supplies 2.2 uA more (operating point of the cell). The first input inverter runs from the quiet rail, as the squarer does, so its threshold follows the squarer's swing. Nominal dies, drift in points from the process's own test condition at codes 3 and 4 (scratch decks as above):
+**The leg current now follows the supply.** xr2, a res_high_po from the quiet rail to the leg diode, supplies (quiet - Vgs) / R, 20.8 uA at tt, and one reference unit supplies 2.2 uA more (operating point of the cell). The first input inverter runs from the quiet rail, as the squarer does, so its threshold follows the squarer's swing. Nominal dies, drift in points from the process's own test condition at codes 3 and 4 (scratch decks as above, before the ready check below, which moved the built figures at 3.6 V and -40 C and at ss_hot by at most 0.03 points):
 
 | Condition | Ten reference units | Built |
 |---|---|---|
@@ -365,7 +365,7 @@ The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (n
 
 **The machine's speed moved more than the benches.** The clean-clone CI of ac79716 took 263.4 CPU-minutes and 2563 s of wall time on 8 cores, and that of c1e8d3a, with the same circuits and benches and a narrower tie window, 248.0 CPU-minutes and 2353 s (2026-12-24). The drive bench's 81 runs took 5184 s of ngspice analysis in the run of c1e8d3a, against 43 minutes for the 141 drive transients in the run of 6c49459, while their transient points barely moved (10487 and 6976 on ss_hot sample 1, against 10179 and 7420 on the nominal ss_hot die before). Three drive runs at ss_hot took 149 CPU-seconds on 58394d5 and 161 on c1e8d3a, run side by side with two threads each, so the board network and the reweighted trim cost about 8% of the drive bench. The rest deck of ss_hot sample 1 from the run of c1e8d3a took 35.7 s of analysis alone afterwards and 30.2 s inside the run, where the previous rest deck had taken 20.5 s alone on the day of 65f7531. Inside the 8-way run a drive run averaged 64 s of analysis against about 50 s of CPU with two runs side by side.
 
-**The rows at 3.6 V cost a third of the drive bench.** The clean-clone CI of c9c3c3b, with the two duty rows at vdrv 3.6 V, took 172.7 CPU-minutes and 1641 s of wall time on 8 cores (2026-12-25). The 40 drive runs at 3.6 V took 25.1 of the drive bench's 68.5 minutes of ngspice analysis in that run (the analysis times in the run logs). The run of ac79716 two commits earlier had taken 263.4 CPU-minutes without them, so the machine ran faster on this day again, and the budget of 150 CPU-minutes is still passed.
+**The rows at 3.6 V cost a third of the drive bench.** The clean-clone CI of c9c3c3b, with the two duty rows at vdrv 3.6 V, took 172.7 CPU-minutes and 1641 s of wall time on 8 cores (2026-12-25). The 40 drive runs at 3.6 V took 25.1 of the drive bench's 68.5 minutes of ngspice analysis in that run (the analysis times in the run logs). The run of ac79716 two commits earlier had taken 263.4 CPU-minutes without them, so the machine ran faster on this day again, and the budget of 150 CPU-minutes is still passed. The clean clone of 2dcedda took 157.5 CPU-minutes and 1472 s.
 
 ## Class-E model
 
