@@ -31,8 +31,8 @@ xms3 vpc start vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 * the model bin from the total width, so an nf-finger device does not carry nf times
 * the current of one finger (off by up to 2x at l=0.5, differently at each corner).
 * Most of the leg current comes from xr2, (quiet - Vgs(xm6)) / R, so it rises with the supply
-* as the ramp's swing does. With ten reference units and no xr2 the pools lost headroom at 3.0 V
-* and gained it at 3.6 V, and slow dies on codes 3 and 4 read up to 2.7 points at 3.6 V and -40 C.
+* as the ramp's swing does. Both pools end each edge short of headroom, so a fixed leg current
+* would let the starved delays, and with them the trimmed duty, move with vdrv.
 * l=85: 20.8 uA at tt, and 2.2 uA from the one reference unit
 * 2/2 um leg units, 2/1 um on the PMOS side: 0.67 and 0.77 V of overdrive at tt
 xm5_00 vbn vpc quiet quiet sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -399,8 +399,9 @@ STEP_TIME = 1000e-9
 def reference_startup(folder):
     # vbn takes most of its current from a resistor on the quiet rail, so vbr, which the reference
     # alone feeds, shows whether the reference has started
-    wave = load(folder / "reference_startup.txt", ("vbn", "vbp", "vbr"))
-    settle = max(measure.settle_to_final(wave.time, wave[name]) for name in ("vbn", "vbp", "vbr"))
+    biases = ("vbn", "vbp", "vbr")
+    wave = load(folder / "reference_startup.txt", biases)
+    settle = max(measure.settle_to_final(wave.time, wave[name]) for name in biases)
     return {"settle_us": settle * 1e6}
 
 
