@@ -123,6 +123,7 @@ def drive(folder, supply, at_test):
     }
     # the full sweep runs at the test condition only, so the span is the one that the codes are found on
     figures["trim_span_pts"], figures["trim_step_max_pts"] = measure.trim_span(test_duty)
+    figures["trim_low_pct"], figures["trim_high_pct"] = test_duty[0] * 100, test_duty[-1] * 100
     return figures
 
 

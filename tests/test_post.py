@@ -69,6 +69,9 @@ def test_drive_figures(tmp_path):
     assert figures["skew_ps"] == pytest.approx(6.6 + 7.9, abs=0.3)
     assert figures["trim_span_pts"] == pytest.approx(10.15, abs=0.05)
     assert figures["trim_step_max_pts"] == pytest.approx(1.45, abs=0.05)
+    # the two ends: code 0's mean of 45.4% and code 7's of 55.55%
+    assert figures["trim_low_pct"] == pytest.approx(45.4, abs=0.05)
+    assert figures["trim_high_pct"] == pytest.approx(55.55, abs=0.05)
     assert figures["half_step_pts"] == pytest.approx(0.725, abs=0.03)
     # 10% to 90% of a 40 ps linear edge
     assert figures["gate_rise_ps"] == pytest.approx(32, abs=0.1)
