@@ -198,6 +198,35 @@ Attempt 1 failed the locked duty rows at ss_hot. Sample 18 landed 0.79 points lo
 
 **ready watches the reference.** ready used to rise once a leg unit sank more than xrready passes. With xr2 the leg has current as soon as the quiet rail rises, before the reference starts. In a cell-level power-up with a 600 ns ramp at ss and -40 C, the first attempt parked its output low at 1.7 V of vdrv for 6.7 ns and then gave 30 pulses longer than 1.5 ns against 1.27 ns settled (scratch decks of the outside reading, 2026-12-25). xmstarved now mirrors five reference units of their own (vbr), and the reference start-up bench settles vbr as well as vbn and vbp. In the same decks the built cell starts at 2.2 V of vdrv on that ramp, and its longest pulse is 1.41 ns against 1.40 ns for the trim with ten reference units. At ff, -40 C and 3.0 V with a 600 ns ramp it reads 1.40 against 1.37 ns, and at ss and -40 C with a 100 ns ramp 1.28 against 1.33 ns.
 
+## Code 7 at tt
+
+**Code 7 read 54.95% on the nominal tt die.** The supply-following leg current moved the whole window down, by 1.3 points at code 0, 0.7 at the middle codes and 0.4 at code 7, and duty_trim_span, which holds only the width of the span, still read 12.55 points. The rows duty_trim_low_end and duty_trim_high_end now hold code 0 at most at 45% and code 7 at least at 55% on the nominal tt die at the test condition (drive bench, circuits of c506bef: 42.40% and 54.95%).
+
+**The pull-down pool sets the top of the window.** At code 7 all 28 pull-up units are on and their steering device limits them, so more pull-up current barely moves the high codes. Test-condition sweeps of the nominal tt die (drive bench, scratch copies of the project, 2026-12-25):
+
+| Change | Codes 0, 4 and 7 | What it did |
+|---|---|---|
+| none (c506bef) | 42.40%, 50.02%, 54.95% | |
+| 13 pull-up units on bit 2 | 42.41%, 50.13%, 55.03% | code 4 moves as much as code 7 |
+| 4 pull-up units on bit 0 | 42.40%, 50.02%, 55.03% | steps of 0.92 and 1.73 points at codes 1 to 3 |
+| 6 always-on pull-down units | 42.77%, 51.07%, 57.62% | every code above 3 moves by a point or more |
+| input NMOS at 2.85 um | 42.62%, 50.20%, 55.11% | the whole window moves, as with the input PMOS at 10.5 um |
+| restoring PMOS at 6 um, or its NMOS at 2.2 um | 40.41%, 48.67%, 53.80%, or 41.43%, 48.97%, 53.71% | the whole window moves down |
+
+Each always-on pull-down unit counts most at code 7, where the pool is smallest. Moving a share x of a unit from the always-on pool to bit 0, whose units are on while the bit is clear, leaves the even codes as they were and lifts the odd codes, code 7 most. The share is drawn by length: one always-on unit at l=2.25 um carries 0.867 of the leg current and bit 0's unit at l=1.8 um 1.102, against 0.984 for a 2/2 unit, alike within 0.01 at tt, ss and ff (DC operating points at the leg bias). No device is added, so the mismatch samples keep their dice. An outside reading found the lift's sign and size alike at every corner and at 3.0 and 3.6 V on tt, +0.06 to +0.09 points at code 3, +0.11 to +0.16 at code 5 and +0.19 to +0.27 at code 7, with the even codes within 0.01 and every sweep monotonic. xmdn6 at l=2.25 um falls in the kit's next length bin, with no visible effect on its current ratio (the reading's drive sweeps and DC operating points of nominal dies, 2026-12-25).
+
+**Attempts.** The first two lifted code 7 on the nominal tt die and failed duty_error_tied at ss_hot (section above). The later ones ran under 20 samples at the four corners and on each process at 3.6 V (drive bench, scratch copies of the project, 2026-12-25). Worst sample in points:
+
+| Attempt | Code 7 at tt | duty_error_tied at ss_hot | duty_error_tied_ss_high_supply | Result |
+|---|---|---|---|---|
+| Base, c506bef | 54.95% | 1.36 (sample 8) | 1.33 (ss_cold, sample 7) | code 7 short |
+| 3, 0.15 unit moved (l=2.3 and l=1.75 um) | 55.24% | 1.37 (sample 8) | 1.53 (ss_cold, sample 7) | fails the 3.6 V row |
+| 3, 0.12 unit moved (l=2.25 and l=1.8 um), built | 55.20% | 1.37 (sample 8) | 1.49 (ss_cold, sample 7) | every row met |
+| 3, 0.10 unit moved (l=2.2 and l=1.85 um) | 55.15% | 1.38 (sample 8) | 1.48 (ss_cold, sample 7) | run at ss_cold and ss_hot only |
+| 4, code 7 decoded, one always-on unit's gate to vss at code 7 | 57.66% | 1.36 (sample 8) | 1.54 (ss_cold, sample 7) | fails the 3.6 V row on a new draw |
+
+Sample 7 lands on code 5 at ss_cold and drifts +0.8 points at 3.6 V and -40 C, so each share that lifts code 5 adds to its error. With 0.12 of a unit the 3.6 V row keeps only 0.01 points of margin there. The built weights met tt and ff_hot with 0.71 and 0.92 points at tt and 0.92 and 1.03 points at ff_hot on duty_error and duty_error_tied. The fourth attempt decodes code 7 with a NAND3 on the trim pins and switches one always-on unit's gate to vss, which lifts code 7 by 2.7 points and leaves codes 0 to 6 within 0.02 points. It adds ten devices, and the kit's mismatch draws follow the netlist's order, so every later device drew new values. On that draw ss_cold sample 7 tied codes 4 and 5 at 49.40% and 50.83% and read 1.54 points on code 5 at 3.6 V. The 3.6 V rows therefore hold on this draw of the samples with little to spare, which stays listed in signoff/pending (duty_redraw).
+
 ## Squarer
 
 **The RF-loss margin was thin at ss_cold (first cut).** The first inverter's trip sits 0.26 V above vdrv/2 at tt but only 0.10 V at ss_cold, so after RF stops the input lies only about 14 mV below the trip there. Making inv1 smaller to cut its static current cost this margin, so it was kept at 10.5/1 um and the squarer draws 0.13 mA at tt instead of about 0.1 mA (scratch transient with en high and no RF).
