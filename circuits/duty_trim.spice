@@ -27,10 +27,9 @@ xms2 start vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 xms3 vpc start vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unit bias
-* Every ratioed device from here on repeats one single-finger unit, apart from two pull-down
-* units of trimmed length. The kit picks the model bin from the total width, so an nf-finger
-* device does not carry nf times the current of one finger (off by up to 2x at l=0.5,
-* differently at each corner).
+* Every ratioed device from here on repeats one single-finger unit. The kit picks
+* the model bin from the total width, so an nf-finger device does not carry nf times
+* the current of one finger (off by up to 2x at l=0.5, differently at each corner).
 * Most of the leg current comes from xr2, (quiet - Vgs(xm6)) / R, so it rises with the supply
 * as the ramp's swing does. Both pools end each edge short of headroom, so a fixed leg current
 * would let the starved delays, and with them the trimmed duty, move with vdrv.
@@ -99,11 +98,9 @@ xmdn2 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0
 xmdn3 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdn4 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdn5 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* l=2.25 here and l=1.8 on bit 0 move about an eighth of a unit from the always-on pool to bit 0.
-* Even codes keep their current and odd codes lift, code 7 most, so code 7 clears 55% at tt.
-xmdn6 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn6 pool_dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 0
-xmdb0_0 bit_dn0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdb0_0 bit_dn0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmds0 pool_dn trimb0 bit_dn0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 1
 xmdb1_0 bit_dn1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

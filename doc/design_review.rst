@@ -33,7 +33,8 @@ from one outside reading of the duty trim's supply-following leg current after i
 simulated and before it landed, by reading, hand calculation and four cell-level decks with no
 mismatch. Row Y1 comes from one outside reading of the duty trim's reweighted pull-down units after
 they were simulated and before they landed, by reading, DC operating points and drive sweeps of the
-nominal dies at the corners, with no new mismatch run. A second outside reading, of a code-7 decode
+nominal dies at the corners, with no new mismatch run. The change was withdrawn after the clean-clone
+CI failed the row that Y1 names. A second outside reading, of a code-7 decode
 that was not built, found that its added devices redraw the mismatch samples (doc/design_notes.md,
 Code 7 at tt). A row whose fix is not built yet says so, and stands in signoff/pending under its own key.
 
@@ -428,10 +429,10 @@ Code 7 at tt). A row whose fix is not built yet says so, and stands in signoff/p
      - Input inverter at 10 um. ready watches five reference units.
      - drive bench: duty rows; modes; reference_startup
    * - Y1
-     - Lifting the odd codes leaves ss_cold sample 7 at 3.6 V 0.01 points inside the tied-code row.
+     - Lifting the odd codes left ss_cold sample 7 at 3.6 V 0.01 points inside the tied-code row.
      - low
-     - None. The margin is listed.
-     - drive bench: duty_error_tied_ss_high_supply
+     - Withdrawn after a clean clone read 1.51 points. Code 7 stays listed.
+     - drive bench: duty_error_tied_ss_high_supply; signoff/pending
 
 One lesser finding of the reading that gave R13 to R17 was that the rest bench read the last gate
 pulse before run fell and the gates' rest level only from 4 ns after RF stopped, so a runt within

@@ -34,6 +34,8 @@ Figures come from the signoff run in .ci/run on a clean clone of c9c3c3b (2026-1
 | The same on any code within 0.4 points of the nearest at test (duty_error_tied_ss_high_supply) | at most 1.5 points | | 1.34 points, ss_cold at 3.6 V | met |
 | Duty error at reset code 4, 20 samples (printed) | | 1.39 points | 2.74 points, ss_hot | |
 | Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 12.6 points | | met |
+| Mean gate duty at code 0, nominal die at the test condition (duty_trim_low_end) | at most 45% | 42.40% | | met |
+| Mean gate duty at code 7, nominal die at the test condition (duty_trim_high_end) | at least 55% | 54.95% | | open |
 | Squarer start-up | at most 2 us | 0.28 us | 0.33 us, ss_cold | met |
 | Squarer self-bias loop phase margin | at least 60 deg | 120 deg | 115 deg, ff_hot | met |
 | Trim reference start-up | at most 2 us | 0.18 us | 0.21 us, ss_hot | met |
@@ -52,7 +54,7 @@ Figures come from the signoff run in .ci/run on a clean clone of c9c3c3b (2026-1
 | run held low after RF returns from a one-period gap (rf_detect_release) | at least 6 ns | 10.2 ns | 9.6 ns, ss_cold | met |
 | rf_detect supply current | at most 30 uA | 21.4 uA | 22.8 uA, ff_hot | met |
 | Duty error at -2 dBm with the 0 dBm code, nominal die (input_low_duty_error) | at most 1.5 points | 0.48 points, code 4 | 0.57 points, ff_hot | met |
-| Duty error at +2 dBm with the 0 dBm code, nominal die (input_high_duty_error) | at most 1.5 points | 0.44 points, code 4 | 1.40 points, ss_hot | met |
+| Duty error at +2 dBm with the 0 dBm code, nominal die (input_high_duty_error) | at most 1.5 points | 0.44 points, code 4 | 1.40 points, ss_hot | met as the bench reads it; 1.73 points at ss_hot once the squarer has settled (signoff/pending) |
 | run's lowest level at -2 and +2 dBm (input_range_run) | at least 90% of vdrv | 96.2% | 95.4%, ff_hot | met |
 | Drain peak over RF gaps, vdrain 1.65 V (gap_peak_drain) | at most 6.6 V | 6.15 V | 6.20 V, ff_hot | met |
 | Output power back within 0.5 dB after each gap, vdrain 1.65 V (gap_power_return) | at most 80 periods | 49.2 periods | 62.3 periods, ss_hot | met |
@@ -140,7 +142,7 @@ After its mode sequence the modes bench powers the core up twice more with both 
 
 The gaps bench finds both codes at the test condition as the pa bench does, holds them, and with vdrain at 1.65 V takes the carrier away thirteen times, 85 periods apart: for one, two, three and four periods from the input's positive and from its negative peak, and for 2.25, 2.5, 2.75, 3.25 and 3.5 periods from alternate peaks. gap_peak_v is the drain's highest level from the start of each gap to the start of the next. gap_return_periods is the largest number of periods after the end of a gap before the output power, averaged over one period, stays within 0.5 dB of its mean over the 20 periods before the first gap, and a gap whose power is not back by the next one reads the whole room it had. The post script leaves gaps_table.txt in the run folder with each gap's figures. The detect bench also takes one period away from each peak: gap_lead_ps is the time by which run falls before RF returns, the smaller of the two, and gap_release_ns the time that run then stays low after RF is back, the shorter.
 
-The level bench runs the drive bench's test-condition sweep (benches/drive_sweep.inc), takes the code nearest 50% at 0 dBm, and then holds that code at the corner with the source at -2 and at +2 dBm available. Each level is read over the same two periods at which the drive bench reads that code at the corner, and the post script checks the source's level in the record. run_low_pct is run's lowest level, as a share of vdrv, from 5 ns after it rises to the end of the reading, the lower of the two levels.
+The level bench runs the drive bench's test-condition sweep (benches/drive_sweep.inc), takes the code nearest 50% at 0 dBm, and then holds that code at the corner with the source at -2 and at +2 dBm available. Each level is read over the same two periods at which the drive bench reads that code at the corner, and the post script checks the source's level in the record. On ss dies the squarer's bias is still settling then, so the bench reads the ss corners' duty low, by about 0.3 points at +2 dBm at ss_hot (doc/design_notes.md, Benches). run_low_pct is run's lowest level, as a share of vdrv, from 5 ns after it rises to the end of the reading, the lower of the two levels.
 
 The rest bench stops RF at the input's positive peak. The chain takes about one carrier period, so the pulse of that half-period is the first one to rise at the gates after the stop. loss_stretch_ps is that pulse's width less a settled pulse's, gate_rest_v the highest gate magnitude from the foot of that pulse (where the gate stops falling) to 20 ns after the stop, and pulses_after_loss counts the pulses that cross half of vdrv after it. A runt after the pulse in progress therefore shows in gate_rest_v whether or not it crosses half of vdrv.
 

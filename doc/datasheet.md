@@ -43,7 +43,7 @@ The squarer is an AC-coupled inverter chain self-biased through a res_high_po fe
 
 The characterized corners are tt (3.3 V, 1.5 V, 27 C), ss_cold (ss, 3.0 V, 1.35 V, -40 C, passives high), ss_hot (ss, 3.0 V, 1.35 V, 85 C, passives high) and ff_hot (ff, 3.6 V, 1.65 V, 85 C, passives low). Rows that need a drain supply other than the corner's own are run at that supply too.
 
-The codes are found at 0 dBm, and the duty then moves with the input level, because the squarer's rest offset shortens the duty by about offset / (pi A) for a carrier of amplitude A. At tt the nominal die, on code 4, reads 49.52% at -2 dBm and 50.44% at +2 dBm. rf_detect holds run high from -2 to +2 dBm at every corner, and on the nominal die the duty error after trim stays within its 1.5 points from -2 to +2 dBm at every corner. Under mismatch the duty row is stated at 0 dBm. With the codes found at 0 dBm, 20 samples at every corner read up to 1.75 points at -2 dBm (ff_hot, sample 19) and up to 1.78 points at +2 dBm (ss_hot, sample 8), two and one samples of 80 over 1.5 points.
+The codes are found at 0 dBm, and the duty then moves with the input level, because the squarer's rest offset shortens the duty by about offset / (pi A) for a carrier of amplitude A. At tt the nominal die, on code 4, reads 49.52% at -2 dBm and 50.44% at +2 dBm. rf_detect holds run high from -2 to +2 dBm at every corner. The level bench reads each level 46 ns after a 300 ns settle, before the squarer's bias has settled on ss dies, so it reads the ss corners' duty low. Read from 1 us, the nominal die fails the 1.5 points at +2 dBm at ss_hot (1.73 points) and holds them at the other corners and at -2 dBm (scratch level runs, doc/design_notes.md, Benches). Under mismatch the duty row is stated at 0 dBm. With the codes found at 0 dBm, 20 samples at every corner read up to 1.75 points at -2 dBm (ff_hot, sample 19) and up to 1.78 points at +2 dBm (ss_hot, sample 8), two and one samples of 80 over 1.5 points, on the level bench's reading.
 
 | Corner | Duty code, nominal | Duty error at -2 dBm, nominal | Duty error at +2 dBm, nominal | Worst of 20 samples at -2 and +2 dBm | run's lowest level, share of vdrv |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The codes are found at 0 dBm, and the duty then moves with the input level, beca
 | ss_hot | 4 | 0.52 points | 1.40 points | 0.89, 1.78 points | 97.1% |
 | ff_hot | 5 | 0.57 points | 0.83 points | 1.75, 0.93 points | 95.4% |
 
-The nominal figures come from the level bench in the CI run of c9c3c3b, with the board network as the drain load. The samples come from the same bench run with 20 samples at every corner outside CI, on the same circuits and benches (a scratch configuration that adds sampled rows on the level bench's figures, 2026-12-25). That run's own nominal dies read within 0.03 points of CI's, because its extracted netlist lists the same capacitors in another order. run's lowest level is read from 5 ns after it rises to the end of the duty reading, the lower of the two levels.
+The nominal figures come from the level bench in the CI run of c9c3c3b, with the board network as the drain load. The samples come from the same bench run with 20 samples at every corner outside CI, on the same circuits and benches (a scratch configuration that adds sampled rows on the level bench's figures, 2026-12-25). That run's own nominal dies read within 0.03 points of CI's, because its extracted netlist lists the same capacitors in another order. The bench reads each level before the squarer's bias has settled on ss dies, so the ss rows read low, and once settled the nominal die reads 1.73 points at +2 dBm at ss_hot. run's lowest level is read from 5 ns after it rises to the end of the duty reading, the lower of the two levels.
 
 The board network is the one that the benches load the drain with (benches/load_network.spice), except the rest bench, which holds it with 307.1 ohm and 20 pF behind the feed coil. Every coil has a Q of 30, modelled as a series resistance.
 
@@ -169,4 +169,5 @@ The output stage is drawn in Magic (layout/output_stage.tcl). The four switch gr
 - While vdrv passes about 1.2 V, before the chain's logic resolves, the gates reach 0.28 to 0.39 V against the 0.3 V of the power-up gate row. The drain stays under 6.2 V through both power-ups.
 - The duty monitor and the capacitance reading at test are not built (signoff/pending).
 - Under mismatch the duty row is stated at 0 dBm only. With the codes found at 0 dBm, two samples of 80 pass 1.5 points at -2 dBm and one at +2 dBm. CI runs the input levels on the nominal die only.
+- Once the squarer's bias has settled, the nominal die reads 1.73 points at +2 dBm at ss_hot against 1.5. The level bench reads it before then.
 - At vdrain 0.3 V the model reads the output power 0.58 dB below the transistors.

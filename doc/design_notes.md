@@ -213,19 +213,21 @@ Attempt 1 failed the locked duty rows at ss_hot. Sample 18 landed 0.79 points lo
 | input NMOS at 2.85 um | 42.62%, 50.20%, 55.11% | the whole window moves, as with the input PMOS at 10.5 um |
 | restoring PMOS at 6 um, or its NMOS at 2.2 um | 40.41%, 48.67%, 53.80%, or 41.43%, 48.97%, 53.71% | the whole window moves down |
 
-Each always-on pull-down unit counts most at code 7, where the pool is smallest. Moving a share x of a unit from the always-on pool to bit 0, whose units are on while the bit is clear, leaves the even codes as they were and lifts the odd codes, code 7 most. The share is drawn by length: one always-on unit at l=2.25 um carries 0.867 of the leg current and bit 0's unit at l=1.8 um 1.102, against 0.984 for a 2/2 unit, alike within 0.01 at tt, ss and ff (DC operating points at the leg bias). No device is added, so the mismatch samples keep their dice. An outside reading found the lift's sign and size alike at every corner and at 3.0 and 3.6 V on tt, +0.06 to +0.09 points at code 3, +0.11 to +0.16 at code 5 and +0.19 to +0.27 at code 7, with the even codes within 0.01 and every sweep monotonic. xmdn6 at l=2.25 um falls in the kit's next length bin, with no visible effect on its current ratio (the reading's drive sweeps and DC operating points of nominal dies, 2026-12-25).
+Each always-on pull-down unit counts most at code 7, where the pool is smallest. Moving a share of a unit from the always-on pool to bit 0, whose units are on while the bit is clear, leaves the even codes as they were and lifts the odd codes, code 7 most. The share was drawn by length: one always-on unit at l=2.25 um carries 0.867 of the leg current and bit 0's unit at l=1.8 um 1.102, against 0.984 for a 2/2 unit, alike within 0.01 at tt, ss and ff (DC operating points at the leg bias). No device is added, so the mismatch samples keep their dice. An outside reading found the lift's sign and size alike at every corner and at 3.0 and 3.6 V on tt, +0.06 to +0.09 points at code 3, +0.11 to +0.16 at code 5 and +0.19 to +0.27 at code 7, with the even codes within 0.01 and every sweep monotonic (the reading's drive sweeps and DC operating points of nominal dies, 2026-12-25).
 
 **Attempts.** The first two lifted code 7 on the nominal tt die and failed duty_error_tied at ss_hot (section above). The later ones ran under 20 samples at the four corners and on each process at 3.6 V (drive bench, scratch copies of the project, 2026-12-25). Worst sample in points:
 
 | Attempt | Code 7 at tt | duty_error_tied at ss_hot | duty_error_tied_ss_high_supply | Result |
 |---|---|---|---|---|
-| Base, c506bef | 54.95% | 1.36 (sample 8) | 1.33 (ss_cold, sample 7) | code 7 short |
-| 3, 0.15 unit moved (l=2.3 and l=1.75 um) | 55.24% | 1.37 (sample 8) | 1.53 (ss_cold, sample 7) | fails the 3.6 V row |
-| 3, 0.12 unit moved (l=2.25 and l=1.8 um), built | 55.20% | 1.37 (sample 8) | 1.49 (ss_cold, sample 7) | every row met |
-| 3, 0.10 unit moved (l=2.2 and l=1.85 um) | 55.15% | 1.38 (sample 8) | 1.48 (ss_cold, sample 7) | run at ss_cold and ss_hot only |
-| 4, code 7 decoded, one always-on unit's gate to vss at code 7 | 57.66% | 1.36 (sample 8) | 1.54 (ss_cold, sample 7) | fails the 3.6 V row on a new draw |
+| Built, c506bef | 54.95% | 1.36 (sample 8) | 1.33 (ss_cold, sample 7) | code 7 short |
+| 0.15 unit moved (l=2.3 and l=1.75 um) | 55.24% | 1.37 (sample 8) | 1.53 (ss_cold, sample 7) | fails the 3.6 V row |
+| 0.12 unit moved (l=2.25 and l=1.8 um) | 55.20% | 1.37 (sample 8) | 1.49 (ss_cold, sample 7) | fails the 3.6 V row on a clean clone |
+| 0.10 unit moved (l=2.2 and l=1.85 um) | 55.15% | 1.38 (sample 8) | 1.48 (ss_cold, sample 7) | run at ss_cold and ss_hot only |
+| code 7 decoded, one always-on unit's gate to vss at code 7 | 57.66% | 1.36 (sample 8) | 1.54 (ss_cold, sample 7) | fails the 3.6 V row on a new draw |
 
-Sample 7 lands on code 5 at ss_cold and drifts +0.8 points at 3.6 V and -40 C, so each share that lifts code 5 adds to its error. With 0.12 of a unit the 3.6 V row keeps only 0.01 points of margin there. The built weights met tt and ff_hot with 0.71 and 0.92 points at tt and 0.92 and 1.03 points at ff_hot on duty_error and duty_error_tied. The fourth attempt decodes code 7 with a NAND3 on the trim pins and switches one always-on unit's gate to vss, which lifts code 7 by 2.7 points and leaves codes 0 to 6 within 0.02 points. It adds ten devices, and the kit's mismatch draws follow the netlist's order, so every later device drew new values. On that draw ss_cold sample 7 tied codes 4 and 5 at 49.40% and 50.83% and read 1.54 points on code 5 at 3.6 V. The 3.6 V rows therefore hold on this draw of the samples with little to spare, which stays listed in signoff/pending (duty_redraw).
+Sample 7 lands on code 5 at ss_cold and drifts +0.8 points at 3.6 V and -40 C, so each share that lifts code 5 adds to its error. The 0.12 unit met every row in the scratch copy, with 0.01 points left on the 3.6 V rows, and went in as the third attempt. The clean-clone CI of f51a50d then read 55.20% at code 7 and 1.51 points on both 3.6 V rows (ss_cold, sample 7), because each clone's extraction lists the output stage's capacitors in its own order. So the third attempt failed as well, the trim is built as before, and duty_trim_high_end stays listed in signoff/pending with its three attempts. In that CI 0.68 of code 7's lift reached sample 7, so the row's 0.16 points of margin there leave room to lift code 7 by about 0.2 points at most, which was not run.
+
+The code-7 decode takes one always-on unit's gate to vss through a NAND3 on the trim pins, which lifts code 7 by 2.7 points and leaves codes 0 to 6 within 0.02 points. It adds ten devices, and the kit's mismatch draws follow the netlist's order, so every later device drew new values. A second outside reading showed this with the same ten devices left inert, which reproduced the new draw's figures within 0.03 points. On that draw ss_cold sample 7 tied codes 4 and 5 at 49.40% and 50.83% and read 1.54 points on code 5 at 3.6 V, on codes that are the built trim's. The 3.6 V rows therefore hold on the present draw of the samples and not on every draw, which is listed in signoff/pending (duty_redraw).
 
 ## Squarer
 
@@ -320,6 +322,17 @@ The restart after every gap is the soft one, so the output power needs the squar
 Each row is `signoff sim ... rest --samples 2` at its corner, the rows before on a copy of the old deck through a scratch configuration, and each pair ran the same transients (10541 and 10379 points at ss_hot, 13174 and 13505 at ff_hot). signoff takes no single sample, so two were run. The new figure is the undershoot at the foot, -17.8 mV about 0.8 ns after the gates cross half of vdrv on sample 2 at ss_hot, where the highest positive level is 11.6 mV, as before. The pulse in progress rises 1.2 ns after the loss at ff_hot and 1.9 ns at ss_hot, and the reading holds while that delay stays under one period (2.3 ns). Beyond it, the pulse in progress would be counted as a pulse after the stop and the rows would fail.
 
 **A start time on the tran line undid the 20 ps step.** With a start time given, ngspice does not take the 20 ps limit again on resume, and the first short record stepped about 100 ps through the reading (392 points in its last 38 ns). The rest deck keeps the whole transient and cuts its vectors by index into a new plot before it writes them.
+
+**The level bench reads the ss corners before the squarer has settled.** It holds the 0 dBm code from rest and reads each level 46 ns after the 300 ns settle, as the drive bench reads that code at the corner. On ss dies the squarer's bias is still settling then, so the datasheet's claim that the nominal die holds the duty row from -2 to +2 dBm at every corner did not hold. A scratch copy of the level deck that reads from 1 us instead gives, for the nominal dies on the circuits of c506bef (level bench at the four corners, build/scr/var/lvlr, 2026-12-25):
+
+| Corner | Code | -2 dBm, settled | +2 dBm, settled |
+|---|---|---|---|
+| tt | 4 | 0.46 points | 0.53 points |
+| ss_cold | 4 | 0.23 points | 1.42 points |
+| ss_hot | 4 | 0.70 points | 1.73 points |
+| ff_hot | 5 | 0.57 points | 0.82 points |
+
+So at +2 dBm the nominal ss die fails the duty row at ss_hot once settled, where the bench reads it at 1.40 points. The bench and its rows are as before, and the miss is listed in signoff/pending (input_range).
 
 ## CI time
 
