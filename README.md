@@ -16,7 +16,7 @@ The squarer and the duty trim's starving reference run from a quiet rail, an RC 
 
 ## Results
 
-Figures come from the signoff run in .ci/run on a clean clone of c9c3c3b (2026-12-25), with the output stage extracted from its layout (capacitance only, parallel fingers merged) and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, the two duty rows at vdrv 3.6 V 20 on ss at -40 C and 85 C, the rest rows 20 at ss_hot and ff_hot, and the timer's mismatch row 10 at ss_hot, and give the worst sample. Rows at vdrain 1.65 V are marked so.
+Figures come from the signoff run in .ci/run on a clean clone of c9c3c3b (2026-12-25), with the output stage extracted from its layout (capacitance only, parallel fingers merged) and every other block simulated as its schematic with estimated wire loads. The trims are found at 3.3 V, 1.5 V and 27 C and held at each corner. The skew and duty rows take 20 fixed-seed mismatch samples at every corner, the two duty rows at vdrv 3.6 V 20 on ss at -40 C and 85 C, the rest rows 20 at ss_hot and ff_hot, and the timer's mismatch row 10 at ss_hot, and give the worst sample. Rows at vdrain 1.65 V are marked so. The two rows for the ends of the trim's span come from the clean clone of 11d8887, on the same circuits.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ Figures come from the signoff run in .ci/run on a clean clone of c9c3c3b (2026-1
 | The same on any code within 0.4 points of the nearest at test (duty_error_tied_ss_high_supply) | at most 1.5 points | | 1.34 points, ss_cold at 3.6 V | met |
 | Duty error at reset code 4, 20 samples (printed) | | 1.39 points | 2.74 points, ss_hot | |
 | Duty trim span, codes 0 to 7 (tt only) | at least 10 points | 12.6 points | | met |
-| Mean gate duty at code 0, nominal die at the test condition (duty_trim_low_end) | at most 45% | 42.40% | | met |
+| Mean gate duty at code 0, nominal die at the test condition (duty_trim_low_end) | at most 45% | 42.39% | | met |
 | Mean gate duty at code 7, nominal die at the test condition (duty_trim_high_end) | at least 55% | 54.95% | | open |
 | Squarer start-up | at most 2 us | 0.28 us | 0.33 us, ss_cold | met |
 | Squarer self-bias loop phase margin | at least 60 deg | 120 deg | 115 deg, ff_hot | met |
@@ -75,7 +75,7 @@ The nominal tt die reads 50.02% on duty code 4 at the test condition in the mean
 
 Every gap of one to four periods at either peak, and of 2.25 to 3.5 periods, restarts soft at every corner: the drain stays at the settled peak and the MIMs under 4.3 V. The one row that does not hold is powerup_gate. While vdrv passes about 1.2 V the gates follow about a quarter of vdrv, 0.28 to 0.39 V over the corners, until the chain's logic resolves, and the drain stays under 6.2 V meanwhile. It stands open in signoff/pending with its attempts. The timer's mismatch row reads 48 ps of lead at its worst sample, so a one-period gap at ss_hot is close to racing RF coming back. The open items are in signoff/pending.
 
-The whole of CI (.ci/run on a clean clone of c9c3c3b, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive (41 of 42 rows, the open one powerup_gate, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 244 tests passed. It took 1641 s (27 min) of wall time on 8 cores and 172.7 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. The two duty rows at vdrv 3.6 V add 40 drive runs, 25.1 of the drive bench's 68.5 minutes of ngspice analysis. The clean clone of ac79716 had taken 2563 s and 263.4 CPU-minutes with two fewer rows, on a slower day for the machine (doc/design_notes.md, CI time). A 2-core machine of today's speed would need about 70 to 90 minutes, inside CI's 120-minute window. The CPU overrun stays listed in signoff/pending. The clean clone of 2dcedda, which adds two tests of the reference start-up reading, ended with the same verdicts and 246 tests passed in 1472 s of wall time and 157.5 CPU-minutes. Its figures match the table to the printed digits, except the tied-code error at tt (0.86 points), the +2 dBm error at tt (0.45 points) and the gaps' drain peak (6.21 V, ss_cold), because each clone's extraction lists the output stage's capacitors in its own order.
+The whole of CI (.ci/run on a clean clone of c9c3c3b, with ../shared beside it, CI=true and an empty HOME) ended with SIGNOFF OPEN for dufclassedrive (41 of 42 rows, the open one powerup_gate, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 244 tests passed. It took 1641 s (27 min) of wall time on 8 cores and 172.7 CPU-minutes, as .ci/run prints them, against the budget of 30 minutes on 8 cores and 150 CPU-minutes. The two duty rows at vdrv 3.6 V add 40 drive runs, 25.1 of the drive bench's 68.5 minutes of ngspice analysis. The clean clone of ac79716 had taken 2563 s and 263.4 CPU-minutes with two fewer rows, on a slower day for the machine (doc/design_notes.md, CI time). A 2-core machine of today's speed would need about 70 to 90 minutes, inside CI's 120-minute window. The CPU overrun stays listed in signoff/pending. The clean clone of 2dcedda, which adds two tests of the reference start-up reading, ended with the same verdicts and 246 tests passed in 1472 s of wall time and 157.5 CPU-minutes. Its figures match the table to the printed digits, except the tied-code error at tt (0.86 points), the +2 dBm error at tt (0.45 points) and the gaps' drain peak (6.21 V, ss_cold), because each clone's extraction lists the output stage's capacitors in its own order. The clean clone of f51a50d, which lifted the trim's odd codes, ended with SIGNOFF FAIL on the two duty rows at vdrv 3.6 V (1.51 points, ss_cold sample 7) in 1468 s and 158.7 CPU-minutes, and that change was withdrawn (doc/design_notes.md, Code 7 at tt). The clean clone of 11d8887, with the trim as in this table and two rows for the ends of the trim's span, ended with SIGNOFF OPEN for dufclassedrive (42 of 44 rows, the open ones powerup_gate and duty_trim_high_end, and 2 of 2 faults) and SIGNOFF PASS for output_stage, with 246 tests passed, in 1516 s of wall time and 162.0 CPU-minutes. It read the duty error after trim at 1.36 points (ss_hot) and the two 3.6 V rows at 1.33 points (ss_cold), 0.01 under the table.
 
 ## Getting started
 

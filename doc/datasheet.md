@@ -164,7 +164,7 @@ The output stage is drawn in Magic (layout/output_stage.tcl). The four switch gr
 - The gate edges take 137 ps rising at tt and up to 164 ps at ss_hot, against 100 ps budgeted for the drawn output stage at tt.
 - Neither trim code can be found from the core's pins. The trim procedure reads the switch gates and the drain, which are inner nets.
 - At the corner crossings run outside CI the trim span is 8.9 points at ss_passives_low (drive bench at the crossings, 2026-12-25). Mismatch runs at the locked corners and on ss with vdrv at 3.6 V only.
-- The duty trim spans 42.4% to 54.95% on the nominal tt die, so code 7 falls 0.05 points short of 55% there. At the test condition code 7 stays under 55% on 10 of 20 tt samples, on 20 of 20 ff samples (down to 52.1%) and on 2 of 20 ss samples. The dies themselves land on codes 3 to 6.
+- The duty trim spans 42.4% to 54.95% on the nominal tt die, so code 7 falls 0.05 points short of 55% there. Three attempts to lift it each broke a duty row under mismatch (doc/design_notes.md, Code 7 at tt). At the test condition code 7 stays under 55% on 10 of 20 tt samples, on 20 of 20 ff samples (down to 52.1%) and on 2 of 20 ss samples. The dies themselves land on codes 3 to 6.
 - A gap of half a period can restart at full width and reads up to 8.3 V on the drain with vdrain at 1.65 V (ff_hot, scratch gap decks). Gaps of 0.75 period and of one to four periods are met.
 - While vdrv passes about 1.2 V, before the chain's logic resolves, the gates reach 0.28 to 0.39 V against the 0.3 V of the power-up gate row. The drain stays under 6.2 V through both power-ups.
 - The duty monitor and the capacitance reading at test are not built (signoff/pending).

@@ -194,7 +194,7 @@ Five attempts ran under 20 samples on ss at 3.0 V and 3.6 V at both temperature 
 | 4 | as 3 | 10.5 um | 1.45 (ss_cold, sample 9) | 1.39 (sample 18) | 1.58 (sample 8) |
 | 5 | xr2 of l=90 and one reference unit | 10 um | 1.56 (ss_cold, sample 9), 1 of 40 over | 1.26 (sample 18) | 1.54 (sample 8) |
 
-Attempt 1 failed the locked duty rows at ss_hot. Sample 18 landed 0.79 points long on code 3 and then drifted +0.97 points. The third attempt also held the rows at tt and ff_hot, with 0.73 points for the duty error and 1.15 points for the tied codes (ff_hot, sample 7). With the ready check added, the CI run of c9c3c3b reads 1.37 points at ss_hot (sample 8) on both locked rows and 1.34 points at 3.6 V (ss_cold, sample 7) on both new rows. Its nominal tt die spans 42.4% to 54.95%, so code 7 falls 0.05 points short of 55%. Attempts 4 and 5 lifted code 7 there to 55.13% and 55.53%, by shifting the window and by widening every step. Both failed duty_error_tied at ss_hot, and on the tied codes at 3.6 V they read 1.51 and 1.70 points, against 1.45 for attempt 3. The trim is built as attempt 3, and the shortfall is listed in signoff/pending (trim_span_samples). Other changes tried on nominal dies: wider steering devices (12 and 6 um) doubled the span and still left the landing code 1.2 points up at 3.6 V and -40 C, two buffers after the restoring inverter left the drift as it was, and wider squarer output buffers cut the drift at 3.6 V and -40 C but moved ff_hot by -0.65 points and put code 7 under 55% at tt.
+Attempt 1 failed the locked duty rows at ss_hot. Sample 18 landed 0.79 points long on code 3 and then drifted +0.97 points. The third attempt also held the rows at tt and ff_hot, with 0.73 points for the duty error and 1.15 points for the tied codes (ff_hot, sample 7). With the ready check added, the CI run of c9c3c3b reads 1.37 points at ss_hot (sample 8) on both locked rows and 1.34 points at 3.6 V (ss_cold, sample 7) on both new rows. Its nominal tt die spans 42.4% to 54.95%, so code 7 falls 0.05 points short of 55%. Attempts 4 and 5 lifted code 7 there to 55.13% and 55.53%, by shifting the window and by widening every step. Both failed duty_error_tied at ss_hot, and on the tied codes at 3.6 V they read 1.51 and 1.70 points, against 1.45 for attempt 3. The trim is built as attempt 3, and the shortfall is listed in signoff/pending (duty_trim_high_end, section Code 7 at tt). Other changes tried on nominal dies: wider steering devices (12 and 6 um) doubled the span and still left the landing code 1.2 points up at 3.6 V and -40 C, two buffers after the restoring inverter left the drift as it was, and wider squarer output buffers cut the drift at 3.6 V and -40 C but moved ff_hot by -0.65 points and put code 7 under 55% at tt.
 
 **ready watches the reference.** ready used to rise once a leg unit sank more than xrready passes. With xr2 the leg has current as soon as the quiet rail rises, before the reference starts. In a cell-level power-up with a 600 ns ramp at ss and -40 C, the first attempt parked its output low at 1.7 V of vdrv for 6.7 ns and then gave 30 pulses longer than 1.5 ns against 1.27 ns settled (scratch decks of the outside reading, 2026-12-25). xmstarved now mirrors five reference units of their own (vbr), and the reference start-up bench settles vbr as well as vbn and vbp. In the same decks the built cell starts at 2.2 V of vdrv on that ramp, and its longest pulse is 1.41 ns against 1.40 ns for the trim with ten reference units. At ff, -40 C and 3.0 V with a 600 ns ramp it reads 1.40 against 1.37 ns, and at ss and -40 C with a 100 ns ramp 1.28 against 1.33 ns.
 
@@ -408,6 +408,8 @@ The gates' rest level moved by at most 0.04 mV, the stretch by at most 1.1 ps (n
 **The machine's speed moved more than the benches.** The clean-clone CI of ac79716 took 263.4 CPU-minutes and 2563 s of wall time on 8 cores, and that of c1e8d3a, with the same circuits and benches and a narrower tie window, 248.0 CPU-minutes and 2353 s (2026-12-24). The drive bench's 81 runs took 5184 s of ngspice analysis in the run of c1e8d3a, against 43 minutes for the 141 drive transients in the run of 6c49459, while their transient points barely moved (10487 and 6976 on ss_hot sample 1, against 10179 and 7420 on the nominal ss_hot die before). Three drive runs at ss_hot took 149 CPU-seconds on 58394d5 and 161 on c1e8d3a, run side by side with two threads each, so the board network and the reweighted trim cost about 8% of the drive bench. The rest deck of ss_hot sample 1 from the run of c1e8d3a took 35.7 s of analysis alone afterwards and 30.2 s inside the run, where the previous rest deck had taken 20.5 s alone on the day of 65f7531. Inside the 8-way run a drive run averaged 64 s of analysis against about 50 s of CPU with two runs side by side.
 
 **The rows at 3.6 V cost a third of the drive bench.** The clean-clone CI of c9c3c3b, with the two duty rows at vdrv 3.6 V, took 172.7 CPU-minutes and 1641 s of wall time on 8 cores (2026-12-25). The 40 drive runs at 3.6 V took 25.1 of the drive bench's 68.5 minutes of ngspice analysis in that run (the analysis times in the run logs). The run of ac79716 two commits earlier had taken 263.4 CPU-minutes without them, so the machine ran faster on this day again, and the budget of 150 CPU-minutes is still passed. The clean clone of 2dcedda took 157.5 CPU-minutes and 1472 s.
+
+**The rows for the trim's ends cost nothing.** They read figures that the drive bench's tt run already prints. The clean-clone CI of 11d8887 took 162.0 CPU-minutes and 1516 s of wall time on 8 cores, and that of f51a50d 158.7 and 1468 s, against 157.5 and 1472 s for 2dcedda on the same benches (2026-12-25).
 
 ## Class-E model
 
